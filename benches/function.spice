@@ -1,0 +1,31 @@
+ZINWA tone gain from enable
+
+.include ../spice/zinwa_lna.spice
+.include welldiodes_rs.spice
+
+* board supply feed
+Vsupply board 0 {vdd}
+Lfeed board feed 1n
+Rfeed feed vdd 0.5
+
+* reference sink and enable at 0.2 us
+Iref iref 0 50u
+Ven enpin 0 pwl(0 0 0.2u 0 0.2001u {vdd})
+Ren enpin en 1k
+
+* -30 dBm available at 2.44 GHz from 6 us
+V1 e1 0 dc 0 sin(0 20m 2.44e9 6u)
+R1 e1 rf_in 50
+R2 rf_out 0 50
+
+Xdut rf_in rf_out en iref vdd 0 zinwa_lna
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(e1) v(rf_out)
+tran 10p 6.5u 5.9u
+wrdata function.dat v(e1) v(rf_out)
+.endc
+.end

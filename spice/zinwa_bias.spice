@@ -1,0 +1,64 @@
+* ZINWA bias, enable and well preset
+
+.subckt zinwa_bias iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 preset vpre1 vpre2
+
+* enable inverter
+XMinp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMinn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* PMOS mirror, 6.25 uA per 4 um finger
+* iref diode stays on while disabled, so the bench sink always has a path
+XMp0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=5.2 as=5.2 pd=37 ps=37
+* 15 units, 93.75 uA into the stage 1 reference (M1 = 36 x Mr1)
+XMp1 p1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 ps=69
+XMs1 ga1 enb p1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
+* 25 units, 156.25 uA into the stage 2 reference (M3 = 12 x Mr2)
+XMp2 p2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=100 nf=25 ad=15 as=15 pd=114 ps=114
+XMs2 ga2 enb p2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
+* one unit each into the cascode gate diodes
+XMp3 p3 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs3 cas1 enb p3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMp4 p4 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs4 cas2 enb p4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* stage 1 references in pw1
+* Mc1 replicates M2 and keeps xr1 on the M1 drain at every well potential
+* Two 5 um fingers, because the model bins a single finger differently from a multi-finger device.
+XMc1 ga1 cas1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMr1 xr1 ga1 vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+* long narrow diode puts cas1 about 0.3 V above Vgs(M2), the M1 drain margin
+XMb1 cas1 cas1 vss pw1 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* stage 2 references in pw2
+XMc2 ga2 cas2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMr2 xr2 ga2 vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMb2 cas2 cas2 vss pw2 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* disable pulldowns
+XMd1 ga1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2 ga2 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd3 cas1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd4 cas2 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate feeds, 20 kohm into the gate capacitance (about 10 ns)
+XRg1 ga1 g1 vss sky130_fd_pr__res_high_po W=0.35 L=21.5
+XRg2 ga2 g2 vss sky130_fd_pr__res_high_po W=0.35 L=21.5
+XCf1 ga1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCf2 ga2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* cascode gate decoupling, 33 ohm at 2.44 GHz
+XCc1 cas1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCc2 cas2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* enable timer, 360 kohm and 4 pF to half supply in about 1 us
+XRt en tm vss sky130_fd_pr__res_high_po W=0.35 L=388
+XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44
+XMtr tm enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* preset = not (en and tm)
+XMna1 preset en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMna2 preset tm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMna3 preset tm na vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMna4 na en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends zinwa_bias
