@@ -22,10 +22,9 @@ Xdut rf_in rf_out en iref vdd 0 zinwa_lna
 
 .control
 set num_threads=1
-set wr_vecnames
-set wr_singlescale
 save v(e1) v(rf_out)
 tran 10p 6.5u 5.9u
-wrdata function.dat v(e1) v(rf_out)
 .endc
+
+.include measure_tone.spice
 .end

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work. This table keeps each finding, its
-fix and the test or run that covers it now. "Open" means that the test or run
-does not exist yet, and the row or part is listed in signoff/pending.
+The plan was reviewed before design work, and the first schematic landing
+was reviewed again. This table keeps each finding, its fix and the test or
+run that covers it. Unless a row says otherwise, every figure comes from the
+schematic (spice/) in ``signoff run signoff/zinwa.toml``, over the five
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -14,47 +16,54 @@ does not exist yet, and the row or part is listed in signoff/pending.
      - Fix
      - Test or run
    * - R1
-     - Impact ionisation in M2 and M4 sets the wells, and a well preset to vss
-       steps the body by about 0.45 V after release.
+     - Impact ionisation in M2 and M4 sets the wells, and a well preset to
+       vss steps the body by about 0.45 V after release.
      - Serious
-     - Preset each well to a replica of its settled potential. A first
-       schematic .op puts pw1 at 0.44 V and pw2 at 0.46 V at tt, and S21 at
-       2.44 GHz moves 0.54 dB between wells forced to 0 V and to 0.44 V.
-     - Open: the replica, the wells bench and the forced-well records.
+     - A replica of stage 1 in its own tub, biased from iref at all times,
+       drives both preset nodes through PMOS-input followers.
+     - wells bench: s21_shift_db 0.007 to 0.14 dB (limit 0.5). Forced-well
+       sweeps at ss_cold and ff_cold in runs/forced_wells.md.
    * - R2
      - A drifting well moves the M1 drain and the stage current.
      - Serious
-     - Cascode references Mr and Mc in each stage's well (zinwa_bias), gate
-       feeds of about 10 ns.
-     - Open: the startup bench.
+     - Cascode references Mr and Mc in each stage's well, gate feeds of
+       20 kohm (about 10 ns).
+     - startup bench: settle_us 0.95 to 1.37 us (limit 5). The function
+       bench ends 6.3 us after enable, not 20 us, to keep its run short.
    * - R3
      - gmin_ratio read from device conductances is exactly 1.
      - Serious
-     - Slope of the net current into each forced well pair.
-     - Open: the wells bench.
+     - Slope of the net current into each forced well, gmin of 1e-17 S in
+       every run, and a rerun at 1e-18 S.
+     - wells bench: gmin_ratio at most 0.0010, gmin_shift_mv at most 0.16
+       (own row gmin_rerun_shift, limit 1 mV).
    * - R4
      - Too little supply decoupling for rejection and for the loop through
        both tanks.
      - Serious
-     - Tank capacitors return to vdd, 72 pF of undamped MIM decoupling in
-       zinwa_lna.
-     - Open: the supply and kick benches.
+     - Tank capacitors return to vdd, 72 pF of undamped MIM decoupling.
+     - supply bench: vdd_rejection_db 42.7 dB worst (limit 25). kick bench:
+       decay_ratio 6.8e-5 worst (own row supply_kick, limit 0.01).
    * - R5
      - Gain falls more than planned between tt and the corners.
      - Serious
-     - 27.7 dB at tt. At most half of each tank in MIM.
-     - sparam bench at every corner: 25.0 dB worst, at ff_hot.
+     - At most half of each tank in MIM, stage 1 tank loaded to Q below 2.
+     - sparam bench: S21 18.7 dB at tt, 15.9 dB worst at ff_hot. The
+       crossings with the opposite cap corner are not run yet.
    * - R6
      - The noise bench counts the output termination.
      - Serious
-     - Noiseless output termination, source at 290 K.
-     - NF measurement tests on a known attenuator (tests/measure.test). The
-       noise bench is open.
+     - Both port resistors are noiseless and the measurement adds a 290 K
+       source.
+     - noise bench: nf_db 3.27 dB worst at ff_hot (limit 4.5). Tests on
+       resistor networks whose noise factor their values set.
    * - m1
      - The conventional copy ties its wells to an ideal vss.
      - Minor
-     - Tap resistance and a shared vss return in both copies.
-     - Open: the conventional bench.
+     - Each copy has its own identical 0.5 ohm and 0.5 nH vss return, and
+       the tied copy's p-wells reach it through 200 ohm.
+     - conventional bench: isolation_gain_db 0.41 to 3.5 dB, short of the
+       6 dB stretch figure (listed in signoff/pending).
    * - m2
      - The noise split added decibels.
      - Minor
@@ -63,8 +72,40 @@ does not exist yet, and the row or part is listed in signoff/pending.
    * - m3
      - A tone from enable costs about 590,000 steps a corner.
      - Minor
-     - The tone starts at 6 us, with 10 ns steps before it.
+     - The tone starts at 6 us, and the start-up before it takes large steps.
      - function bench, about 90 s a corner.
+   * - L1
+     - S21 25.0 to 28.4 dB, and an input intercept near -18.5 dBm.
+     - Serious
+     - Rd1 cut to about 170 ohm, stage 2 cut to 1.13 mA.
+     - sparam bench (above). Two-tone run at tt on the transistors:
+       -14.7 dBm at 19.0 dB of gain (runs/two_tone.md).
+   * - L2
+     - The preset node is undriven, so the wells drift for tens of
+       microseconds after release at the hot corners.
+     - Serious
+     - The always-on replica and followers of R1.
+     - wells bench: released wells within 70 mV of the .op at every corner.
+       startup bench prints the wells at 1, 1.5 and 20 us after enable.
+   * - L3
+     - A source that forces a well grounds it at RF.
+     - Serious
+     - The wells bench forces each well through 1 H.
+     - Own row well_forcing: forced against free S21 at the .op, 5e-5 dB
+       worst (limit 0.05).
+   * - L4
+     - mu tends to 1 at 10 MHz, where Cin blocks port 1.
+     - Minor
+     - 1 - abs(S11)^2 is taken from the power delivered into the port,
+       printed to ten digits with the frequency of the least mu.
+     - stability bench: mu_min 1.0000006 at 10 MHz worst. Test case with a
+       blocked port that must not read below 1.
+   * - L5
+     - ff at 1.98 V and 85 C was never run.
+     - Minor
+     - No project corner, one crossing run.
+     - runs/fast_hot_high_supply.md: S21 16.5 dB, s21_shift_db 0.10 dB,
+       settle_us 1.0 us, wells within 1 mV of ff_hot.
 
 Cases from the second review
 ----------------------------
@@ -76,13 +117,12 @@ Cases from the second review
      - Status
    * - The preset gain-shift run must force the well potentials that the
        startup transient shows just after the switch opens, and print them.
-     - Not built yet. The wells bench and the replica are listed in
-       signoff/pending with this rule.
+     - The wells bench runs the start-up transient, reads each well 100 ns
+       after the switch opens, forces those potentials and prints them.
    * - Rows that hold on the extracted core are judged only in a schematic
        configuration.
-     - Not built yet. A configuration of kind analog for zinwa_core, with
-       DRC, LVS and the extracted rows at every corner, comes with the layout
-       and is listed in signoff/pending.
+     - signoff/zinwa_core.toml (kind analog) holds s21_extracted at tt,
+       ss_hot and ff_hot. The core is not drawn yet, so the row stands in
+       signoff/pending.
    * - Hot operation at 1.98 V is never run.
-     - Not built yet. The ff, 1.98 V, 85 C corner for the wells, startup and
-       sparam benches is listed in signoff/pending.
+     - Run once as the crossing of L5.

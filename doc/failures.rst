@@ -34,3 +34,61 @@ Mirror input left unconnected
 
 The PMOS diode of the mirror was first drawn on an internal node and not on
 the iref port, so the amplifier drew no current. It is now on iref.
+
+Gain ten decibels over the plan
+-------------------------------
+
+The first cut gave 25.0 to 28.4 dB of S21 over the corners, and a two-tone
+run at tt gave an input intercept near -18.5 dBm. The stage 1 load was
+about 510 ohm of res_high_po in parallel with the coil's own 1.5 kohm, and
+stage 2 ran at 1.9 mA. Rd1 is now 5.73 um by 1.8 um (about 170 ohm), which
+takes the gain out ahead of stage 2, and stage 2 runs at 1.13 mA from 15
+mirror units. S21 is 18.7 dB at tt and 15.9 dB at ff_hot. A lower Rd1 alone
+cost noise figure faster than it cut gain, so the last 2 dB came from stage 2.
+
+Preset node left undriven
+-------------------------
+
+The start-up switch first tied each well to a node that nothing drove, so
+enable coupled the wells up by about 0.2 V and the hot corners then drifted
+back over tens of microseconds. A scaled copy of the stage cannot help if it
+starts at enable, because its own well is just as slow. The replica in
+zinwa_bias (a 1/36 copy of M1 and M2 with its cascode references, in its own
+tub) therefore runs from iref whether or not en is high, and two PMOS-input
+followers drive vpre1 and vpre2 from its well. The released wells now land
+within 70 mV of their .op potentials at every corner.
+
+gmin sets the wells at the fast corners
+---------------------------------------
+
+At ff the model cards give no impact ionisation current at all (isub of M2
+reads exactly 0), so each well floats on junction leakage alone. At ff_cold
+that leakage conductance is about 0.1 pS, and the default gmin of 1e-12 S on
+13 junctions held pw1 at 0.32 V against 0.17 V at a gmin of 1e-17 S. Every
+run now sets gmin to 1e-17 S through the configuration, and the wells bench
+reruns its .op at 1e-18 S to show that the wells no longer move.
+
+Forced wells read S21 high
+--------------------------
+
+A voltage source on a well also grounds the well at RF, which raised S21 by
+about 2.5 dB in the first forced-well runs. The wells bench now forces each
+well through 1 H, and its own row (well_forcing) checks that the forced run
+at the .op potential reproduces the free S21.
+
+Hand-run decks disagreed with the sign-off
+------------------------------------------
+
+A deck run by hand without signoff's start-up file read S21 1.5 dB lower
+and the ff_hot wells 170 mV higher than `signoff sim`. The start-up file sets
+ngbehavior to hsa, which changes how the kit's parameters are read. Every
+design run is now made through `signoff sim`, or with the same start-up file.
+
+Failed measures reused the previous plot
+----------------------------------------
+
+When a second sweep in one deck failed, ngspice kept the first sweep's plot
+current, and the next meas read the first well's currents under the second
+well's name. Each sweep now writes its own vector names, and the wells
+measurement checks that every analysis made a plot of its own before it
+prints a figure.

@@ -12,8 +12,8 @@ XMp0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=5.2 as=5.2 pd=37
 * 15 units, 93.75 uA into the stage 1 reference (M1 = 36 x Mr1)
 XMp1 p1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 ps=69
 XMs1 ga1 enb p1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
-* 25 units, 156.25 uA into the stage 2 reference (M3 = 12 x Mr2)
-XMp2 p2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=100 nf=25 ad=15 as=15 pd=114 ps=114
+* 15 units, 93.75 uA into the stage 2 reference (M3 = 12 x Mr2, 1.13 mA)
+XMp2 p2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 ps=69
 XMs2 ga2 enb p2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
 * one unit each into the cascode gate diodes
 XMp3 p3 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,5 +60,44 @@ XMna1 preset en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 XMna2 preset tm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMna3 preset tm na vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMna4 na en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* well replica, biased whether or not the amplifier is enabled
+* A 1/36 copy of the stage 1 cascode and its references sits in a tub of its
+* own. Its well settles as slowly as pw1 after power-up, so it runs from iref
+* at all times and is settled long before en rises.
+* 15 units, the stage 1 reference current
+XMq0 gq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 ps=69
+* one unit, as for cas1
+XMq5 casq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Mc1, Mr1 and Mb1 again, so that casq and the replica drain match stage 1
+XMqc gq casq xqr pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMqr xqr gq vss pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMqb casq casq vss pwr sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* M1 and M2 at 1/36, two 5 um fingers each to stay in M1's model bin, M2's
+* drain on vdd as it is through Ld1
+XMq1 xq gq vss pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMq2 vdd casq xq pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+* Rfloat again, 30 kohm
+XRfq pwr dnwr vss sky130_fd_pr__res_high_po W=0.35 L=32.3
+* replica tub junctions, estimated p-well 12 x 8 um inside a 16 x 12 um deep n-well
+XDpwr pwr dnwr sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40
+XDsubr vss dnwr sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56
+
+* preset followers, one for each well
+* PMOS inputs reach down to the 20 mV replica well of the hot fast corner, and
+* their bodies sit on the tail to keep headroom at 1.62 V.
+* two units of tail, 12.5 uA, enough to absorb the enable edge on a well
+XMt1 t1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
+* long input pair for low offset
+XMa1 fa1 pwr t1 t1 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
+XMb1f vpre1 vpre1 t1 t1 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
+* wide loads in weak inversion, so vpre can follow the replica down to 60 mV
+XMla1 fa1 fa1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3
+XMlb1 vpre1 fa1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3
+XMt2 t2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
+XMa2 fa2 pwr t2 t2 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
+XMb2f vpre2 vpre2 t2 t2 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
+XMla2 fa2 fa2 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3
+XMlb2 vpre2 fa2 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3
 
 .ends zinwa_bias

@@ -1,0 +1,38 @@
+* Forced-well current sweeps
+
+* The bench forces each p-well (xdut.pw1, xdut.pw2) from Vforce1 and Vforce2
+* through Rforce1 and Rforce2, which read 1e15 ohm while a well is free.
+.control
+optran 1 1 1 0 10u 0
+
+* sweep the input stage well with the other one free
+alter rforce1 = 1
+alter rforce2 = 1e15
+dc vforce1 0 0.7 0.01
+* Current into the well network, in nA, positive where leakage wins
+let current1 = -i(vforce1) * 1e9
+meas dc pw1_na_at_0mv find current1 at=0
+meas dc pw1_na_at_100mv find current1 at=0.1
+meas dc pw1_na_at_200mv find current1 at=0.2
+meas dc pw1_na_at_300mv find current1 at=0.3
+meas dc pw1_na_at_400mv find current1 at=0.4
+meas dc pw1_na_at_500mv find current1 at=0.5
+meas dc pw1_na_at_600mv find current1 at=0.6
+meas dc pw1_na_at_700mv find current1 at=0.7
+
+* sweep the second stage well
+alter rforce1 = 1e15
+alter rforce2 = 1
+
+* A new name for each sweep, so that a failed sweep cannot reuse the first one
+dc vforce2 0 0.7 0.01
+let current2 = -i(vforce2) * 1e9
+meas dc pw2_na_at_0mv find current2 at=0
+meas dc pw2_na_at_100mv find current2 at=0.1
+meas dc pw2_na_at_200mv find current2 at=0.2
+meas dc pw2_na_at_300mv find current2 at=0.3
+meas dc pw2_na_at_400mv find current2 at=0.4
+meas dc pw2_na_at_500mv find current2 at=0.5
+meas dc pw2_na_at_600mv find current2 at=0.6
+meas dc pw2_na_at_700mv find current2 at=0.7
+.endc

@@ -1,0 +1,44 @@
+ZINWA well potentials, gmin check and preset gain shift
+
+.include ../spice/zinwa_lna.spice
+.include welldiodes_rs.spice
+
+* board supply feed
+Vsupply board 0 {vdd}
+Lfeed board feed 1n
+Rfeed feed vdd 0.5
+
+* reference sink, enable held high for the .op and rising at 0.5 us in the transient
+Iref iref 0 50u
+Ven enpin enstep pwl(0 0 0.5u 0 0.5001u {vdd})
+Vhold enstep 0 {vdd}
+Ren enpin en 1k
+
+* ports
+V1 e1 0 dc 0 ac 1
+R1 e1 rf_in 50
+R2 rf_out 0 50
+
+Xdut rf_in rf_out en iref vdd 0 zinwa_lna
+
+* well forcing paths
+* Each p-well is forced through 1 H, which is open at 2.4 GHz, because a source
+* on a well would also ground it at RF. The series resistor is switched between
+* 1 ohm (forced) and 1e15 ohm (free) by alter.
+Vforce1 force1 0 0
+Lforce1 force1 choke1 1
+Rforce1 choke1 xdut.pw1 1e15
+Vforce2 force2 0 0
+Lforce2 force2 choke2 1
+Rforce2 choke2 xdut.pw2 1e15
+
+.control
+set num_threads=1
+* Each well pair carries 13 junctions: M1 or M3, M2 or M4, Mc, Mr and Mb with
+* two each, the start-up switch and pw2dn on the p-well, and ps2dn on the deep
+* n-well.
+set junctions = 13
+.endc
+
+.include measure_wells.spice
+.end

@@ -1,0 +1,35 @@
+ZINWA forced-well current sweeps
+
+.include ../spice/zinwa_lna.spice
+.include welldiodes_rs.spice
+
+* board supply feed
+Vsupply board 0 {vdd}
+Lfeed board feed 1n
+Rfeed feed vdd 0.5
+
+* reference sink and enable
+Iref iref 0 50u
+Ven enpin 0 {vdd}
+Ren enpin en 1k
+
+* ports
+R1 rf_in 0 50
+R2 rf_out 0 50
+
+Xdut rf_in rf_out en iref vdd 0 zinwa_lna
+
+* well forcing paths, switched by the measurement
+Vforce1 force1 0 0
+Lforce1 force1 choke1 1
+Rforce1 choke1 xdut.pw1 1e15
+Vforce2 force2 0 0
+Lforce2 force2 choke2 1
+Rforce2 choke2 xdut.pw2 1e15
+
+.control
+set num_threads=1
+.endc
+
+.include measure_wellsweep.spice
+.end

@@ -1,0 +1,18 @@
+Dividers without an AC run
+
+Vsupply board 0 dc 1.8 ac 1
+
+* floating copy, 450 ohm into 50 ohm
+Rfloating board rf_out 450
+R2 rf_out 0 50
+
+* tied copy, 50 ohm into 50 ohm
+Rtied board conv_out 50
+Rconv_out conv_out 0 50
+
+.control
+op
+.endc
+
+.include ../../../benches/measure_isolation.spice
+.end

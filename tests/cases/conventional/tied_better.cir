@@ -1,0 +1,19 @@
+Dividers with the floating copy coupling more
+
+Vsupply board 0 dc 1.8 ac 1
+
+* floating copy, 50 ohm into 50 ohm
+Rfloating board rf_out 50
+R2 rf_out 0 50
+
+* tied copy, 450 ohm into 50 ohm
+Rtied board conv_out 450
+Rconv_out conv_out 0 50
+
+.control
+op
+ac lin 5 2.42e9 2.46e9
+.endc
+
+.include ../../../benches/measure_isolation.spice
+.end

@@ -1,0 +1,16 @@
+Damped ring stopped before the late window
+
+* supply ringing from the 10 ns kick
+Bring vdd 0 v = 1.8 + u(time - 10n)*5m*exp(-(time - 10n)/10n)*sin(2*pi*1e9*(time - 10n))
+Rload vdd 0 1k
+
+* kick of the bench, taken by the ideal source
+Ikick 0 vdd pulse(0 1m 10n 100p 100p 1n 1)
+
+.control
+* hold the step to 5 ps
+tran 5p 40n 0 5p
+.endc
+
+.include ../../../benches/measure_ringdown.spice
+.end

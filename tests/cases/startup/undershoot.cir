@@ -1,0 +1,27 @@
+Bias currents with late undershoots
+
+* coils that carry the stage currents
+.subckt coil a b
+L1 a b 1n
+.ends coil
+
+.subckt stages n1 n2
+Xld1 n1 0 coil
+Xld2 n2 0 coil
+.ends stages
+
+Xdut n1 n2 stages
+Vsupply board 0 1.8
+
+* last downward exits at 2.28, 2.48 and 2.98 us
+Istage1 0 n1 pwl(0 0 0.5u 0 1u 0.9m 1.5u 1m 1.8u 0.95m 2.6u 1m)
+Istage2 0 n2 pwl(0 0 0.5u 0 1u 1.8m 1.5u 2m 2u 1.9m 2.8u 2m)
+Isupply board 0 pwl(0 0 0.5u 0 1u 4.5m 1.5u 5m 2.5u 4.75m 3.3u 5m)
+
+.control
+set num_threads=1
+tran 2n 20.5u 0 20n
+.endc
+
+.include ../../../benches/measure_settle.spice
+.end

@@ -1,0 +1,27 @@
+Zero stage current
+
+* coils that carry the stage currents
+.subckt coil a b
+L1 a b 1n
+.ends coil
+
+.subckt stages n1 n2
+Xld1 n1 0 coil
+Xld2 n2 0 coil
+.ends stages
+
+Xdut n1 n2 stages
+Vsupply board 0 1.8
+
+* stage 2 never draws, so it has no band
+Bstage1 0 n1 I=time > 0.5e-6 ? 3e-3*(1 - exp(-(time - 0.5e-6)/0.3e-6)) : 0
+Istage2 0 n2 0
+Bsupply board 0 I=time > 0.5e-6 ? 5e-3*(1 - exp(-(time - 0.5e-6)/0.3e-6)) : 0
+
+.control
+set num_threads=1
+tran 2n 20.5u 0 20n
+.endc
+
+.include ../../../benches/measure_settle.spice
+.end

@@ -1,6 +1,6 @@
 # ZINWA
 
-ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its supply with a digital baseband. It has two cascode stages of nfet_01v8, each in its own deep n-well tub. A res_high_po resistor joins each stage's p-well to its deep n-well and neither well is tied to a rail, so supply ripple no longer reaches the transistor bodies through the deep n-well junction. Impact ionisation in the common-gate devices lifts each p-well to a small forward body bias, and the bias mirror's reference devices sit in the same well, so the stage currents follow the well.
+ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its supply with a digital baseband. It has two cascode stages of nfet_01v8, each in its own deep n-well tub. A res_high_po resistor joins each stage's p-well to its deep n-well and neither well is tied to a rail, so supply ripple no longer reaches the transistor bodies through the deep n-well junction (A Gm-Boosting Technique for Millimeter-Wave Low-Noise Amplifiers in 28-nm Triple-Well Bulk CMOS Using Floating Resistor in Body Biasing, Section II). Impact ionisation in the common-gate devices lifts each p-well to a small forward body bias, and the bias mirror's reference devices sit in the same well, so the stage currents follow the well.
 
 ```
             vdd (1 nH, 0.5 ohm from the board, 72 pF MIM on chip)
@@ -13,22 +13,51 @@ ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its 
              +--+------------------+                     +--+---------------+
                 | s1                                        |
                 Ls            zinwa_bias: PMOS mirror from iref, cascode references
-                |             in each well, gate filters, enable gating and timer
-               vss            zinwa_well (x2): Rfloat and start-up switch per well
+                |             in each well, gate filters, enable gating and timer,
+               vss            well replica and preset followers
+                              zinwa_well (x2): Rfloat and start-up switch per well
 ```
 
-## Status
+## Operation
 
-The whole amplifier is built as a first cut in transistors, except the replica that drives the well preset node. The figures below come from the schematic (spice/, simulated by `signoff run signoff/zinwa.toml`). The model and the layout are not built yet. Every row that is not met or not built yet is listed in signoff/pending, which `make test` prints.
+Hold en low while the supply and iref come up. The well replica in zinwa_bias runs from iref whether or not en is high, and while en is low the start-up switches hold each p-well at the replica's well potential. When en rises the mirror outputs turn on, and about 1 us later (0.7 to 1.3 us over the corners) the enable timer opens the switches. Each well then starts within 70 mV of the potential at which it settles, so the gain does not drift after enable.
 
-| Row | Limit | Worst over the five corners (schematic) |
+The replica's own well settles as slowly as the amplifier's wells do, which takes tens of microseconds after power-up at the hot corners and longer at ff_cold. Allow that time between power-up and the first enable. With en low the amplifier draws the replica, follower and iref currents, about 0.3 mA.
+
+| Pin | Direction | Use |
 |---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 10.5 dB | 25.0 dB at ff_hot |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -11.0 dB at ss_cold |
-| S21 over 10 mismatch samples at tt | at least 10.5 dB | 26.9 dB |
-| Tone gain from enable, tt | at least 10.5 dB | 27.5 dB |
+| rf_in | input | 50 ohm RF input, AC coupled on chip |
+| rf_out | output | 50 ohm RF output, AC coupled on chip |
+| en | input | 1.8 V CMOS enable, high to amplify |
+| iref | input | Sinks a 50 uA reference current to vss |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
 
-The full table of the last run, with the corner of each figure, is written to spec/table.md.
+## Results
+
+The figures come from the schematic (spice/, with estimated wire loads and well junctions) in `signoff run signoff/zinwa.toml`, at the five corners of the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). The run writes the full table, with the corner of each figure, to spec/table.md.
+
+| Row | Limit | Worst (schematic) | Corner |
+|---|---|---|---|
+| S21, 2.40 to 2.48 GHz | at least 10.5 dB | 15.9 dB (18.7 dB at tt) | ff_hot |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -14.4 dB | ss_hot |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 3.27 dB (2.75 dB at tt) | ff_hot |
+| S21 less the VDD-to-output transfer | at least 25 dB | 42.7 dB | ff_hot |
+| Stability factor mu, 0.01 to 20 GHz | at least 1 | 1.0000006 at 10 MHz | ff_cold |
+| S21, 10 mismatch samples | at least 10.5 dB | 18.1 dB | tt |
+| Bias settling after enable | at most 5 us | 1.37 us | ss_hot |
+| Supply current | at most 6.5 mA | 4.73 mA | tt |
+| S21 shift, preset against .op wells | at most 0.5 dB | 0.14 dB | ff_cold |
+| gmin ratio of the well .op | at most 0.1 | 0.0010 | ff_cold |
+| Tone gain from enable, tt | at least 10.5 dB | 18.9 dB | tt |
+| Tone gain from enable | at least 10.5 dB | 16.2 dB | ff_hot |
+| Supply kick ring-down (own row) | at most 0.01 | 6.8e-5 | ff_cold |
+| Well move at a tenth of gmin (own row) | at most 1 mV | 0.16 mV | ff_cold |
+| Forced against free S21 (own row) | at most 0.05 dB | 5e-5 dB | ff_cold |
+| Isolation against conventional ties (stretch) | at least 6 dB | 0.41 dB, not met | ss_hot |
+| Model S21 against the transistors | at most 0.5 dB | not built | |
+
+The settled p-well potentials span 0.02 V (ff_hot) to 0.60 V (ss_cold), with 0.45 V at tt. A two-tone run at tt on the transistors gives an input intercept of -14.7 dBm (runs/two_tone.md). The Verilog-A model and the drawn core are not built yet, and every open item is listed in signoff/pending.
 
 ## Cells
 
@@ -38,18 +67,19 @@ The full table of the last run, with the corner of each figure, is written to sp
 | zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 | The future drawn core |
 | zinwa_input | g s d cas pw vss | Inductively degenerated cascode M1, M2 |
 | zinwa_gain | g d cas pw vss | Tuned-load cascode M3, M4 |
-| zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer |
+| zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
 | zinwa_well | pw dnw vpre preset vss | Rfloat and the start-up switch |
 | zinwa_welldiodes | pw1 dnw1 pw2 dnw2 vss | Kit pw2dn and ps2dn junctions from estimated well areas |
 | zinwa_coil | a b | Lumped coil with Q = 12 at 2.44 GHz |
-
-iref must sink 50 uA to vss. en is a 1.8 V CMOS input.
 
 ## Set-up and use
 
 The project needs ngspice 45, tclsh, make and `signoff`, the sign-off command, which must be on your PATH. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ```
-make          # typical-corner characterisation (S-parameters and tone gain)
+make          # typical-corner figures of every bench
 make test     # measurement tests, signoff run on every configuration, open items
+make records  # forced-well sweeps, two-tone intercept and the 1.98 V hot crossing, into runs/
 ```
+
+Each bench is a plain ngspice deck in benches/ that includes its measurement from a benches/measure_*.spice file, and tests/ runs the same measurement files on small circuits whose answers are known.
