@@ -73,7 +73,7 @@ XMq5 casq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMqc gq casq xqr pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 XMqr xqr gq vss pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 XMqb casq casq vss pwr sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* M1 and M2 at 1/36, two 5 um fingers each to stay in M1's model bin, M2's
+* M1 at 1/36 and M2 at 1/18, two 5 um fingers each to stay in their model bin, M2's
 * drain on vdd as it is through Ld1
 XMq1 xq gq vss pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 XMq2 vdd casq xq pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
@@ -84,7 +84,7 @@ XDpwr pwr dnwr sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40
 XDsubr vss dnwr sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56
 
 * preset followers, one for each well
-* PMOS inputs reach down to the 20 mV replica well of the hot fast corner, and
+* PMOS inputs work with the replica well near 0 V at the hot fast corner, and
 * their bodies sit on the tail to keep headroom at 1.62 V.
 * two units of tail, 12.5 uA, enough to absorb the enable edge on a well
 XMt1 t1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
