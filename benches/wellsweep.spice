@@ -19,13 +19,7 @@ R2 rf_out 0 50
 
 Xdut rf_in rf_out en iref vdd 0 zinwa_lna
 
-* well forcing paths, switched by the measurement
-Vforce1 force1 0 0
-Lforce1 force1 choke1 1
-Rforce1 choke1 xdut.pw1 1e15
-Vforce2 force2 0 0
-Lforce2 force2 choke2 1
-Rforce2 choke2 xdut.pw2 1e15
+.include well_forcing.spice
 
 .control
 set num_threads=1

@@ -4,7 +4,6 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
     deck-test-[pid]]
 file delete -force $scratch
