@@ -2,10 +2,35 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := sparam noise supply stability wells startup function
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all characterise test test-benches signoff pending records clean
+.PHONY: all layout extract welldiodes characterise test test-benches signoff pending records clean
 
-all: characterise
+all: layout extract characterise
+
+# Draw the core, and size its well junctions from the drawing
+layout: build/layout/zinwa_core.gds build/layout/zinwa_welldiodes.spice
+
+build/layout/zinwa_core.gds: layout/zinwa_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/zinwa_core.tcl < /dev/null > magic.log 2>&1
+	@grep 'zinwa_core: DRC count' build/layout/magic.log
+	@test -s $@ || { echo "layout: no GDS, see build/layout/magic.log" >&2; exit 1; }
+
+build/layout/zinwa_welldiodes.spice: build/layout/zinwa_core.gds scripts/welldiodes.tcl
+	cd build/layout && WELLDIODES=zinwa_welldiodes.spice $(MAGIC) ../../scripts/welldiodes.tcl \
+	    < /dev/null > welldiodes.log 2>&1
+	@grep '^welldiodes:' build/layout/welldiodes.log
+	@test -s $@ || { echo "layout: no well junctions, see build/layout/welldiodes.log" >&2; exit 1; }
+
+# Copy the drawn well junctions into the schematic cell after a layout change
+welldiodes: build/layout/zinwa_welldiodes.spice
+	cp $< spice/zinwa_welldiodes.spice
+
+# Extract the drawn core with signoff's match
+extract: layout
+	signoff extract signoff/zinwa_core.toml
 
 # Run the typical-corner characterisation
 characterise:
@@ -14,12 +39,12 @@ characterise:
 	done
 
 # Run the measurement tests, then the sign-off, then print what is open
-test: test-benches signoff pending
+test: layout test-benches signoff pending
 
 test-benches:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

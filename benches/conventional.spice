@@ -47,8 +47,8 @@ altermod @xconv.xwells.xdpw1:diodeint[rs]=0
 altermod @xconv.xwells.xdpw2:diodeint[rs]=0
 altermod @xconv.xwells.xdsub1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
 altermod @xconv.xwells.xdsub2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
-altermod @xconv.xcore.xbias.xdpwr:diodeint[rs]=0
-altermod @xconv.xcore.xbias.xdsubr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
+altermod @xconv.xwells.xdpwq:diodeint[rs]=0
+altermod @xconv.xwells.xdsubq:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
 .endc
 
 .control

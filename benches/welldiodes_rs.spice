@@ -8,6 +8,6 @@ altermod @xdut.xwells.xdpw1:diodeint[rs]=0
 altermod @xdut.xwells.xdpw2:diodeint[rs]=0
 altermod @xdut.xwells.xdsub1:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
 altermod @xdut.xwells.xdsub2:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
-altermod @xdut.xcore.xbias.xdpwr:diodeint[rs]=0
-altermod @xdut.xcore.xbias.xdsubr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
+altermod @xdut.xwells.xdpwq:diodeint[rs]=0
+altermod @xdut.xwells.xdsubq:sky130_fd_pr__model__parasitic__diode_ps2dn_diode[rs]=0
 .endc

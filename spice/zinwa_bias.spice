@@ -1,6 +1,6 @@
 * ZINWA bias, enable and well preset
 
-.subckt zinwa_bias iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 preset vpre1 vpre2
+.subckt zinwa_bias iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2
 
 * enable inverter
 XMinp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,8 +51,12 @@ XCc1 cas1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCc2 cas2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * enable timer, 360 kohm and 4 pF to half supply in about 1 us
+* The resistor is drawn as 18 segments of 21.55 um, the capacitor as four units.
 XRt en tm vss sky130_fd_pr__res_high_po W=0.35 L=388
-XCt tm vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44
+XCt1 tm vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCt2 tm vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCt3 tm vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCt4 tm vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMtr tm enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset = not (en and tm)
@@ -70,18 +74,15 @@ XMq0 gq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 
 * one unit, as for cas1
 XMq5 casq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Mc1, Mr1 and Mb1 again, so that casq and the replica drain match stage 1
-XMqc gq casq xqr pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
-XMqr xqr gq vss pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
-XMqb casq casq vss pwr sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMqc gq casq xqr pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMqr xqr gq vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMqb casq casq vss pwq sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * M1 at 1/36 and M2 at 1/18, two 5 um fingers each to stay in their model bin, M2's
 * drain on vdd as it is through Ld1
-XMq1 xq gq vss pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
-XMq2 vdd casq xq pwr sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMq1 xq gq vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMq2 vdd casq xq pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 * Rfloat again, 30 kohm
-XRfq pwr dnwr vss sky130_fd_pr__res_high_po W=0.35 L=32.3
-* replica tub junctions, estimated p-well 12 x 8 um inside a 16 x 12 um deep n-well
-XDpwr pwr dnwr sky130_fd_pr__model__parasitic__diode_pw2dn area=96 perim=40
-XDsubr vss dnwr sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56
+XRfq pwq dnwq vss sky130_fd_pr__res_high_po W=0.35 L=32.3
 
 * preset followers, one for each well
 * PMOS inputs work with the replica well near 0 V at the hot fast corner, and
@@ -89,13 +90,13 @@ XDsubr vss dnwr sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56
 * two units of tail, 12.5 uA, enough to absorb the enable edge on a well
 XMt1 t1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
 * long input pair for low offset
-XMa1 fa1 pwr t1 t1 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
+XMa1 fa1 pwq t1 t1 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
 XMb1f vpre1 vpre1 t1 t1 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
 * wide loads in weak inversion, so vpre can follow the replica down to 60 mV
 XMla1 fa1 fa1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3
 XMlb1 vpre1 fa1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3
 XMt2 t2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
-XMa2 fa2 pwr t2 t2 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
+XMa2 fa2 pwq t2 t2 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
 XMb2f vpre2 vpre2 t2 t2 sky130_fd_pr__pfet_01v8 L=1 W=4 nf=2 ad=0.6 as=1.16 pd=5.2 ps=8.6
 XMla2 fa2 fa2 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3
 XMlb2 vpre2 fa2 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=9.2 ps=18.3

@@ -6,7 +6,4 @@ XM3 x g vss pw sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=34.8 as=34.8 pd=133
 * common gate
 XM4 d cas x pw sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=34.8 as=34.8 pd=133.9 ps=133.9
 
-* wire load estimates
-Cwg g vss 10f
-Cwd d vss 20f
 .ends zinwa_gain

@@ -8,7 +8,4 @@ XM2 d cas x pw sky130_fd_pr__nfet_01v8 L=0.15 W=180 nf=36 ad=52.2 as=52.2 pd=200
 * gate-source MIM, 0.2 pF, brings Lg down to about 8 nH so that its loss stays small
 XCex g s sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* wire load estimates
-Cwg g vss 15f
-Cwd d vss 20f
 .ends zinwa_input

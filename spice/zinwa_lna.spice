@@ -5,12 +5,12 @@
 .include zinwa_core.spice
 
 .subckt zinwa_lna rf_in rf_out en iref vdd vss
-Xcore g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 zinwa_core
-Xwells pw1 dnw1 pw2 dnw2 vss zinwa_welldiodes
+Xcore g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq zinwa_core
+Xwells pw1 dnw1 pw2 dnw2 pwq dnwq vss zinwa_welldiodes
 
 * input match
 XCin rf_in a sky130_fd_pr__cap_mim_m3_1 W=54 L=54
-Xlg a g1 zinwa_coil l=6.8n
+Xlg a g1 zinwa_coil l=5.3n
 Xls s1 vss zinwa_coil l=1n
 
 * stage 1 tank, tuned to vdd
@@ -24,6 +24,10 @@ XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 Xld2 vdd d2 zinwa_coil l=4n
 XCt2 d2 vdd sky130_fd_pr__cap_mim_m3_1 W=15 L=15
 XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 W=17 L=17
+* output snubber, lossy above 10 GHz where the drawn drain to source
+* capacitance of M4 gives the output a negative resistance
+XRsn d2 sn vss sky130_fd_pr__res_high_po W=5.73 L=1.8
+XCsn sn vdd sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * supply decoupling, 60 pF undamped
 XCdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=90 L=90

@@ -1,0 +1,508 @@
+# ZINWA core layout
+
+# Coordinates are in Magic's internal units of 5 nm, so every edge stays on grid.
+proc um {value} { return [format %.3fum [expr {$value / 200.0}]] }
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc centred {layer x y w h} {
+    paint_rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] \
+        [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# Read the rectangles of a generated cell, by layer
+proc cell_rects {def} {
+    set rects [dict create]
+    set layer ""
+    set scale 2
+    set channel [open $def.mag]
+    foreach line [split [read $channel] \n] {
+        regexp {^magscale (\d+) (\d+)} $line -> numerator denominator
+        if {[info exists denominator]} { set scale [expr {2 * $numerator / $denominator}] }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict set rects bbox [list [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}]]
+        }
+    }
+    close $channel
+    return $rects
+}
+
+# Place a kit device with its lower left corner at x, y
+proc generate {name kind x y parameters} {
+    set p [sky130::${kind}_defaults]
+    foreach {key value} $parameters { dict set p $key $value }
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$kind $name {*}$p
+    set def [instance list celldef $name]
+    writeall force $def
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+
+    # shift cell coordinates to the placement
+    set rects [cell_rects $def]
+    set xs {}
+    set ys {}
+    dict for {layer list} $rects {
+        if {$layer eq "checkpaint"} continue
+        if {[dict exists $rects bbox] && $layer ne "bbox"} continue
+        foreach r $list { lappend xs [lindex $r 0] [lindex $r 2]; lappend ys [lindex $r 1] [lindex $r 3] }
+    }
+    set dx [expr {$bx1 - [tcl::mathfunc::min {*}$xs]}]
+    set dy [expr {$by1 - [tcl::mathfunc::min {*}$ys]}]
+    set placed [dict create]
+    dict for {layer list} $rects {
+        foreach r $list {
+            lassign $r x1 y1 x2 y2
+            dict lappend placed $layer [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+                [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        }
+    }
+    return [list $placed $bx1 $by1 $bx2 $by2]
+}
+
+# Via stacks, centred at x, y
+proc via1 {x y} {
+    centred metal1 $x $y 52 64
+    centred metal2 $x $y 52 64
+    centred via1 $x $y 52 52
+}
+proc via2 {x y} {
+    centred metal2 $x $y 74 74
+    centred metal3 $x $y 66 66
+    centred via2 $x $y 56 56
+}
+proc via3 {x y} {
+    centred metal3 $x $y 76 76
+    centred metal4 $x $y 66 66
+    centred via3 $x $y 64 64
+}
+
+# Pins, as net name and point on metal2 or metal3, collected by row
+set pins [dict create]
+proc pin {row net x y layer} {
+    global pins
+    if {$layer eq "metal1"} {
+        via1 $x $y
+        centred metal2 $x $y 74 74
+    }
+    if {$layer ne "metal3"} { via2 $x $y }
+    dict lappend pins $row [list $net $x $y]
+}
+
+# MOS device with its fingers strapped
+# Alternate diffusion stripes join on two metal2 bars, the gate contacts on
+# metal1 bars above and below, joined on the left. The pins are the gate bar
+# (top), source bar (left end) and drain bar (right end).
+proc mos {row name kind x y w l nf gate drain source} {
+    set rows [generate $name $kind $x $y [list w $w l $l nf $nf guard 0 \
+        viasrc 100 viadrn 100 viagate 100]]
+    lassign $rows rects bx1 by1 bx2 by2
+    set contacts [expr {[string match *nfet* $kind] ? "ndiffc" : "pdiffc"}]
+    set stripes [lsort -real -index 0 [lmap r [dict get $rects $contacts] {
+        lassign $r x1 y1 x2 y2
+        list [expr {($x1 + $x2) / 2}] $y1 $y2
+    }]]
+    lassign [lindex $stripes 0] first low high
+    set middle [expr {($low + $high) / 2}]
+
+    # gate bars over the contact rows
+    set top {}
+    set bottom {}
+    foreach r [dict get $rects polycont] {
+        lassign $r x1 y1 x2 y2
+        if {$y1 > $middle} { lappend top $r } else { lappend bottom $r }
+    }
+    set left [expr {$first - 26 - 28 - 46}]
+    set bars {}
+    foreach group [list $top $bottom] {
+        if {![llength $group]} continue
+        set x1 [tcl::mathfunc::min {*}[lmap r $group {lindex $r 0}]]
+        set x2 [tcl::mathfunc::max {*}[lmap r $group {lindex $r 2}]]
+        lassign [lindex $group 0] -> y1 -> y2
+        paint_rect metal1 $left [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
+        lappend bars [expr {$y1 - 6}] [expr {$y2 + 6}]
+    }
+    paint_rect metal1 $left [tcl::mathfunc::min {*}$bars] [expr {$left + 46}] \
+        [tcl::mathfunc::max {*}$bars]
+
+    # source and drain bars
+    set count [llength $stripes]
+    if {$count == 2} {
+        set ydrain $middle
+        set ysource $middle
+    } else {
+        set ydrain [expr {$middle + ($high - $low) / 4}]
+        set ysource [expr {$middle - ($high - $low) / 4}]
+    }
+    set sources {}
+    set drains {}
+    foreach s $stripes index [lsearch -all $stripes *] {
+        set xc [lindex $s 0]
+        if {$index % 2 == 0} {
+            via1 $xc $ysource
+            lappend sources $xc
+        } else {
+            via1 $xc $ydrain
+            lappend drains $xc
+        }
+    }
+    set sleft [expr {[lindex $sources 0] - 200}]
+    set dright [expr {[lindex $stripes end 0] + 200}]
+    paint_rect metal2 $sleft [expr {$ysource - 32}] [expr {[lindex $sources end] + 26}] \
+        [expr {$ysource + 32}]
+    paint_rect metal2 [expr {[lindex $drains 0] - 26}] [expr {$ydrain - 32}] $dright \
+        [expr {$ydrain + 32}]
+
+    # pins
+    set gtop [tcl::mathfunc::max {*}$bars]
+    set xg [expr {($first + [lindex $stripes end 0]) / 2}]
+    paint_rect metal1 [expr {$xg - 26}] [expr {$gtop - 10}] [expr {$xg + 26}] [expr {$gtop + 90}]
+    pin $row $gate $xg [expr {$gtop + 60}] metal1
+    pin $row $source [expr {$sleft + 37}] $ysource metal2
+    pin $row $drain [expr {$dright - 37}] $ydrain metal2
+    return [list [expr {$sleft - 10}] $by1 [expr {$dright + 10}] [expr {$gtop + 100}]]
+}
+
+# res_high_po segment, drawn upright
+proc resistor {row name x y l top bottom} {
+    lassign [generate $name sky130_fd_pr__res_high_po_0p35 $x $y [list l $l guard 0]] \
+        rects bx1 by1 bx2 by2
+    set pads [lsort -integer -index 1 [dict get $rects viali]]
+    lassign [lindex $pads 0] x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    set ylow [expr {($y1 + $y2) / 2}]
+    lassign [lindex $pads end] x1 y1 x2 y2
+    set yhigh [expr {($y1 + $y2) / 2}]
+    if {$top ne ""} { pin $row $top $xc $yhigh metal1 }
+    if {$bottom ne ""} {
+        paint_rect metal1 [expr {$xc - 25}] [expr {$ylow - 25}] [expr {$xc + 185}] [expr {$ylow + 25}]
+        pin $row $bottom [expr {$xc + 160}] $ylow metal1
+    }
+    return [list $xc $ylow $yhigh $bx2 $by2]
+}
+
+# MIM capacitor, top plate first as the kit's subcircuit has it
+# Both plates leave on metal4, because metal3 must stay 1.34 um from the
+# capacitor. The bottom plate uses the kit's own strip on the right.
+proc mim {row name x y w top bottom} {
+    lassign [generate $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $w l $w]] \
+        rects bx1 by1 bx2 by2
+    set plates [dict get $rects mimcapcontact]
+    set ytop [tcl::mathfunc::max {*}[lmap r $plates {lindex $r 3}]]
+    set xleft [tcl::mathfunc::min {*}[lmap r $plates {lindex $r 0}]]
+    set edge [tcl::mathfunc::max {*}[lmap r [dict get $rects metal3] {lindex $r 3}]]
+    set strip [lindex [lsort -integer -index 2 [dict get $rects metal4]] end]
+    set landing [expr {$edge + 400}]
+    set xt [expr {$xleft + 300}]
+    paint_rect metal4 [expr {$xt - 40}] [expr {$ytop - 100}] [expr {$xt + 40}] [expr {$landing + 40}]
+    via3 $xt $landing
+    pin $row $top $xt $landing metal3
+    lassign $strip sx1 sy1 sx2 sy2
+    set xb [expr {($sx1 + $sx2) / 2}]
+    paint_rect metal4 [expr {$xb - 40}] $sy2 [expr {$xb + 40}] [expr {$landing + 40}]
+    via3 $xb $landing
+    pin $row $bottom $xb $landing metal3
+    return [list $bx2 [expr {$landing + 100}]]
+}
+
+# Channel above a row, one metal2 track for each net, joined to the pins on metal3
+set tracks [dict create]
+proc channel {row base order} {
+    global pins tracks
+    set index 0
+    foreach net $order {
+        set y [expr {$base + 120 * $index}]
+        set xs {}
+        foreach p [dict get $pins $row] {
+            lassign $p name x py
+            if {$name ne $net} continue
+            paint_rect metal3 [expr {$x - 33}] $py [expr {$x + 33}] $y
+            via2 $x $y
+            lappend xs $x
+        }
+        if {![llength $xs]} { error "net $net has no pin in row $row" }
+        dict lappend tracks $net [list $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        incr index
+    }
+    foreach p [dict get $pins $row] {
+        if {[lindex $p 0] ni $order} { error "pin of [lindex $p 0] in row $row has no track" }
+    }
+    return [expr {$base + 120 * $index}]
+}
+
+# Spine of metal3 trunks on the right, one for each net that spans channels
+proc spine {x0 ports probes} {
+    global tracks
+    set column 0
+    dict for {net list} $tracks {
+        set port [expr {$net in $ports || $net in $probes}]
+        if {[llength $list] == 1} {
+            # A net within one channel stays there, and a port is labelled on
+            # its track, so the RF drains run no long wires beside the gates.
+            lassign [lindex $list 0] y x1 x2
+            paint_rect metal2 [expr {$x1 - 37}] [expr {$y - 37}] [expr {$x2 + 37}] [expr {$y + 37}]
+            if {$port} {
+                box [um [expr {$x1 - 37}]] [um [expr {$y - 37}]] [um [expr {$x1 + 37}]] [um [expr {$y + 37}]]
+                label $net c metal2
+                if {$net in $ports} { port make }
+            }
+            continue
+        }
+        set x [expr {$x0 + 140 * $column}]
+        set ys {}
+        foreach t $list {
+            lassign $t y x1 x2
+            paint_rect metal2 [expr {$x1 - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
+            via2 $x $y
+            lappend ys $y
+        }
+        paint_rect metal3 [expr {$x - 33}] [tcl::mathfunc::min {*}$ys] [expr {$x + 33}] \
+            [expr {max([tcl::mathfunc::max {*}$ys], [lindex $ys 0] + 400)}]
+        if {$port} {
+            set y [lindex $ys 0]
+            box [um [expr {$x - 33}]] [um [expr {$y - 33}]] [um [expr {$x + 33}]] [um [expr {$y + 33}]]
+            label $net c metal3
+            if {$net in $ports} { port make }
+        }
+        incr column
+    }
+}
+
+# Deep n-well tub with its n-well ring and p-well taps
+proc tub {row x1 y1 x2 y2 pw dnw} {
+    paint_rect dnwell $x1 $y1 $x2 $y2
+    paint_rect nwell [expr {$x1 - 80}] [expr {$y1 - 80}] [expr {$x2 + 80}] [expr {$y1 + 320}]
+    paint_rect nwell [expr {$x1 - 80}] [expr {$y2 - 320}] [expr {$x2 + 80}] [expr {$y2 + 80}]
+    paint_rect nwell [expr {$x1 - 80}] [expr {$y1 - 80}] [expr {$x1 + 320}] [expr {$y2 + 80}]
+    paint_rect nwell [expr {$x2 - 320}] [expr {$y1 - 80}] [expr {$x2 + 80}] [expr {$y2 + 80}]
+    paint_rect pwell [expr {$x1 + 320}] [expr {$y1 + 320}] [expr {$x2 - 320}] [expr {$y2 - 320}]
+
+    # n-well tap along the top of the ring
+    set yn [expr {$y2 - 120}]
+    paint_rect nsd [expr {$x1 + 200}] [expr {$yn - 50}] [expr {$x2 - 200}] [expr {$yn + 50}]
+    paint_rect locali [expr {$x1 + 214}] [expr {$yn - 17}] [expr {$x2 - 214}] [expr {$yn + 17}]
+    paint_rect nsc [expr {$x1 + 230}] [expr {$yn - 17}] [expr {$x2 - 230}] [expr {$yn + 17}]
+    paint_rect viali [expr {$x1 + 230}] [expr {$yn - 17}] [expr {$x2 - 230}] [expr {$yn + 17}]
+    paint_rect metal1 [expr {$x1 + 224}] [expr {$yn - 29}] [expr {$x2 - 224}] [expr {$yn + 29}]
+    pin $row $dnw [expr {$x2 - 400}] $yn metal1
+
+    # p-well tap along the bottom, inside the ring
+    set yp [expr {$y1 + 480}]
+    paint_rect psd [expr {$x1 + 400}] [expr {$yp - 50}] [expr {$x2 - 400}] [expr {$yp + 50}]
+    paint_rect locali [expr {$x1 + 414}] [expr {$yp - 17}] [expr {$x2 - 414}] [expr {$yp + 17}]
+    paint_rect psc [expr {$x1 + 430}] [expr {$yp - 17}] [expr {$x2 - 430}] [expr {$yp + 17}]
+    paint_rect viali [expr {$x1 + 430}] [expr {$yp - 17}] [expr {$x2 - 430}] [expr {$yp + 17}]
+    paint_rect metal1 [expr {$x1 + 424}] [expr {$yp - 29}] [expr {$x2 - 424}] [expr {$yp + 29}]
+    pin $row $pw [expr {$x2 - 570}] $yp metal1
+}
+
+# Substrate or n-well tap strip, tied to a net
+proc tap {row kind x1 x2 y net} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    paint_rect $diff $x1 [expr {$y - 50}] $x2 [expr {$y + 50}]
+    paint_rect locali [expr {$x1 + 14}] [expr {$y - 17}] [expr {$x2 - 14}] [expr {$y + 17}]
+    paint_rect $contact [expr {$x1 + 30}] [expr {$y - 17}] [expr {$x2 - 30}] [expr {$y + 17}]
+    paint_rect viali [expr {$x1 + 30}] [expr {$y - 17}] [expr {$x2 - 30}] [expr {$y + 17}]
+    paint_rect metal1 [expr {$x1 + 24}] [expr {$y - 29}] [expr {$x2 - 24}] [expr {$y + 29}]
+    pin $row $net [expr {$x2 - 60}] $y metal1
+}
+
+# Build the core
+load zinwa_core
+box 0 0 0 0
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+
+# Place a row of MOS devices from x, returning the right edge and the top
+proc mos_row {row x y devices} {
+    set top $y
+    foreach device $devices {
+        lassign [mos $row {*}[lreplace $device 2 3 [expr {$x + 200}] $y]] x1 y1 x2 y2
+        set x [expr {$x2 + 80}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $x $top]
+}
+
+# stage tubs: each reference beside the device that it mirrors
+set y0 0
+set tubs {
+    {1 pw1 dnw1 {
+        {M1 nfet 5 0.15 72 g1 x1 s1}
+        {Mr1 nfet 5 0.15 2 ga1 xr1 vss}
+        {Mc1 nfet 5 0.15 2 cas1 ga1 xr1}
+        {M2 nfet 5 0.15 36 cas1 d1 x1}
+        {Mb1 nfet 0.42 3 1 cas1 cas1 vss}}}
+    {2 pw2 dnw2 {
+        {M3 nfet 5 0.15 24 g2 x2 vss}
+        {Mr2 nfet 5 0.15 2 ga2 xr2 vss}
+        {Mc2 nfet 5 0.15 2 cas2 ga2 xr2}
+        {M4 nfet 5 0.15 24 cas2 d2 x2}
+        {Mb2 nfet 0.42 3 1 cas2 cas2 vss}}}
+    {q pwq dnwq {
+        {Mqr nfet 5 0.15 2 gq xqr vss}
+        {Mqc nfet 5 0.15 2 casq gq xqr}
+        {Mq1 nfet 5 0.15 2 gq xq vss}
+        {Mq2 nfet 5 0.15 2 casq vdd xq}
+        {Mqb nfet 0.42 3 1 casq casq vss}}}
+}
+set x 0
+set top0 0
+set boxes {}
+foreach tub $tubs {
+    lassign $tub suffix pw dnw devices
+    set devices [lmap d $devices {
+        lassign $d name kind w l nf g dr s
+        list $name [set $kind] 0 0 $w $l $nf $g $dr $s
+    }]
+    set inner [expr {$x + 500}]
+    lassign [mos_row 0 $inner [expr {$y0 + 800}] $devices] right top
+    set x2 [expr {$right + 800}]
+    set y2 [expr {$top + 500}]
+    tub 0 $x $y0 $x2 $y2 $pw $dnw
+    lappend boxes [list $pw $dnw $x $y0 $x2 $y2]
+    set top0 [expr {max($top0, $y2)}]
+    set x [expr {$x2 + 1400}]
+}
+set width $x
+
+# channel above the tubs
+set base [expr {$top0 + 400}]
+set ceiling [channel 0 $base {d1 x1 d2 x2 xr1 xr2 xqr xq s1 vss cas1 ga1 g1 cas2 vdd ga2 g2
+    gq casq pw1 dnw1 pw2 dnw2 pwq dnwq}]
+
+# substrate devices over a tap to vss
+set y1 [expr {$ceiling + 400}]
+lassign [mos_row 1 0 [expr {$y1 + 500}] [lmap d {
+    {Minn nfet 0.5 0.15 1 en enb vss}
+    {Md1 nfet 1 0.15 1 enb ga1 vss}
+    {Md2 nfet 1 0.15 1 enb ga2 vss}
+    {Md3 nfet 1 0.15 1 enb cas1 vss}
+    {Md4 nfet 1 0.15 1 enb cas2 vss}
+    {Mtr nfet 1 0.15 1 enb tm vss}
+    {Mna3 nfet 1 0.15 1 tm preset na}
+    {Mna4 nfet 1 0.15 1 en na vss}
+    {Mla1 nfet 4 2 2 fa1 fa1 vss}
+    {Mlb1 nfet 4 2 2 fa1 vpre1 vss}
+    {Mla2 nfet 4 2 2 fa2 fa2 vss}
+    {Mlb2 nfet 4 2 2 fa2 vpre2 vss}
+    {Msw1 nfet 2 0.15 1 preset pw1 vpre1}
+    {Msw2 nfet 2 0.15 1 preset pw2 vpre2}
+} {
+    lassign $d name kind w l nf g dr s
+    list $name [set $kind] 0 0 $w $l $nf $g $dr $s
+}]] right1 top1
+tap 1 p 200 [expr {$right1 + 600}] [expr {$y1 + 150}] vss
+set base [expr {$top1 + 400}]
+set ceiling [channel 1 $base {en enb vss ga1 ga2 cas1 cas2 tm preset na fa1 vpre1 fa2 vpre2 pw1 pw2}]
+
+# p-channel devices, in the vdd n-well and in one n-well for each follower tail
+set y2 [expr {$ceiling + 600}]
+lassign [mos_row 2 0 [expr {$y2 + 500}] [lmap d {
+    {Minp pfet 1 0.15 1 en enb vdd}
+    {Mp0 pfet 4 1 8 iref iref vdd}
+    {Mp1 pfet 4 1 15 iref p1 vdd}
+    {Ms1 pfet 4 0.15 2 enb ga1 p1}
+    {Mp2 pfet 4 1 15 iref p2 vdd}
+    {Ms2 pfet 4 0.15 2 enb ga2 p2}
+    {Mp3 pfet 4 1 1 iref p3 vdd}
+    {Ms3 pfet 1 0.15 1 enb cas1 p3}
+    {Mp4 pfet 4 1 1 iref p4 vdd}
+    {Ms4 pfet 1 0.15 1 enb cas2 p4}
+    {Mna1 pfet 1 0.15 1 en preset vdd}
+    {Mna2 pfet 1 0.15 1 tm preset vdd}
+    {Mq0 pfet 4 1 15 iref gq vdd}
+    {Mq5 pfet 4 1 1 iref casq vdd}
+    {Mt1 pfet 4 1 2 iref t1 vdd}
+    {Mt2 pfet 4 1 2 iref t2 vdd}
+} {
+    lassign $d name kind w l nf g dr s
+    list $name [set $kind] 0 0 $w $l $nf $g $dr $s
+}]] right2 top2
+paint_rect nwell -100 $y2 [expr {$right2 + 700}] [expr {$top2 - 60}]
+tap 2 n 200 [expr {$right2 + 600}] [expr {$y2 + 150}] vdd
+set x [expr {$right2 + 1200}]
+foreach {tail devices} {
+    t1 {{Ma1 pfet 2 1 2 pwq fa1 t1} {Mb1f pfet 2 1 2 vpre1 vpre1 t1}}
+    t2 {{Ma2 pfet 2 1 2 pwq fa2 t2} {Mb2f pfet 2 1 2 vpre2 vpre2 t2}}
+} {
+    set start $x
+    lassign [mos_row 2 [expr {$x + 200}] [expr {$y2 + 500}] [lmap d $devices {
+        lassign $d name kind w l nf g dr s
+        list $name [set $kind] 0 0 $w $l $nf $g $dr $s
+    }]] right top
+    paint_rect nwell $start $y2 [expr {$right + 600}] [expr {$top - 60}]
+    tap 2 n [expr {$start + 200}] [expr {$right + 500}] [expr {$y2 + 150}] $tail
+    set top2 [expr {max($top2, $top)}]
+    set x [expr {$right + 1100}]
+}
+set right2 $x
+set base [expr {$top2 + 400}]
+set ceiling [channel 2 $base {en enb vdd iref p1 ga1 p2 ga2 p3 cas1 p4 cas2 preset tm gq casq t1 t2 pwq fa1 vpre1 fa2 vpre2}]
+
+# resistors, with the enable timer as series segments
+set y3 [expr {$ceiling + 600}]
+set x 300
+set top3 $y3
+foreach {name l a b} {Rg1 21.5 ga1 g1 Rg2 21.5 ga2 g2 Rf1 32.3 pw1 dnw1 Rf2 32.3 pw2 dnw2 Rfq 32.3 pwq dnwq} {
+    lassign [resistor 3 $name $x $y3 $l $a $b] xc ylow yhigh bx2 by2
+    set x [expr {$bx2 + 500}]
+    set top3 [expr {max($top3, $by2)}]
+}
+set segments 18
+set previous {}
+for {set i 0} {$i < $segments} {incr i} {
+    set a [expr {$i == 0 ? "en" : ""}]
+    set b [expr {$i == $segments - 1 ? "tm" : ""}]
+    if {$i % 2} { lassign [list $b $a] a b }
+    lassign [resistor 3 Rt$i $x $y3 21.55 $a $b] xc ylow yhigh bx2 by2
+    if {$previous ne ""} {
+        lassign $previous pxc pylow pyhigh
+        set yj [expr {$i % 2 ? $ylow : $yhigh}]
+        paint_rect metal1 [expr {$pxc - 25}] [expr {$yj - 25}] [expr {$xc + 25}] [expr {$yj + 25}]
+    }
+    set previous [list $xc $ylow $yhigh]
+    set x [expr {$bx2 + 500}]
+    set top3 [expr {max($top3, $by2)}]
+}
+set base [expr {$top3 + 600}]
+set ceiling [channel 3 $base {ga1 g1 ga2 g2 pw1 dnw1 pw2 dnw2 pwq dnwq en tm}]
+
+# MIM capacitors
+set y4 [expr {$ceiling + 800}]
+set x 0
+set top4 $y4
+foreach {name w top bottom} {Cex 10 g1 s1 Cf1 30 ga1 vss Cf2 30 ga2 vss
+        Cc1 30 cas1 vss Cc2 30 cas2 vss Ct1 22 tm vss Ct2 22 tm vss Ct3 22 tm vss
+        Ct4 22 tm vss} {
+    lassign [mim 4 $name $x $y4 $w $top $bottom] bx2 edge
+    set x [expr {$bx2 + 600}]
+    set top4 [expr {max($top4, $edge)}]
+}
+set base [expr {$top4 + 400}]
+set ceiling [channel 4 $base {g1 s1 ga1 vss ga2 cas1 cas2 tm}]
+
+# trunks on the right, and the labelled ports
+set right 0
+foreach r [list $width $right1 $right2 $x] { set right [expr {max($right, $r)}] }
+spine [expr {$right + 1200}] {g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq} \
+    {preset vpre1 vpre2}
+
+# check and write
+select top cell
+drc check
+drc catchup
+set errors [drc list count total]
+puts "zinwa_core: DRC count $errors"
+save zinwa_core
+gds write zinwa_core.gds
+quit -noprompt
