@@ -92,3 +92,16 @@ current, and the next meas read the first well's currents under the second
 well's name. Each sweep now writes its own vector names, and the wells
 measurement checks that every analysis made a plot of its own before it
 prints a figure.
+
+The gmin rerun read rounding
+----------------------------
+
+A vector expanded into a variable with "$&" keeps six significant digits,
+about 1 uV on a well near 0.45 V. The gmin rerun compared its wells with such
+a copy of the first .op, so at tt it read 0.00027 mV, which was the rounding
+and not the well. The shift is now taken against the first .op plot's own
+vectors. On the schematic, `signoff sim signoff/zinwa.toml wells --corner
+tt,ff_cold --samples 0` now reads 1.6e-8 mV at tt and 0.16 mV at ff_cold, as
+before.
+Because so small a figure looks like a missing unit prefix to signoff, the wells
+bench lists gmin_shift_mv as printed in mV.

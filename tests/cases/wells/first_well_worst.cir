@@ -1,8 +1,9 @@
-* wells measurement, first well leaks least
+* wells measurement, first well leaks least and is preset farthest off
 .include toy_core.inc
 .include toy_lna.inc
 .include toy_bench.inc
 .param rleak1=1e11 rleak2=1e10
+.param preset1=0.5 preset2=0.45
 .control
 set junctions = 13
 .endc

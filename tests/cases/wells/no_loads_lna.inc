@@ -1,0 +1,26 @@
+* Stand-in for the amplifier without Rd1 and with a plain stage 2 load
+
+.subckt toy_lna rf_in rf_out en
+Xcore en pw1 dnw1 pw2 dnw2 vpre1 vpre2 toy_core
+Rleak1 pw1 rest {rleak1}
+Rleak2 pw2 rest {rleak2}
+Vrest rest 0 0.4
+Cwell1 pw1 0 2p
+Cwell2 pw2 0 2p
+Rfloat1 pw1 dnw1 30k
+Rfloat2 pw2 dnw2 30k
+Rin rf_in 0 50
+Bgain rf_out 0 v = 10 * (1 + v(pw1) - 0.4) * v(rf_in)
+
+* stage loads
+Vsupply vdd 0 1.8
+Xld1 vdd d1 toy_coil
+Rload2 vdd d2 100
+Istage1 d1 0 3m
+Istage2 d2 0 1.2m
+.ends toy_lna
+
+.subckt toy_coil a b
+L1 a mid 1n
+R1 mid b 10
+.ends toy_coil

@@ -54,8 +54,13 @@ The figures come from the schematic (spice/, with estimated wire loads and well 
 | Supply kick ring-down (own row) | at most 0.01 | 6.8e-5 | ff_cold |
 | Well move at a tenth of gmin (own row) | at most 1 mV | 0.16 mV | ff_cold |
 | Forced against free S21 (own row) | at most 0.05 dB | 5e-5 dB | ff_cold |
+| Released wells against the .op, 10 mismatch samples (own row) | at most 100 mV | 28.6 mV | tt |
+| Stage 1 current through Ld1 and Rd1, 10 mismatch samples (own row) | 2.801 to 3.423 mA | 2.93 to 3.31 mA | tt |
+| Stage 2 current through Ld2, 10 mismatch samples (own row) | 1.038 to 1.268 mA | 1.08 to 1.20 mA | tt |
 | Isolation against conventional ties (stretch) | at least 6 dB | 0.41 dB, not met | ss_hot |
 | Model S21 against the transistors | at most 0.5 dB | not built | |
+
+The three mismatch rows of the wells bench were run on the schematic with `signoff sim signoff/zinwa.toml wells --corner tt --samples 10`. Their current limits lie 10% either side of the tt currents without mismatch, 3.11 mA in stage 1 (0.17 mA of it through Rd1) and 1.15 mA in stage 2. Without mismatch, `signoff sim signoff/zinwa.toml wells --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` gives stage currents of 3.05 to 3.18 mA and 1.13 to 1.22 mA over the five corners, and released wells within 68 mV of the .op (ff_cold).
 
 The settled p-well potentials span 0.02 V (ff_hot) to 0.60 V (ss_cold), with 0.45 V at tt. A two-tone run at tt on the transistors gives an input intercept of -14.7 dBm (runs/two_tone.md). The Verilog-A model and the drawn core are not built yet, and every open item is listed in signoff/pending.
 
