@@ -3,6 +3,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := sparam noise supply stability wells startup function
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CROSSINGS := ss_cold_rclow ff_hot_rchigh ss_room_rclow ff_room_rchigh ff_hot_1v98
+CROSSING_BENCHES := sparam noise supply stability startup wells function
 
 .PHONY: all layout extract welldiodes characterise test test-benches signoff pending records clean
 
@@ -60,8 +62,9 @@ records:
 	    wellsweep@ss_cold wellsweep@ff_cold
 	tclsh scripts/record.tcl runs/two_tone.md "Two-tone intercept on the transistors" \
 	    twotone@tt
-	tclsh scripts/record.tcl runs/fast_hot_high_supply.md "Fast process, 85 C and 1.98 V" \
-	    wells@ff_hot@vdd=1.98 startup@ff_hot@vdd=1.98 sparam@ff_hot@vdd=1.98
+	tclsh scripts/record.tcl --config runs/crossings.toml runs/crossings.md \
+	    "Process, temperature and supply crossings" \
+	    $(foreach corner,$(CROSSINGS),$(addsuffix @$(corner),$(CROSSING_BENCHES)))
 
 clean:
 	rm -rf build spec

@@ -104,8 +104,8 @@ corners.
      - ff at 1.98 V and 85 C was never run.
      - Minor
      - No project corner, one crossing run.
-     - runs/fast_hot_high_supply.md: S21 16.5 dB, s21_shift_db 0.10 dB,
-       settle_us 1.0 us, wells within 1 mV of ff_hot.
+     - runs/crossings.md, crossing ff_hot_1v98: S21 16.5 dB, s21_shift_db
+       0.10 dB, settle_us 1.0 us, wells within 1 mV of ff_hot.
 
 Cases from the second review
 ----------------------------

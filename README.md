@@ -84,7 +84,7 @@ The project needs ngspice 45, tclsh, make and `signoff`, the sign-off command, w
 ```
 make          # typical-corner figures of every bench
 make test     # measurement tests, signoff run on every configuration, open items
-make records  # forced-well sweeps, two-tone intercept and the 1.98 V hot crossing, into runs/
+make records  # forced-well sweeps, two-tone intercept and the corner crossings, into runs/
 ```
 
 Each bench is a plain ngspice deck in benches/ that includes its measurement from a benches/measure_*.spice file, and tests/ runs the same measurement files on small circuits whose answers are known.
