@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CROSSINGS := ss_cold_rclow ff_hot_rchigh ss_room_rclow ff_room_rchigh ff_hot_1v98
 CROSSING_BENCHES := sparam noise supply stability startup wells function
 
-.PHONY: all layout extract welldiodes characterise test test-benches signoff pending records clean
+.PHONY: all layout extract welldiodes picture characterise test test-benches signoff pending records clean
 
 all: layout extract characterise
 
@@ -30,9 +30,16 @@ build/layout/zinwa_welldiodes.spice: build/layout/zinwa_core.gds scripts/welldio
 welldiodes: build/layout/zinwa_welldiodes.spice
 	cp $< spice/zinwa_welldiodes.spice
 
-# Extract the drawn core with signoff's match
-extract: layout
-	signoff extract signoff/zinwa_core.toml
+# Redraw the committed picture of the core after a layout change
+picture: build/layout/zinwa_core.gds
+	tclsh scripts/layout_png.tcl build/layout doc/figures/zinwa_core_layout.png
+
+# Extract the drawn core with signoff's match, and merge its parallel fingers
+extract: build/extracted/zinwa_core.merged.spice
+
+build/extracted/zinwa_core.merged.spice: build/layout/zinwa_core.gds scripts/merge_fingers.tcl
+	signoff extract layout/extract.toml
+	tclsh scripts/merge_fingers.tcl build/extracted/zinwa_core.spice $@
 
 # Run the typical-corner characterisation
 characterise:
@@ -41,12 +48,12 @@ characterise:
 	done
 
 # Run the measurement tests, then the sign-off, then print what is open
-test: layout test-benches signoff pending
+test: layout extract test-benches signoff pending
 
 test-benches:
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout extract
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -121,8 +121,58 @@ Cases from the second review
        after the switch opens, forces those potentials and prints them.
    * - Rows that hold on the extracted core are judged only in a schematic
        configuration.
-     - signoff/zinwa_core.toml (kind analog) holds s21_extracted at tt,
-       ss_hot and ff_hot. The core is not drawn yet, so the row stands in
-       signoff/pending.
+     - The core is drawn (layout/zinwa_core.tcl). signoff/zinwa_core.toml
+       (kind analog) passes DRC and LVS with pw1, dnw1, pw2, dnw2, pwq and
+       dnwq as nets of their own and holds s21_extracted at tt, ss_hot and
+       ff_hot, and every row of signoff/zinwa.toml runs on the extracted core.
    * - Hot operation at 1.98 V is never run.
      - Run once as the crossing of L5.
+
+Findings on the drawn core
+--------------------------
+
+These came from the first extraction of the drawn core. Every figure here
+comes from the extracted core in ``signoff run signoff/zinwa.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - About 20 fF between the drain and source wiring of M4 gives the
+       output a negative resistance from 10 to 20 GHz (mu' -1.004 at tt).
+     - Serious
+     - RC snubber from d2 to vdd at the top level, about 170 ohm and 0.1 pF.
+     - stability bench at every corner: mu' at least 1.0013.
+   * - D2
+     - About 0.3 pF of gate wiring on g1 detunes the match (S11 -9.5 dB at
+       tt, -8.4 dB at ss_hot).
+     - Serious
+     - Gate coil 5.3 nH instead of 6.8 nH.
+     - sparam bench at every corner: S11 -13.2 dB worst.
+   * - D3
+     - The free-well .op of the extracted fingers does not converge at
+       ff_cold, and the benches that allow it fall back on a transient
+       operating point with the wells near 0.5 V.
+     - Serious
+     - Rows run on the extracted core with parallel fingers merged into nf
+       devices.
+     - wells bench at ff_cold, and tests/merge_fingers.test.
+   * - D4
+     - The drawn replica tub does not leak in proportion to the drawn stage
+       tubs, so at ff the released wells land 180 to 290 mV above their .op.
+     - Serious
+     - Open. Replica M1 and M2 both at 1/18 narrowed it slightly.
+     - wells bench (preset_gain_shift 0.71 dB at ff_cold, in
+       signoff/pending), runs/preset_replica.md.
+   * - D5
+     - Extraction adds Magic's p-well to deep n-well area capacitance
+       (145 fF on pw1) beside the kit junction of zinwa_welldiodes, so that
+       capacitance is counted about twice.
+     - Minor
+     - None. It shunts Rfloat at RF, which the floating well tolerates.
+     - well_forcing row, 5e-5 dB.

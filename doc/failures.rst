@@ -105,3 +105,52 @@ tt,ff_cold --samples 0` now reads 1.6e-8 mV at tt and 0.16 mV at ff_cold, as
 before.
 Because so small a figure looks like a missing unit prefix to signoff, the wells
 bench lists gmin_shift_mv as printed in mV.
+
+Drawn drain capacitance made the output negative
+------------------------------------------------
+
+The first extraction of the drawn core put about 20 fF between the drain and
+source of M4, mostly between the alternate diffusion stripes and their
+straps. The common-gate device then gave the output a negative resistance
+from 10 to 20 GHz (|S22| up to 1.005 at 17 GHz, mu' -1.004 at tt), which the
+schematic, without wiring capacitance, never showed. An RC snubber of about
+170 ohm and 0.1 pF from d2 to vdd (XRsn, XCsn in zinwa_lna) damps that band
+and costs about 0.7 dB of S21 in the band.
+
+Gate wiring detuned the input match
+-----------------------------------
+
+The drawn g1 net carries about 0.3 pF of wiring (its trunk to Cex and the
+gate feed, and the strap over M1), and S11 rose from -17.6 dB to -9.5 dB at
+tt with the 6.8 nH gate coil. The coil is now 5.3 nH, which brings S11 back
+to -14 dB at tt and -13 dB at the worst corner on the extracted core.
+
+Drain tracks ran beside the gates
+---------------------------------
+
+In the first routing every port ran on a track to the trunk column on the
+right, so d2 lay beside g2 and cas2 for about 100 um (7 fF). Nets that stay
+in one channel, the RF drains among them, now keep a short track and carry
+their port label there, and the channel above the tubs is ordered so that
+supply and cascode tracks lie between the gates and the drains.
+
+Extracted fingers did not converge at ff_cold
+---------------------------------------------
+
+Magic extracts every finger as a device of its own, and the free-well .op of
+that netlist failed at ff_cold through every homotopy, while the schematic
+and the same fingers merged as nf devices converged (pw1 0.179 V). The
+benches that allow it then fell back on a transient operating point, with
+the wells near 0.5 V. Every row now runs on the extracted core with its
+parallel fingers merged (scripts/merge_fingers.tcl), and the configurations
+name that netlist as the extracted view.
+
+Drawn replica does not track the drawn stages at ff
+---------------------------------------------------
+
+On the extracted core the released wells land 180 to 290 mV above their .op
+at ff_hot and ff_cold, and preset_gain_shift reads 0.71 dB at ff_cold. The
+replica had been sized with estimated junction perimeters of about half the
+drawn ones, and at ff, with no impact ionisation, the junction leakage alone
+sets each well. Running the replica's M1 and M2 both at 1/18 of the stage
+narrowed the error slightly. The row stays open (runs/preset_replica.md).

@@ -228,7 +228,11 @@ proc channel {row base order} {
             via2 $x $y
             lappend xs $x
         }
-        if {![llength $xs]} { error "net $net has no pin in row $row" }
+        # LVS reports the open that a net without a pin leaves
+        if {![llength $xs]} {
+            puts "zinwa_core: net $net has no pin in row $row"
+            continue
+        }
         dict lappend tracks $net [list $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         incr index
     }
@@ -351,7 +355,7 @@ set tubs {
     {q pwq dnwq {
         {Mqr nfet 5 0.15 2 gq xqr vss}
         {Mqc nfet 5 0.15 2 casq gq xqr}
-        {Mq1 nfet 5 0.15 2 gq xq vss}
+        {Mq1 nfet 5 0.15 4 gq xq vss}
         {Mq2 nfet 5 0.15 2 casq vdd xq}
         {Mqb nfet 0.42 3 1 casq casq vss}}}
 }

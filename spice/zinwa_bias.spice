@@ -66,7 +66,7 @@ XMna3 preset tm na vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMna4 na en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * well replica, biased whether or not the amplifier is enabled
-* A 1/36 copy of the stage 1 cascode and its references sits in a tub of its
+* A 1/18 copy of the stage 1 cascode and its references sits in a tub of its
 * own. Its well settles as slowly as pw1 after power-up, so it runs from iref
 * at all times and is settled long before en rises.
 * 15 units, the stage 1 reference current
@@ -77,9 +77,10 @@ XMq5 casq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMqc gq casq xqr pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 XMqr xqr gq vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 XMqb casq casq vss pwq sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* M1 at 1/36 and M2 at 1/18, two 5 um fingers each to stay in their model bin, M2's
-* drain on vdd as it is through Ld1
-XMq1 xq gq vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+* M1 and M2 at 1/18, so that their leakage and impact ionisation per width match
+* the stage at the fast corners, where leakage alone sets the wells; Mq1 mirrors
+* Mqr at 2 to 1, and M2's drain is on vdd as it is through Ld1
+XMq1 xq gq vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
 XMq2 vdd casq xq pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 * Rfloat again, 30 kohm
 XRfq pwq dnwq vss sky130_fd_pr__res_high_po W=0.35 L=32.3

@@ -20,7 +20,7 @@ ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its 
 
 ## Operation
 
-Hold en low while the supply and iref come up. The well replica in zinwa_bias runs from iref whether or not en is high, and while en is low the start-up switches hold each p-well at the replica's well potential. When en rises the mirror outputs turn on, and about 1 us later (0.7 to 1.3 us over the corners) the enable timer opens the switches. Each well then starts within 70 mV of the potential at which it settles, so the gain does not drift after enable.
+Hold en low while the supply and iref come up. The well replica in zinwa_bias runs from iref whether or not en is high, and while en is low the start-up switches hold each p-well at the replica's well potential. When en rises the mirror outputs turn on, and about 1 us later (0.7 to 1.3 us over the corners) the enable timer opens the switches. Each well then starts within about 15 mV of the potential at which it settles at tt, so the gain does not drift after enable. At the fast corners the drawn replica misses by 180 to 290 mV (see Results).
 
 The replica's own well settles as slowly as the amplifier's wells do, which takes tens of microseconds after power-up at the hot corners and longer at ff_cold. Allow that time between power-up and the first enable. With en low the amplifier draws the replica, follower and iref currents, about 0.3 mA.
 
@@ -35,54 +35,62 @@ The replica's own well settles as slowly as the amplifier's wells do, which take
 
 ## Results
 
-The figures come from the schematic (spice/, with estimated wire loads and well junctions) in `signoff run signoff/zinwa.toml`, at the five corners of the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). The run writes the full table, with the corner of each figure, to spec/table.md.
+The figures come from the extracted core (the drawn zinwa_core, extracted by `signoff extract layout/extract.toml` with its parallel fingers merged by scripts/merge_fingers.tcl, and zinwa_welldiodes sized from the drawn tubs) in `signoff run signoff/zinwa.toml`, at the five corners of the locked limits (tt, ss_hot, ss_cold, ff_cold, ff_hot). The run writes the full table, with the corner of each figure, to spec/table.md.
 
-| Row | Limit | Worst (schematic) | Corner |
+| Row | Limit | Worst (extracted core) | Corner |
 |---|---|---|---|
-| S21, 2.40 to 2.48 GHz | at least 10.5 dB | 15.9 dB (18.7 dB at tt) | ff_hot |
-| S11, 2.40 to 2.48 GHz | at most -8 dB | -14.4 dB | ss_hot |
-| Noise figure at 2.44 GHz | at most 4.5 dB | 3.27 dB (2.75 dB at tt) | ff_hot |
-| S21 less the VDD-to-output transfer | at least 25 dB | 42.7 dB | ff_hot |
+| S21, 2.40 to 2.48 GHz | at least 10.5 dB | 15.5 dB (17.3 dB at tt) | ff_hot |
+| S11, 2.40 to 2.48 GHz | at most -8 dB | -13.2 dB | ff_hot |
+| Noise figure at 2.44 GHz | at most 4.5 dB | 3.65 dB | ff_hot |
+| S21 less the VDD-to-output transfer | at least 25 dB | 43.8 dB | ff_cold |
 | Stability factor mu, 0.01 to 20 GHz | at least 1 | 1.0000006 at 10 MHz | ff_cold |
-| S21, 10 mismatch samples | at least 10.5 dB | 18.1 dB | tt |
-| Bias settling after enable | at most 5 us | 1.37 us | ss_hot |
-| Supply current | at most 6.5 mA | 4.73 mA | tt |
-| S21 shift, preset against .op wells | at most 0.5 dB | 0.14 dB | ff_cold |
-| gmin ratio of the well .op | at most 0.1 | 0.0010 | ff_cold |
-| Tone gain from enable, tt | at least 10.5 dB | 18.9 dB | tt |
-| Tone gain from enable | at least 10.5 dB | 16.2 dB | ff_hot |
-| Supply kick ring-down (own row) | at most 0.01 | 6.8e-5 | ff_cold |
-| Well move at a tenth of gmin (own row) | at most 1 mV | 0.16 mV | ff_cold |
-| Forced against free S21 (own row) | at most 0.05 dB | 5e-5 dB | ff_cold |
-| Released wells against the .op, 10 mismatch samples (own row) | at most 100 mV | 28.6 mV | tt |
-| Stage 1 current through Ld1 and Rd1, 10 mismatch samples (own row) | 2.801 to 3.423 mA | 2.93 to 3.31 mA | tt |
-| Stage 2 current through Ld2, 10 mismatch samples (own row) | 1.038 to 1.268 mA | 1.08 to 1.20 mA | tt |
-| Isolation against conventional ties (stretch) | at least 6 dB | 0.41 dB, not met | ss_hot |
+| S21, 10 mismatch samples | at least 10.5 dB | 16.8 dB | tt |
+| Bias settling after enable | at most 5 us | 1.34 us | ss_hot |
+| Supply current | at most 6.5 mA | 4.82 mA | tt |
+| S21 shift, preset against .op wells | at most 0.5 dB | 0.71 dB, not met | ff_cold |
+| gmin ratio of the well .op | at most 0.1 | 0.00089 | ff_cold |
+| Tone gain from enable, tt | at least 10.5 dB | 17.6 dB | tt |
+| Tone gain from enable | at least 10.5 dB | 15.4 dB | ff_hot |
+| Supply kick ring-down (own row) | at most 0.01 | 5.3e-5 | ss_hot |
+| Well move at a tenth of gmin (own row) | at most 1 mV | 0.23 mV | ff_cold |
+| Forced against free S21 (own row) | at most 0.05 dB | 3.6e-5 dB | ss_hot |
+| Released wells against the .op, 10 mismatch samples (own row) | at most 100 mV | 13.5 mV | tt |
+| Stage 1 current through Ld1 and Rd1, 10 mismatch samples (own row) | 2.801 to 3.423 mA | 3.00 to 3.55 mA, not met | tt |
+| Stage 2 current through Ld2, 10 mismatch samples (own row) | 1.038 to 1.268 mA | 1.08 to 1.19 mA | tt |
+| Isolation against conventional ties (stretch) | at least 6 dB | 0.10 dB, not met | ff_hot |
 | Model S21 against the transistors | at most 0.5 dB | not built | |
 
-The three mismatch rows of the wells bench were run on the schematic with `signoff sim signoff/zinwa.toml wells --corner tt --samples 10`. Their current limits lie 10% either side of the tt currents without mismatch, 3.11 mA in stage 1 (0.17 mA of it through Rd1) and 1.15 mA in stage 2. Without mismatch, `signoff sim signoff/zinwa.toml wells --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` gives stage currents of 3.05 to 3.18 mA and 1.13 to 1.22 mA over the five corners, and released wells within 68 mV of the .op (ff_cold).
+`signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and gives an extracted S21 of at least 15.1 dB at tt, ss_hot and ff_hot. Its planted layout fault (the second stage tub given the net pw1) fails LVS.
 
-The settled p-well potentials span 0.02 V (ff_hot) to 0.60 V (ss_cold), with 0.45 V at tt. A two-tone run at tt on the transistors gives an input intercept of -14.7 dBm (runs/two_tone.md). The Verilog-A model and the drawn core are not built yet, and every open item is listed in signoff/pending.
+The stage currents under mismatch spread by about 5% in stage 1, which the reference Mr1 (two 5 um fingers) sets, and one of the ten samples lies 14% high. At the fast corners the released wells land 180 to 290 mV above their .op, because the drawn replica tub does not leak in proportion to the stage tubs (runs/preset_replica.md). Both rows are open in signoff/pending. The settled p-well potentials span 0.02 V (ff_hot) to 0.61 V (ss_cold), with 0.46 V at tt.
+
+The crossings of process, temperature, supply and passives (runs/crossings.md), the two-tone intercept of -14.7 dBm at tt (runs/two_tone.md) and the supply isolation attempts (runs/tie_isolation.md) were run on the schematic before the core was drawn, and have not been rerun on the extracted core. The Verilog-A model is not built yet, and every open item is listed in signoff/pending.
+
+## Layout
+
+![Drawn core](doc/figures/zinwa_core_layout.png)
+
+layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (49 devices, about 290 by 170 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) and the MIM capacitors. Every net runs on a metal2 track in the channel above its row and on a metal3 trunk on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
 
 ## Cells
 
 | Cell | Ports | Contents |
 |---|---|---|
 | zinwa_lna | rf_in rf_out en iref vdd vss | Top level with coils, coupling, tank and decoupling capacitors and the well diodes |
-| zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 | The future drawn core |
+| zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq | The drawn core |
 | zinwa_input | g s d cas pw vss | Inductively degenerated cascode M1, M2 |
 | zinwa_gain | g d cas pw vss | Tuned-load cascode M3, M4 |
-| zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
+| zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
 | zinwa_well | pw dnw vpre preset vss | Rfloat and the start-up switch |
-| zinwa_welldiodes | pw1 dnw1 pw2 dnw2 vss | Kit pw2dn and ps2dn junctions from estimated well areas |
+| zinwa_welldiodes | pw1 dnw1 pw2 dnw2 pwq dnwq vss | Kit pw2dn and ps2dn junctions of the three tubs, from the drawn well areas (generated) |
 | zinwa_coil | a b | Lumped coil with Q = 12 at 2.44 GHz |
 
 ## Set-up and use
 
-The project needs ngspice 45, tclsh, make and `signoff`, the sign-off command, which must be on your PATH. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Magic, Netgen, KLayout, tclsh, make and `signoff`, the sign-off command, which must be on your PATH. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ```
-make          # typical-corner figures of every bench
+make          # the drawn core, its extraction and the typical-corner figures of every bench
 make test     # measurement tests, signoff run on every configuration, open items
 make records  # forced-well sweeps, two-tone intercept and the corner crossings, into runs/
 ```

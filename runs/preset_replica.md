@@ -1,0 +1,42 @@
+# Preset replica on the extracted core
+
+On the extracted core (its fingers merged), the wells released by the start-up
+switch land far above their .op potentials at the fast corners, and the
+preset_gain_shift row (at most 0.5 dB) is missed at ff_cold. At ff the model
+cards give no impact ionisation current, so leakage alone sets the wells, and
+the drawn replica tub no longer leaks in proportion to the drawn stage 1 tub.
+On the schematic, with estimated junction perimeters, the same replica landed
+within 68 mV at ff_cold.
+
+Every figure below comes from the extracted core, from
+`signoff sim signoff/zinwa.toml wells --corner CORNER --samples 0`.
+
+## Before: replica M1 at 1/36 and M2 at 1/18
+
+| Corner | .op pw1 (V) | Released pw1 (V) | preset_error_mv | s21_shift_db |
+|---|---|---|---|---|
+| ff_cold | 0.179 | 0.483 | 304.2 | 0.761 |
+| ff_hot | 0.020 | 0.206 | 186.9 | 0.455 |
+| ss_hot | 0.171 | 0.244 | 78.5 | 0.192 |
+| ss_cold | 0.611 | 0.626 | 14.5 | 0.025 |
+
+## Attempt 1: replica M1 and M2 both at 1/18
+
+Mq1 doubled to four 5 um fingers, so that the replica's M1 and M2 copies run
+at the stage's current densities (94 uA more supply current). Kept, because it
+is the best at the failing corner.
+
+| Corner | .op pw1 (V) | Released pw1 (V) | preset_error_mv | s21_shift_db |
+|---|---|---|---|---|
+| ff_cold | 0.179 | 0.465 | 285.7 | 0.714 |
+| ff_hot | 0.020 | 0.197 | 178.0 | 0.429 |
+| tt | 0.462 | 0.455 | 7.2 | 0.024 |
+| ss_hot | 0.171 | 0.260 | 94.1 | 0.234 |
+| ss_cold | 0.611 | 0.626 | 14.5 | 0.025 |
+
+A check with the follower input gates fed from an ideal copy of the replica
+well, in a scratch copy of the ff_cold run, left the released well at 0.466 V,
+so gate leakage of the followers does not lift the replica. Smaller replica
+tub junctions lift it further (0.53 V at 0.3 times the drawn areas), so the
+tub junctions pull it down and the excess comes from the replica devices'
+own leakage. The row stays open after this one attempt.

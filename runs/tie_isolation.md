@@ -1,0 +1,155 @@
+# Supply isolation against conventional well ties
+
+The stretch row tie_isolation is missed. Its worst figure is 0.41 dB at ss_hot against 6 dB on the design as built, and 0.33 dB with the best fair attempt below. No change at the top level that keeps the conventional copy fair can meet it, because most of the ripple that reaches rf_out in the conventional bench enters through the vss return, and that path is common to both copies.
+
+Every figure in this record comes from the schematic (spice/, with estimated wire loads and well junctions). The runs that made them are listed under Runs.
+
+## Paths from the supply to the output
+
+In the conventional bench each copy returns vss to ground through 0.5 nH and 0.5 ohm, while its ports, reference sink and enable driver return to ground directly. The supply ripple current through that return moves vss by -3.4 to -7.9 dB of the board ripple, and vdd less vss moves by only -23 to -26 dB. The amplifier cannot tell the movement of vss against its port grounds from an input signal, so it amplifies it. This common path carries almost all of the transfer in both copies.
+
+The transfer was split in a scratch copy of the project outside the repository. One extra deck holds fifteen copies of the amplifier, each with its own feed, return and ports, and the tied copies with the taps and ties of the conventional bench. A path is switched off by a voltage-controlled source in series with its return. The source subtracts the AC part of vdd less vss (taken through 1 F into 1 Mohm), so at 2.44 GHz the path sees vss while its DC and its impedance stay as they were. The paths are tank 1 (Ld1, Ct1, Rd1), tank 2 (Ld2, Ct2), the core's vdd pin (mirror, cascode gates and replica) and, in the tied copy, the deep n-well ties. A path's contribution is the complex transfer with every path on less the transfer with that path off. The common path is what remains with every path from vdd switched off.
+
+Transfer from the board supply to rf_out at 2.44 GHz in dB, design before the attempts:
+
+| Corner | Floating copy | Tied copy | Row | Common path, floating | Common path, tied | Tank 1, floating | Tank 2, floating | Core vdd, floating | Deep n-well ties, tied |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.59 | 8.81 | 2.22 | 6.36 | 8.65 | -19.6 | -22.6 | -67.0 | -29.4 |
+| ss_cold | 10.08 | 13.55 | 3.48 | 9.92 | 13.45 | -16.7 | -21.6 | -63.9 | -21.5 |
+| ss_hot | 8.31 | 8.73 | 0.41 | 8.18 | 8.63 | -18.6 | -22.6 | -65.2 | -28.5 |
+| ff_cold | 4.66 | 5.72 | 1.06 | 4.44 | 5.56 | -24.1 | -27.4 | -70.6 | -36.4 |
+| ff_hot | 1.22 | 1.69 | 0.47 | 0.93 | 1.46 | -24.5 | -25.6 | -71.4 | -39.3 |
+
+The common path lies 25 to 29 dB above tank 1, the largest path on chip, and 35 to 42 dB above the body path of the tied copy. The row therefore follows the ratio of the two common paths, which is a difference in gain between the copies and not an isolation. Measured against its own vss, the tied copy has 0.1 to 1.5 dB more S21 than the floating one (20.02 against 18.81 dB at tt, 19.30 against 19.12 dB at ss_hot).
+
+The same copies with their ports, reference sink and enable driver returned to their own vss, and rf_out read against that vss, have no common path:
+
+| Corner | Floating copy | Tied copy | Tied less floating | Tank 1, floating | Tank 2, floating | Deep n-well ties, tied | Ties against tank 1 in the tied copy |
+|---|---|---|---|---|---|---|---|
+| tt | -30.62 | -33.38 | -2.76 | -26.0 | -29.2 | -37.9 | 168 degrees |
+| ss_cold | -31.36 | -35.88 | -4.53 | -26.8 | -31.9 | -35.6 | 173 degrees |
+| ss_hot | -32.84 | -37.85 | -5.02 | -27.4 | -31.6 | -37.9 | 179 degrees |
+| ff_cold | -27.10 | -29.37 | -2.27 | -24.2 | -27.7 | -37.8 | 150 degrees |
+| ff_hot | -30.22 | -32.24 | -2.03 | -26.4 | -27.6 | -42.5 | 161 degrees |
+
+Here the tied copy is 2 to 5 dB quieter than the floating one, because its body path arrives nearly in antiphase with tank 1 and cancels part of it. With every path from vdd switched off, nothing is left of the floating copy's transfer (below -260 dB), so the floating wells do remove the body path completely.
+
+## Best figure without the other paths
+
+With tank 1, tank 2 and the core's vdd pin switched off in both copies, and the ties kept in the tied copy, the bench reads 2.22 dB (tt), 3.47 dB (ss_cold), 0.43 dB (ss_hot), 1.06 dB (ff_cold) and 0.47 dB (ff_hot). The best figure that the row can reach on chip is therefore 0.43 dB at ss_hot, and the common path sets it. That path cannot be removed at the top level while the supply pin keeps its decoupling, because the ripple current into the pin then depends on the board feed and the return alone, and a single-ended input takes vss movement as signal. If the common path were removed too, the floating copy would keep no path from vdd and the figure would have no bound. The body path of the tied copy alone is -36 to -43 dB with vss as the reference.
+
+## Attempts
+
+Every attempt changes spice/zinwa_lna.spice only. Both copies in the conventional bench instantiate it, so current, load and decoupling stay equal, and the bench's 200 ohm taps and ties are unchanged.
+
+1. Resistive tank filter. Ten res_high_po units of 5.73 um by 0.5 um in parallel (10 ohm at tt) run from vdd to vtank, four 90 um MIM squares (65 pF) hold vtank to vss, and Ld1, Ct1, Rd1, Ld2 and Ct2 return to vtank instead of vdd.
+2. Inductive tank filter. As attempt 1, with the ten resistors replaced by one 4 nH zinwa_coil (61 ohm at 2.44 GHz, 5.1 ohm at DC).
+3. Supply trap. A 4 nH zinwa_coil in parallel with a 22.9 um MIM square (1.06 pF, resonant near 2.44 GHz) runs from vdd to a rail vrf. The tanks and the four decoupling capacitors move to vrf, and the core stays on vdd.
+
+isolation_gain_db in dB:
+
+| Design | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| Before the attempts | 2.22 | 3.48 | 0.41 | 1.06 | 0.47 | 0.41 at ss_hot |
+| Attempt 1 | 2.22 | 3.28 | 0.24 | 1.14 | 0.49 | 0.24 at ss_hot |
+| Attempt 2 | 2.24 | 3.31 | 0.33 | 1.14 | 0.49 | 0.33 at ss_hot |
+| Attempt 3 | 19.31 | 30.28 | 20.28 | 12.45 | 13.37 | 12.45 at ff_cold |
+| Attempt 3, tied copy's deep n-wells on vrf | 3.02 | 6.78 | 0.24 | 1.17 | 0.68 | 0.24 at ss_hot |
+
+Worst figure of every other row over the five corners:
+
+| Row | Limit | Before | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|---|
+| s21 | at least 10.5 dB | 15.93 (ff_hot) | 15.85 (ff_hot) | 15.89 (ff_hot) | 15.89 (ff_hot) |
+| s11 | at most -8 dB | -14.45 (ss_hot) | -14.45 (ss_hot) | -14.45 (ss_hot) | -14.45 (ss_hot) |
+| nf | at most 4.5 dB | 3.27 (ff_hot) | 3.28 (ff_hot) | 3.27 (ff_hot) | 3.27 (ff_hot) |
+| vdd_rejection | at least 25 dB | 42.72 (ff_hot) | 60.99 (ff_hot) | 76.22 (ff_hot) | 68.20 (ff_hot) |
+| stability (mu) | at least 1 | 1.000001 (10 MHz) | 1.000001 (10 MHz) | 1.000001 (10 MHz) | 1.000001 (10 MHz) |
+| supply_kick | at most 0.01 | 6.8e-5 (ff_cold) | 1.26e-4 (ff_hot) | 1.30e-4 (ss_hot) | 3.5e-5 (tt) |
+| supply_current | at most 6.5 mA at tt | 4.73 | 4.73 | 4.73 | 4.73 |
+| bias_settling | at most 5 us | 1.37 (ss_hot) | 1.37 (ss_hot) | 1.37 (ss_hot) | 1.37 (ss_hot) |
+| preset_gain_shift | at most 0.5 dB | 0.142 (ff_cold) | 0.139 (ff_cold) | 0.142 (ff_cold) | 0.142 (ff_cold) |
+| gmin_ratio | at most 0.1 | 0.0010 (ff_cold) | 0.0010 (ff_cold) | 0.0013 (ff_cold) | 0.0013 (ff_cold) |
+| gmin_rerun_shift | at most 1 mV | 0.16 (ff_cold) | 0.16 (ff_cold) | 0.22 (ff_cold) | 0.22 (ff_cold) |
+| well_forcing | at most 0.05 dB | 4.6e-5 (ff_cold) | 4.5e-5 (ss_cold) | 4.8e-5 (tt) | 4.7e-5 (ss_hot) |
+
+At tt, ss_cold and ss_hot, signoff reports gmin_rerun_shift as not measured for every design, the one before the attempts included. The wells bench prints below 0.0005 mV there, and signoff takes so small a figure for one that lacks its unit prefix.
+
+For attempt 2, the tone gain from enable is 18.92 dB at tt and 16.20 dB at ff_hot (at least 10.5 dB), and S21 over ten mismatch samples at tt is at least 18.20 dB (at least 10.5 dB).
+
+### Attempt 1
+
+The resistors drop 41 mV at the 4.1 mA of both stages. The tank paths fall by about 19 dB, and vdd_rejection rises by 18 to 22 dB at every corner. The row does not move, because the common path is untouched, and at ss_hot it falls from 0.41 to 0.24 dB.
+
+### Attempt 2
+
+The coil drops 21 mV and sits 35 dB above the bank at 2.44 GHz. It resonates with the bank near 310 MHz, where its own loss holds the Q near 1.5. vdd_rejection rises by 33 to 36 dB at every corner. The row reads 0.33 dB at ss_hot, 0.1 dB under the bound of 0.43 dB for a design with no tank or core path, which is as far as a fair change at the top level can take it.
+
+With the ports, reference sink and enable driver of each copy returned to its own vss, in a scratch copy of the conventional bench, attempt 2 reads 27.26 dB (tt), 31.27 dB (ss_cold), 29.61 dB (ss_hot), 23.23 dB (ff_cold) and 21.42 dB (ff_hot), against -2.0 to -5.0 dB before the attempts. Once the common path is gone, the floating wells give the isolation that the row asks for.
+
+Attempt 2 meets every other row at every corner and has the best figure of the fair attempts, but it is not kept. It moves the row by less than 0.1 dB and costs one more coil and 65 pF more MIM outside the drawn core, while the supply rejection row already holds by more than 17 dB without it.
+
+### Attempt 3 and why it is not kept
+
+At 2.44 GHz the trap puts about 700 ohm between the supply pin and the decoupling, so little ripple current reaches the vss return, and the floating copy's transfer falls by 14 to 27 dB. The supply pin is then left with nearly the whole board ripple, and the bench ties the conventional copy's deep n-wells to that pin. The tied copy's body path then dominates its transfer, and the row is met with 6.4 dB to spare.
+
+That margin comes from where the bench ties the deep n-wells, not from the floating wells. In a scratch copy of the conventional bench whose tied copy has its deep n-wells on vrf, the rail that carries its decoupling and tanks, the figure falls to 0.24 dB at ss_hot. A conventional design with this top level would tie its deep n-wells to the decoupled rail, so in the bench as written the tied copy is worse than a fair copy. Attempt 3 is not kept for that reason, although it meets every other row.
+
+## Supply rejection with a vss return
+
+The supply bench returns vss to ground directly. A scratch copy of it with the amplifier's vss returned through 0.5 nH and 0.5 ohm, as in the conventional bench, gives at tt:
+
+| Design | Supply transfer | S21 in the same run | vdd_rejection |
+|---|---|---|---|
+| Before the attempts | 6.59 dB | 22.48 dB | 15.89 dB |
+| Attempt 1 | 6.36 dB | 22.38 dB | 16.02 dB |
+| Attempt 2 | 6.34 dB | 22.34 dB | 16.00 dB |
+| Attempt 3 | -15.78 dB | 24.99 dB | 40.77 dB |
+
+The common path thus limits supply rejection as well as tie isolation whenever vss has a return of this size, and 15.9 dB is below the 25 dB of the row.
+
+## What the row needs
+
+The common path has to go, and that needs a change outside the top level. One way is a separate vss pin for the input stage, carrying Ls and the input port's ground and no supply current, with the benches returning each pin on its own. The other is a differential input stage, which changes zinwa_input and the core. On the evidence of the runs with each copy's own vss as the reference, attempt 2 would then meet the row by 15 dB or more at every corner. A supply trap such as attempt 3 meets the conventional bench only while the tied copy's deep n-wells stay on the undecoupled pin.
+
+## Runs
+
+Each design's figures come from these commands, run in the project with that design's spice/zinwa_lna.spice in place. The design before the attempts is the one at commit d37b042.
+
+```
+signoff sim signoff/zinwa.toml BENCH --corner CORNER --samples 0
+signoff sim signoff/zinwa.toml function --corner tt --samples 0
+signoff sim signoff/zinwa.toml function --corner ff_hot --samples 0
+signoff sim signoff/zinwa.toml sparam --corner tt --samples 10
+```
+
+BENCH is each of sparam, noise, supply, stability, kick, conventional, wells and startup, and CORNER each of tt, ss_cold, ss_hot, ff_cold and ff_hot. The function and mismatch runs were made for attempt 2 only.
+
+The path split and the scratch benches were run as `signoff sim signoff/zinwa.toml NAME --corner CORNER --samples 0` in a copy of the project outside the repository, with one extra [[bench]] for each of them:
+
+| Bench | Change against the project's deck |
+|---|---|
+| paths | Fifteen copies of the amplifier as described under Paths from the supply to the output |
+| conventional_local | Copy of the conventional bench with Iref, Iconv_ref, the enable drivers (one per copy) and the port resistors returned to each copy's own vss, and rf_out read against that vss |
+| conventional_rail | Copy of the conventional bench with Vtie1 and Vtie2 on xconv.vrf instead of conv_vdd (attempt 3 only) |
+| supply_return | Copy of the supply bench with the amplifier's vss on a node returned through Lreturn (0.5 nH) and Rreturn (0.5 ohm) |
+
+To rebuild attempt 2, you add the coil and the bank, and move Ld1, Ct1, Rd1, Ld2 and Ct2 from vdd to vtank:
+
+```
+Xlf vdd vtank zinwa_coil l=4n
+XCtank1 vtank vss sky130_fd_pr__cap_mim_m3_1 W=90 L=90
+```
+
+with four such capacitors, XCtank1 to XCtank4. Attempt 1 replaces the coil with ten resistors, XRf1 to XRf10, each like this one:
+
+```
+XRf1 vdd vtank vss sky130_fd_pr__res_high_po W=5.73 L=0.5
+```
+
+To rebuild attempt 3 from the design before the attempts, you add the trap, move Ld1, Ct1, Rd1, Ld2 and Ct2 from vdd to vrf, and move XCdec1 to XCdec4 from vdd to vrf:
+
+```
+Xlf vdd vrf zinwa_coil l=4n
+XCtrap vdd vrf sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+```
