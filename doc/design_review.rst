@@ -163,12 +163,14 @@ comes from the extracted core in ``signoff run signoff/zinwa.toml``.
        devices.
      - wells bench at ff_cold, and tests/merge_fingers.test.
    * - D4
-     - The drawn replica tub does not leak in proportion to the drawn stage
-       tubs, so at ff the released wells land 180 to 290 mV above their .op.
+     - The en wiring couples 34 fF into the replica tub, so at ff the
+       replica, and the wells preset from it, land 180 to 290 mV above
+       their .op after enable.
      - Serious
-     - Open. Replica M1 and M2 both at 1/18 narrowed it slightly.
-     - wells bench (preset_gain_shift 0.71 dB at ff_cold, in
-       signoff/pending), runs/preset_replica.md.
+     - Well nets on the far side of the channel and on the first trunks,
+       away from en and tm.
+     - wells bench at every corner: preset_gain_shift 0.115 dB at ff_cold,
+       runs/preset_replica.md.
    * - D5
      - Extraction adds Magic's p-well to deep n-well area capacitance
        (145 fF on pw1) beside the kit junction of zinwa_welldiodes, so that

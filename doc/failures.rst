@@ -145,12 +145,15 @@ the wells near 0.5 V. Every row now runs on the extracted core with its
 parallel fingers merged (scripts/merge_fingers.tcl), and the configurations
 name that netlist as the extracted view.
 
-Drawn replica does not track the drawn stages at ff
----------------------------------------------------
+Enable kicked the replica through the wiring
+--------------------------------------------
 
-On the extracted core the released wells land 180 to 290 mV above their .op
-at ff_hot and ff_cold, and preset_gain_shift reads 0.71 dB at ff_cold. The
-replica had been sized with estimated junction perimeters of about half the
-drawn ones, and at ff, with no impact ionisation, the junction leakage alone
-sets each well. Running the replica's M1 and M2 both at 1/18 of the stage
-narrowed the error slightly. The row stays open (runs/preset_replica.md).
+On the first extraction of the drawn core the released wells landed 180 to
+290 mV above their .op at ff_hot and ff_cold, and preset_gain_shift read
+0.76 dB at ff_cold. The replica well sat at its .op until en rose, and 0.25 V
+higher from then on. The en track and trunk ran beside those of dnwq (34 fF).
+The well nets now take the far side of the resistor channel and the first
+trunks of the spine, with the supplies between them and the enable nets, and
+the released wells land within 59 mV. The replica's M1 and M2 copies also
+run at 1/18 of the stage now, which keeps their current densities equal to the
+stage's (runs/preset_replica.md).

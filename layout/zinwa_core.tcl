@@ -243,10 +243,15 @@ proc channel {row base order} {
 }
 
 # Spine of metal3 trunks on the right, one for each net that spans channels
-proc spine {x0 ports probes} {
+# The first nets named take the first columns.
+proc spine {x0 first ports probes} {
     global tracks
     set column 0
-    dict for {net list} $tracks {
+    set nets [dict keys $tracks]
+    set order [concat [lmap net $first {expr {$net in $nets ? $net : [continue]}}] \
+        [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+    foreach net $order {
+        set list [dict get $tracks $net]
         set port [expr {$net in $ports || $net in $probes}]
         if {[llength $list] == 1} {
             # A net within one channel stays there, and a port is labelled on
@@ -479,7 +484,7 @@ for {set i 0} {$i < $segments} {incr i} {
     set top3 [expr {max($top3, $by2)}]
 }
 set base [expr {$top3 + 600}]
-set ceiling [channel 3 $base {ga1 g1 ga2 g2 pw1 dnw1 pw2 dnw2 pwq dnwq en tm}]
+set ceiling [channel 3 $base {en tm ga1 g1 ga2 g2 pw1 dnw1 pw2 dnw2 pwq dnwq}]
 
 # MIM capacitors
 set y4 [expr {$ceiling + 800}]
@@ -498,8 +503,10 @@ set ceiling [channel 4 $base {g1 s1 ga1 vss ga2 cas1 cas2 tm}]
 # trunks on the right, and the labelled ports
 set right 0
 foreach r [list $width $right1 $right2 $x] { set right [expr {max($right, $r)}] }
-spine [expr {$right + 1200}] {g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq} \
-    {preset vpre1 vpre2}
+# The floating wells take the first trunks, with the supplies between them and
+# the enable nets, whose edges would otherwise kick the wells through the wiring.
+spine [expr {$right + 1200}] {pw1 dnw1 pw2 dnw2 pwq dnwq vss vdd} \
+    {g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq} {preset vpre1 vpre2}
 
 # check and write
 select top cell

@@ -1,12 +1,9 @@
 # Preset replica on the extracted core
 
-On the extracted core (its fingers merged), the wells released by the start-up
-switch land far above their .op potentials at the fast corners, and the
-preset_gain_shift row (at most 0.5 dB) is missed at ff_cold. At ff the model
-cards give no impact ionisation current, so leakage alone sets the wells, and
-the drawn replica tub no longer leaks in proportion to the drawn stage 1 tub.
-On the schematic, with estimated junction perimeters, the same replica landed
-within 68 mV at ff_cold.
+On the first extraction of the drawn core (its fingers merged), the wells
+released by the start-up switch landed far above their .op potentials at the
+fast corners, and the preset_gain_shift row (at most 0.5 dB) was missed at
+ff_cold. On the schematic the same replica landed within 68 mV at ff_cold.
 
 Every figure below comes from the extracted core, from
 `signoff sim signoff/zinwa.toml wells --corner CORNER --samples 0`.
@@ -36,7 +33,22 @@ is the best at the failing corner.
 
 A check with the follower input gates fed from an ideal copy of the replica
 well, in a scratch copy of the ff_cold run, left the released well at 0.466 V,
-so gate leakage of the followers does not lift the replica. Smaller replica
-tub junctions lift it further (0.53 V at 0.3 times the drawn areas), so the
-tub junctions pull it down and the excess comes from the replica devices'
-own leakage. The row stays open after this one attempt.
+so gate leakage of the followers does not lift the replica.
+
+## Attempt 2: enable nets moved away from the replica tub
+
+A transient of the same scratch run showed the replica well at 0.216 V, its
+own .op, until en rose, and at 0.466 V from then on. The extraction had put
+34 fF between en and dnwq, whose tracks lay side by side in the channel above
+the resistors and whose trunks stood in neighbouring columns. The channel now
+puts en and tm next to the resistors and the well nets at its far side, and
+the well trunks take the first columns of the spine, with vss and vdd between
+them and the enable nets. The row is met.
+
+| Corner | .op pw1 (V) | Released pw1 (V) | preset_error_mv | s21_shift_db |
+|---|---|---|---|---|
+| ff_cold | 0.179 | 0.238 | 58.8 | 0.115 |
+| ff_hot | 0.020 | 0.072 | 53.5 | 0.114 |
+| tt | 0.462 | 0.446 | 17.0 | 0.061 |
+| ss_hot | 0.171 | 0.159 | 12.0 | 0.021 |
+| ss_cold | 0.611 | 0.623 | 12.1 | 0.015 |
