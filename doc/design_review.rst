@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work, and the first schematic landing
 was reviewed again. This table keeps each finding, its fix and the test or
 run that covers it. Unless a row says otherwise, every figure comes from the
-schematic (spice/) in ``signoff run signoff/zinwa.toml``, over the five
-corners.
+extracted core (the drawn zinwa_core with its fingers merged) in ``signoff
+run signoff/zinwa.toml``, over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -21,49 +21,51 @@ corners.
      - Serious
      - A replica of stage 1 in its own tub, biased from iref at all times,
        drives both preset nodes through PMOS-input followers.
-     - wells bench: s21_shift_db 0.007 to 0.14 dB (limit 0.5). Forced-well
+     - wells bench: s21_shift_db 0.015 to 0.12 dB (limit 0.5). Forced-well
        sweeps at ss_cold and ff_cold in runs/forced_wells.md.
    * - R2
      - A drifting well moves the M1 drain and the stage current.
      - Serious
      - Cascode references Mr and Mc in each stage's well, gate feeds of
        20 kohm (about 10 ns).
-     - startup bench: settle_us 0.95 to 1.37 us (limit 5). The function
+     - startup bench: settle_us 0.98 to 1.43 us (limit 5). The function
        bench ends 6.3 us after enable, not 20 us, to keep its run short.
    * - R3
      - gmin_ratio read from device conductances is exactly 1.
      - Serious
      - Slope of the net current into each forced well, gmin of 1e-17 S in
        every run, and a rerun at 1e-18 S.
-     - wells bench: gmin_ratio at most 0.0010, gmin_shift_mv at most 0.16
+     - wells bench: gmin_ratio at most 0.0010, gmin_shift_mv at most 0.24
        (own row gmin_rerun_shift, limit 1 mV).
    * - R4
      - Too little supply decoupling for rejection and for the loop through
        both tanks.
      - Serious
      - Tank capacitors return to vdd, 72 pF of undamped MIM decoupling.
-     - supply bench: vdd_rejection_db 42.7 dB worst (limit 25). kick bench:
-       decay_ratio 6.8e-5 worst (own row supply_kick, limit 0.01).
+     - supply bench: vdd_rejection_db 43.8 dB worst (limit 25). kick bench:
+       decay_ratio 5.4e-5 worst (own row supply_kick, limit 0.01).
    * - R5
      - Gain falls more than planned between tt and the corners.
      - Serious
      - At most half of each tank in MIM, stage 1 tank loaded to Q below 2.
-     - sparam bench: S21 18.7 dB at tt, 15.9 dB worst at ff_hot. The
-       crossings with the opposite cap corner are not run yet.
+     - sparam bench: S21 17.2 dB at tt, 15.6 dB worst at ff_hot. At the
+       crossings with the opposite cap corner, 15.3 dB at worst
+       (runs/crossings.md).
    * - R6
      - The noise bench counts the output termination.
      - Serious
      - Both port resistors are noiseless and the measurement adds a 290 K
        source.
-     - noise bench: nf_db 3.27 dB worst at ff_hot (limit 4.5). Tests on
+     - noise bench: nf_db 3.66 dB worst at ff_hot (limit 4.5). Tests on
        resistor networks whose noise factor their values set.
    * - m1
      - The conventional copy ties its wells to an ideal vss.
      - Minor
      - Each copy has its own identical 0.5 ohm and 0.5 nH vss return, and
        the tied copy's p-wells reach it through 200 ohm.
-     - conventional bench: isolation_gain_db 0.41 to 3.5 dB, short of the
-       6 dB stretch figure (listed in signoff/pending).
+     - conventional bench: isolation_gain_db 0.09 to 2.0 dB, short of the
+       6 dB stretch figure (listed in signoff/pending, attempts in
+       runs/tie_isolation.md).
    * - m2
      - The noise split added decibels.
      - Minor
@@ -79,33 +81,33 @@ corners.
      - Serious
      - Rd1 cut to about 170 ohm, stage 2 cut to 1.13 mA.
      - sparam bench (above). Two-tone run at tt on the transistors:
-       -14.7 dBm at 19.0 dB of gain (runs/two_tone.md).
+       -13.9 dBm at 17.7 dB of gain (runs/two_tone.md).
    * - L2
      - The preset node is undriven, so the wells drift for tens of
        microseconds after release at the hot corners.
      - Serious
      - The always-on replica and followers of R1.
-     - wells bench: released wells within 70 mV of the .op at every corner.
+     - wells bench: released wells within 59 mV of the .op at every corner.
        startup bench prints the wells at 1, 1.5 and 20 us after enable.
    * - L3
      - A source that forces a well grounds it at RF.
      - Serious
      - The wells bench forces each well through 1 H.
-     - Own row well_forcing: forced against free S21 at the .op, 5e-5 dB
+     - Own row well_forcing: forced against free S21 at the .op, 2.8e-5 dB
        worst (limit 0.05).
    * - L4
      - mu tends to 1 at 10 MHz, where Cin blocks port 1.
      - Minor
      - 1 - abs(S11)^2 is taken from the power delivered into the port,
        printed to ten digits with the frequency of the least mu.
-     - stability bench: mu_min 1.0000006 at 10 MHz worst. Test case with a
+     - stability bench: mu_min 1.0000006 at 10 MHz worst, mu' at least 1.0013. Test case with a
        blocked port that must not read below 1.
    * - L5
      - ff at 1.98 V and 85 C was never run.
      - Minor
      - No project corner, one crossing run.
-     - runs/crossings.md, crossing ff_hot_1v98: S21 16.5 dB, s21_shift_db
-       0.10 dB, settle_us 1.0 us, wells within 1 mV of ff_hot.
+     - runs/crossings.md, crossing ff_hot_1v98: S21 16.2 dB, s21_shift_db
+       0.11 dB, settle_us 1.05 us, wells within 0.1 mV of ff_hot.
 
 Cases from the second review
 ----------------------------
@@ -177,4 +179,4 @@ comes from the extracted core in ``signoff run signoff/zinwa.toml``.
        capacitance is counted about twice.
      - Minor
      - None. It shunts Rfloat at RF, which the floating well tolerates.
-     - well_forcing row, 5e-5 dB.
+     - well_forcing row, 2.8e-5 dB.

@@ -1,6 +1,11 @@
 Design failures
 ===============
 
+Each note gives the failure, its cause and its fix. The figures of the notes up
+to "The gmin rerun read rounding" come from the schematic, those
+from "Drawn drain capacitance made the output negative" on from the extracted
+core, all through ``signoff sim signoff/zinwa.toml`` or ``signoff run``.
+
 Kit well diodes short the wells in DC
 -------------------------------------
 
@@ -157,3 +162,13 @@ trunks of the spine, with the supplies between them and the enable nets, and
 the released wells land within 59 mV. The replica's M1 and M2 copies also
 run at 1/18 of the stage now, which keeps their current densities equal to the
 stage's (runs/preset_replica.md).
+
+Two-finger references spread the stage currents
+-----------------------------------------------
+
+Under mismatch at tt one of ten samples drew 3.55 mA in stage 1, 14% above
+its typical 3.11 mA, and another drew 0.99 mA in stage 2. The two 5 um
+fingers of Mr1 and Mr2 set a spread of about 5%. Both references and their
+cascode replicas now have four fingers and carry 187.5 uA from 30 mirror
+units, so the stages mirror at 18 and 6 to 1. The ten samples now lie within
+2.93 to 3.29 mA and 1.10 to 1.22 mA, for 0.19 mA more supply current.

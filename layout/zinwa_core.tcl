@@ -41,7 +41,9 @@ proc generate {name kind x y parameters} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$kind $name {*}$p
     set def [instance list celldef $name]
-    writeall force $def
+
+    # The generator reuses one cell for equal parameters, and writes it once
+    if {![file exists $def.mag]} { writeall force $def }
     select cell $name
     lassign [box values] bx1 by1 bx2 by2
     select clear
@@ -335,7 +337,9 @@ set pfet sky130_fd_pr__pfet_01v8
 proc mos_row {row x y devices} {
     set top $y
     foreach device $devices {
-        lassign [mos $row {*}[lreplace $device 2 3 [expr {$x + 200}] $y]] x1 y1 x2 y2
+        lassign $device name kind w l nf gate drain source
+        lassign [mos $row $name [set ::$kind] [expr {$x + 200}] $y $w $l $nf $gate $drain \
+            $source] x1 y1 x2 y2
         set x [expr {$x2 + 80}]
         set top [expr {max($top, $y2)}]
     }
@@ -347,14 +351,14 @@ set y0 0
 set tubs {
     {1 pw1 dnw1 {
         {M1 nfet 5 0.15 72 g1 x1 s1}
-        {Mr1 nfet 5 0.15 2 ga1 xr1 vss}
-        {Mc1 nfet 5 0.15 2 cas1 ga1 xr1}
+        {Mr1 nfet 5 0.15 4 ga1 xr1 vss}
+        {Mc1 nfet 5 0.15 4 cas1 ga1 xr1}
         {M2 nfet 5 0.15 36 cas1 d1 x1}
         {Mb1 nfet 0.42 3 1 cas1 cas1 vss}}}
     {2 pw2 dnw2 {
         {M3 nfet 5 0.15 24 g2 x2 vss}
-        {Mr2 nfet 5 0.15 2 ga2 xr2 vss}
-        {Mc2 nfet 5 0.15 2 cas2 ga2 xr2}
+        {Mr2 nfet 5 0.15 4 ga2 xr2 vss}
+        {Mc2 nfet 5 0.15 4 cas2 ga2 xr2}
         {M4 nfet 5 0.15 24 cas2 d2 x2}
         {Mb2 nfet 0.42 3 1 cas2 cas2 vss}}}
     {q pwq dnwq {
@@ -369,10 +373,6 @@ set top0 0
 set boxes {}
 foreach tub $tubs {
     lassign $tub suffix pw dnw devices
-    set devices [lmap d $devices {
-        lassign $d name kind w l nf g dr s
-        list $name [set $kind] 0 0 $w $l $nf $g $dr $s
-    }]
     set inner [expr {$x + 500}]
     lassign [mos_row 0 $inner [expr {$y0 + 800}] $devices] right top
     set x2 [expr {$right + 800}]
@@ -391,7 +391,7 @@ set ceiling [channel 0 $base {d1 x1 d2 x2 xr1 xr2 xqr xq s1 vss cas1 ga1 g1 cas2
 
 # substrate devices over a tap to vss
 set y1 [expr {$ceiling + 400}]
-lassign [mos_row 1 0 [expr {$y1 + 500}] [lmap d {
+lassign [mos_row 1 0 [expr {$y1 + 500}] {
     {Minn nfet 0.5 0.15 1 en enb vss}
     {Md1 nfet 1 0.15 1 enb ga1 vss}
     {Md2 nfet 1 0.15 1 enb ga2 vss}
@@ -406,22 +406,19 @@ lassign [mos_row 1 0 [expr {$y1 + 500}] [lmap d {
     {Mlb2 nfet 4 2 2 fa2 vpre2 vss}
     {Msw1 nfet 2 0.15 1 preset pw1 vpre1}
     {Msw2 nfet 2 0.15 1 preset pw2 vpre2}
-} {
-    lassign $d name kind w l nf g dr s
-    list $name [set $kind] 0 0 $w $l $nf $g $dr $s
-}]] right1 top1
+}] right1 top1
 tap 1 p 200 [expr {$right1 + 600}] [expr {$y1 + 150}] vss
 set base [expr {$top1 + 400}]
 set ceiling [channel 1 $base {en enb vss ga1 ga2 cas1 cas2 tm preset na fa1 vpre1 fa2 vpre2 pw1 pw2}]
 
 # p-channel devices, in the vdd n-well and in one n-well for each follower tail
 set y2 [expr {$ceiling + 600}]
-lassign [mos_row 2 0 [expr {$y2 + 500}] [lmap d {
+lassign [mos_row 2 0 [expr {$y2 + 500}] {
     {Minp pfet 1 0.15 1 en enb vdd}
     {Mp0 pfet 4 1 8 iref iref vdd}
-    {Mp1 pfet 4 1 15 iref p1 vdd}
+    {Mp1 pfet 4 1 30 iref p1 vdd}
     {Ms1 pfet 4 0.15 2 enb ga1 p1}
-    {Mp2 pfet 4 1 15 iref p2 vdd}
+    {Mp2 pfet 4 1 30 iref p2 vdd}
     {Ms2 pfet 4 0.15 2 enb ga2 p2}
     {Mp3 pfet 4 1 1 iref p3 vdd}
     {Ms3 pfet 1 0.15 1 enb cas1 p3}
@@ -433,10 +430,7 @@ lassign [mos_row 2 0 [expr {$y2 + 500}] [lmap d {
     {Mq5 pfet 4 1 1 iref casq vdd}
     {Mt1 pfet 4 1 2 iref t1 vdd}
     {Mt2 pfet 4 1 2 iref t2 vdd}
-} {
-    lassign $d name kind w l nf g dr s
-    list $name [set $kind] 0 0 $w $l $nf $g $dr $s
-}]] right2 top2
+}] right2 top2
 paint_rect nwell -100 $y2 [expr {$right2 + 700}] [expr {$top2 - 60}]
 tap 2 n 200 [expr {$right2 + 600}] [expr {$y2 + 150}] vdd
 set x [expr {$right2 + 1200}]
@@ -445,10 +439,7 @@ foreach {tail devices} {
     t2 {{Ma2 pfet 2 1 2 pwq fa2 t2} {Mb2f pfet 2 1 2 vpre2 vpre2 t2}}
 } {
     set start $x
-    lassign [mos_row 2 [expr {$x + 200}] [expr {$y2 + 500}] [lmap d $devices {
-        lassign $d name kind w l nf g dr s
-        list $name [set $kind] 0 0 $w $l $nf $g $dr $s
-    }]] right top
+    lassign [mos_row 2 [expr {$x + 200}] [expr {$y2 + 500}] $devices] right top
     paint_rect nwell $start $y2 [expr {$right + 600}] [expr {$top - 60}]
     tap 2 n [expr {$start + 200}] [expr {$right + 500}] [expr {$y2 + 150}] $tail
     set top2 [expr {max($top2, $top)}]

@@ -9,11 +9,12 @@ XMinn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 p
 * PMOS mirror, 6.25 uA per 4 um finger
 * iref diode stays on while disabled, so the bench sink always has a path
 XMp0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=5.2 as=5.2 pd=37 ps=37
-* 15 units, 93.75 uA into the stage 1 reference (M1 = 36 x Mr1)
-XMp1 p1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 ps=69
+* 30 units, 187.5 uA into the stage 1 reference (M1 = 18 x Mr1), whose four
+* fingers keep the stage current within about 4% under mismatch
+XMp1 p1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=120 nf=30 ad=18.6 as=18.6 pd=138 ps=138
 XMs1 ga1 enb p1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
-* 15 units, 93.75 uA into the stage 2 reference (M3 = 12 x Mr2, 1.13 mA)
-XMp2 p2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 ps=69
+* 30 units, 187.5 uA into the stage 2 reference (M3 = 6 x Mr2, 1.13 mA)
+XMp2 p2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=120 nf=30 ad=18.6 as=18.6 pd=138 ps=138
 XMs2 ga2 enb p2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
 * one unit each into the cascode gate diodes
 XMp3 p3 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,14 +25,14 @@ XMs4 cas2 enb p4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * stage 1 references in pw1
 * Mc1 replicates M2 and keeps xr1 on the M1 drain at every well potential
 * Two 5 um fingers, because the model bins a single finger differently from a multi-finger device.
-XMc1 ga1 cas1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
-XMr1 xr1 ga1 vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMc1 ga1 cas1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
+XMr1 xr1 ga1 vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
 * long narrow diode puts cas1 about 0.3 V above Vgs(M2), the M1 drain margin
 XMb1 cas1 cas1 vss pw1 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * stage 2 references in pw2
-XMc2 ga2 cas2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
-XMr2 xr2 ga2 vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+XMc2 ga2 cas2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
+XMr2 xr2 ga2 vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
 XMb2 cas2 cas2 vss pw2 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * disable pulldowns
