@@ -24,7 +24,8 @@ XMs4 cas2 enb p4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 
 * stage 1 references in pw1
 * Mc1 replicates M2 and keeps xr1 on the M1 drain at every well potential
-* Two 5 um fingers, because the model bins a single finger differently from a multi-finger device.
+* Fingers of 5 um as in M1 and M2, because the model bins a single finger differently
+* from a multi-finger device
 XMc1 ga1 cas1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
 XMr1 xr1 ga1 vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
 * long narrow diode puts cas1 about 0.3 V above Vgs(M2), the M1 drain margin
@@ -70,7 +71,7 @@ XMna4 na en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 * A 1/18 copy of the stage 1 cascode and its references sits in a tub of its
 * own. Its well settles as slowly as pw1 after power-up, so it runs from iref
 * at all times and is settled long before en rises.
-* 15 units, the stage 1 reference current
+* 15 units into the two-finger Mqr, the current density of Mr1
 XMq0 gq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=15 ad=9.3 as=9.3 pd=69 ps=69
 * one unit, as for cas1
 XMq5 casq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -22,7 +22,7 @@ ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its 
 
 Hold en low while the supply and iref come up. The well replica in zinwa_bias runs from iref whether or not en is high, and while en is low the start-up switches hold each p-well at the replica's well potential. When en rises the mirror outputs turn on, and about 1 us later (0.7 to 1.3 us over the corners) the enable timer opens the switches. Each well then starts within 60 mV of the potential at which it settles, so the gain does not drift after enable.
 
-The replica's own well settles as slowly as the amplifier's wells do, which takes tens of microseconds after power-up at the hot corners and longer at ff_cold. Allow that time between power-up and the first enable. With en low the amplifier draws the replica, follower and iref currents, about 0.3 mA.
+The replica's own well settles as slowly as the amplifier's wells do, which takes tens of microseconds after power-up at the hot corners and longer at ff_cold. Allow that time between power-up and the first enable. With en low the amplifier draws the replica, follower and iref currents, 0.36 mA at tt (extracted core, .op of the wells bench with en held low).
 
 | Pin | Direction | Use |
 |---|---|---|
