@@ -72,7 +72,7 @@ The crossings of process, temperature, supply and passives (runs/crossings.md), 
 
 ![Drawn core](doc/figures/zinwa_core_layout.png)
 
-layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (49 devices, about 290 by 170 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) and the MIM capacitors. Every net runs on a metal2 track in the channel above its row and on a metal3 trunk on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
+layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (49 devices, about 290 by 170 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) and the MIM capacitors. Every net runs on a metal2 track in the channel above its row, nets that span rows join on metal3 trunks on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
 
 ## Cells
 
