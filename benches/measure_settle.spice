@@ -6,8 +6,8 @@ let enable_time = 0.5u
 let final_time = enable_time + 20u
 
 * name the bias currents, supply current positive into the board
-let stage1_current = i(l.xdut.xld1.l1)
-let stage2_current = i(l.xdut.xld2.l1)
+let stage1_current = i(l.xdut.xpassives.xld1.l1)
+let stage2_current = i(l.xdut.xpassives.xld2.l1)
 let supply_current = -i(vsupply)
 
 * read each current 20 us after enable

@@ -29,8 +29,8 @@ set supply = "$&v(enstep)"
 * take each stage current from its loads
 * The kit builds res_high_po as a subcircuit, so the Rd1 current is read in its
 * head resistor, which runs from d1 towards vdd.
-let stage1_current = i(l.xdut.xld1.l1) - @r.xdut.xrd1.rhead[i]
-let stage2_current = i(l.xdut.xld2.l1)
+let stage1_current = i(l.xdut.xpassives.xld1.l1) - @r.xdut.xpassives.xrd1.rhead[i]
+let stage2_current = i(l.xdut.xpassives.xld2.l1)
 set stage1 = "$&stage1_current"
 set stage2 = "$&stage2_current"
 strcmp found_stage1 "x$stage1" "x"

@@ -21,7 +21,7 @@ Xdut rf_in rf_out en iref vdd 0 zinwa_lna
 
 .control
 set num_threads=1
-save i(l.xdut.xld1.l1) i(l.xdut.xld2.l1) i(vsupply) v(xdut.pw1) v(xdut.pw2)
+save i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) i(vsupply) v(xdut.pw1) v(xdut.pw2)
 tran 2n 20.5u 0 20n
 
 * read the wells at 1 us, 1.5 us and 20 us after enable
