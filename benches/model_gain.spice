@@ -1,0 +1,88 @@
+* Stage 2 block bench for the model
+
+* The interstage capacitor is driven alone from its near plate c1, and stage 2
+* is seen at d2, where it drives its tank and the output capacitor into the
+* 50 ohm load. Stage 1 keeps its bias and its tank on d1, with the input
+* terminated.
+.include model_stages.spice
+.include welldiodes_rs.spice
+
+* board supply feed
+Vsupply board 0 {vdd}
+Lfeed board feed 1n
+Rfeed feed vdd 0.5
+
+* reference sink and enable
+Iref iref 0 50u
+Ven enpin 0 {vdd}
+Ren enpin en 1k
+
+* drive at c1, noiseless terminations, and a probe current into d2
+Vdrive c1 0 dc 0 ac 1 sin(0 1m 2.44e9 0)
+R1 rf_in 0 50 noisy=0
+R2 rf_out 0 50 noisy=0
+Iprobe 0 d2 dc 0 ac 0
+
+Xdut rf_in rf_out c1 d1 d2 en iref vdd 0 zinwa_stages
+
+.control
+set num_threads=1
+op
+
+* noise density at d2, with c1 held by the drive
+noise v(d2) Vdrive lin 3 2.40e9 2.48e9
+setplot noise1
+let noise_d2 = onoise_spectrum[1]
+print noise_d2
+
+* input admittance at c1, transfer to d2 and from d2 to rf_out
+ac lin 3 2.40e9 2.48e9
+let yin = -i(vdrive)/v(c1)
+let yin_re_low = real(yin[0])
+let yin_im_low = imag(yin[0])
+let yin_re = real(yin[1])
+let yin_im = imag(yin[1])
+let yin_re_high = real(yin[2])
+let yin_im_high = imag(yin[2])
+let transfer = mag(v(d2)[1])
+print yin_re_low yin_im_low yin_re yin_im yin_re_high yin_im_high transfer
+
+* admittance at d2 with the drive quiet, and the share of it that the
+* output capacitor and the load draw
+alter vdrive acmag=0
+alter iprobe acmag=1
+ac lin 3 2.40e9 2.48e9
+let yd = 1/v(d2)
+let yd_re_low = real(yd[0])
+let yd_im_low = imag(yd[0])
+let yd_re = real(yd[1])
+let yd_im = imag(yd[1])
+let yd_re_high = real(yd[2])
+let yd_im_high = imag(yd[2])
+let zout = 50*(v(d2)/v(rf_out) - 1)
+let zout_re = real(zout[1])
+let zout_im = imag(zout[1])
+print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high zout_re zout_im
+
+* fundamental at d2 for a small and a large tone
+* Keep the drives as variables, which outlast the change of plot
+set drive_small = 1m
+set drive_large = 60m
+echo "drive_small = $drive_small"
+echo "drive_large = $drive_large"
+set tone_name = tone_small
+alter @vdrive[sin] = [ 0 $drive_small 2.44e9 0 ]
+tran 1p 20n 10n 1p
+let tone_output = v(d2)
+.endc
+
+.include measure_fundamental.spice
+
+.control
+set tone_name = tone_large
+alter @vdrive[sin] = [ 0 $drive_large 2.44e9 0 ]
+tran 1p 20n 10n 1p
+let tone_output = v(d2)
+.endc
+
+.include measure_fundamental.spice

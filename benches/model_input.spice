@@ -1,0 +1,96 @@
+* Stage 1 block bench for the model
+
+* The whole amplifier is driven at rf_in. Stage 1 is seen at d1, where it
+* drives its tank and the interstage capacitor into stage 2, its load.
+.include model_stages.spice
+.include welldiodes_rs.spice
+
+* board supply feed
+Vsupply board 0 {vdd}
+Lfeed board feed 1n
+Rfeed feed vdd 0.5
+
+* reference sink and enable
+Iref iref 0 50u
+Ven enpin 0 {vdd}
+Ren enpin en 1k
+
+* noiseless ports, and a probe current into d1
+V1 e1 0 dc 0 ac 1 sin(0 1m 2.44e9 0)
+R1 e1 rf_in 50 noisy=0
+R2 rf_out 0 50 noisy=0
+Iprobe 0 d1 dc 0 ac 0
+
+Xdut rf_in rf_out d1 d1 d2 en iref vdd 0 zinwa_stages
+
+.control
+set num_threads=1
+op
+
+* noise figure of the whole amplifier
+noise v(rf_out) V1 lin 3 2.40e9 2.48e9
+.endc
+
+.include measure_nf.spice
+
+.control
+* Take the noise density at d1 from the second spectrum, plot noise3,
+* because each noise run adds two plots after op1.
+noise v(d1) V1 lin 3 2.40e9 2.48e9
+setplot noise3
+let noise_d1 = onoise_spectrum[1]
+print noise_d1
+
+* input impedance, transfer to d1 and S21 at 2.40, 2.44 and 2.48 GHz
+ac lin 3 2.40e9 2.48e9
+let zin = 50*v(rf_in)/(v(e1) - v(rf_in))
+let zin_re_low = real(zin[0])
+let zin_im_low = imag(zin[0])
+let zin_re = real(zin[1])
+let zin_im = imag(zin[1])
+let zin_re_high = real(zin[2])
+let zin_im_high = imag(zin[2])
+let transfer = mag(v(d1)[1])
+let s21_low_db = db(2*v(rf_out)[0])
+let s21_db = db(2*v(rf_out)[1])
+let s21_high_db = db(2*v(rf_out)[2])
+print zin_re_low zin_im_low zin_re zin_im zin_re_high zin_im_high transfer
+print s21_low_db s21_db s21_high_db
+
+* admittance at d1 with the source quiet
+alter v1 acmag=0
+alter iprobe acmag=1
+ac lin 3 2.40e9 2.48e9
+let yd = 1/v(d1)
+let yd_re_low = real(yd[0])
+let yd_im_low = imag(yd[0])
+let yd_re = real(yd[1])
+let yd_im = imag(yd[1])
+let yd_re_high = real(yd[2])
+let yd_im_high = imag(yd[2])
+print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high
+alter v1 acmag=1
+alter iprobe acmag=0
+
+* fundamental at d1 for a small and a large tone
+* Keep the drives as variables, which outlast the change of plot
+set drive_small = 1m
+set drive_large = 30m
+echo "drive_small = $drive_small"
+echo "drive_large = $drive_large"
+set tone_name = tone_small
+alter @v1[sin] = [ 0 $drive_small 2.44e9 0 ]
+tran 1p 20n 10n 1p
+let tone_output = v(d1)
+.endc
+
+.include measure_fundamental.spice
+
+.control
+set tone_name = tone_large
+alter @v1[sin] = [ 0 $drive_large 2.44e9 0 ]
+tran 1p 20n 10n 1p
+let tone_output = v(d1)
+.endc
+
+.include measure_fundamental.spice

@@ -1,0 +1,43 @@
+// ZINWA amplifier stage
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module zinwa_stage(in, out);
+    inout in, out;
+    electrical in, out, x, y;
+    branch (x, y) input_coil;
+    branch (out) output_coil;
+
+    // input admittance, a series r_in, l_in and c_in to ground
+    parameter real r_in = 50 from (0:inf);
+    parameter real l_in = 0 from [0:inf);
+    parameter real c_in = 1e-12 from (0:inf);
+
+    // transconductance on the input capacitor voltage, with its cubic term
+    parameter real gm = 0.01 from [0:inf);
+    parameter real gm3 = 0;
+
+    // tuned output load, a parallel r_out, l_out and c_out to ground
+    parameter real r_out = 1e3 from (0:inf);
+    parameter real l_out = 1e-9 from (0:inf);
+    parameter real c_out = 1e-12 from [0:inf);
+
+    // equivalent input noise voltage density on the input capacitor
+    parameter real vn = 0 from [0:inf);
+
+    real vc;
+
+    analog begin
+        I(in, x) <+ V(in, x) / r_in;
+        V(input_coil) <+ l_in * ddt(I(input_coil));
+        I(y) <+ c_in * ddt(V(y));
+        vc = V(y);
+
+        I(out) <+ gm * vc + gm3 * vc * vc * vc;
+        I(out) <+ white_noise(gm * gm * vn * vn, "input");
+
+        I(out) <+ V(out) / r_out + c_out * ddt(V(out));
+        V(output_coil) <+ l_out * ddt(I(output_coil));
+    end
+endmodule

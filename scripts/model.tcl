@@ -1,0 +1,98 @@
+# ZINWA model against the transistors
+
+source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "model: $name is not set, so this must run as a signoff command bench"
+    }
+    return $::env($name)
+}
+
+set root [pwd]
+set run [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set corner [setting SIGNOFF_CORNER]
+
+# Compile the model into the run folder
+puts "model: compiling model/zinwa_lna.va at $corner"
+exec openvaf [file join $root model zinwa_lna.va] -o [file join $run zinwa_lna.osdi] >& [file join $run openvaf.log]
+
+# Write the start-up file that every deck of this run reads
+set channel [open [file join $run .spiceinit] w]
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+puts $channel "osdi [file join $run zinwa_lna.osdi]"
+close $channel
+set ::env(SPICE_USERINIT_DIR) $run
+
+# Run one deck made of includes, and return its log
+proc simulate {name title includes} {
+    global run
+    set deck [file join $run $name.sp]
+    set channel [open $deck w]
+    puts $channel $title
+    foreach include $includes {
+        puts $channel ".include $include"
+    }
+    puts $channel ".end"
+    close $channel
+
+    puts "model: simulating $name"
+    set log [file join $run $name.log]
+    if {[catch {exec -ignorestderr sh -c "cd '$run' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
+        error "model: ngspice failed on $name ($message), see $log"
+    }
+    return $log
+}
+
+set circuit [list $header $netlist [file join $root spice zinwa_passives.spice]]
+foreach prefix {zin yd yin} {
+    foreach suffix {_low "" _high} {
+        lappend complex_names($prefix) ${prefix}_re$suffix ${prefix}_im$suffix
+    }
+}
+set tone_names {drive_small drive_large tone_small tone_large transfer}
+
+# Stage 2 block
+set log [simulate gain "ZINWA model block, stage 2" \
+    [concat $circuit [list [file join $root benches model_gain.spice]]]]
+set gain_values [model::figures $log [concat $complex_names(yin) $complex_names(yd) \
+    $tone_names zout_re zout_im noise_d2]]
+set gain [model::fit_gain $gain_values]
+
+# Stage 1 block, which is the whole amplifier seen at d1
+set log [simulate input "ZINWA model block, stage 1" \
+    [concat $circuit [list [file join $root benches model_input.spice]]]]
+set input_values [model::figures $log [concat $complex_names(zin) $complex_names(yd) \
+    $tone_names noise_d1 nf_db s21_low_db s21_db s21_high_db]]
+set input [model::fit_input $input_values $gain]
+
+# Cascade of the fitted stages
+set cards [file join $run zinwa_lna_fit.spice]
+model::cards $cards $input $gain $corner
+set log [simulate cascade "ZINWA model cascade" \
+    [list [file join $root model zinwa_lna.spice] $cards [file join $root benches model_cascade.spice]]]
+set model_values [model::figures $log {nf_db s21_low_db s21_db s21_high_db iip3_dbm gain_db}]
+
+# Model against the transistors
+set errors {}
+foreach name {s21_low_db s21_db s21_high_db} {
+    lappend errors [expr {[dict get $model_values $name] - [dict get $input_values $name]}]
+}
+set figures [list \
+    s21_db [dict get $input_values s21_db] \
+    model_s21_db [dict get $model_values s21_db] \
+    s21_error_db [model::worst [lrange $errors 1 1]] \
+    s21_band_error_db [model::worst $errors] \
+    nf_db [dict get $input_values nf_db] \
+    model_nf_db [dict get $model_values nf_db] \
+    iip3_dbm [dict get $model_values iip3_dbm] \
+    iip3_gain_db [dict get $model_values gain_db] \
+    stage1_gm_ms [expr {1e3 * [dict get $input gm]}] \
+    stage2_gm_ms [expr {1e3 * [dict get $gain gm]}] \
+    stage1_gm3 [dict get $input gm3] \
+    stage2_gm3 [dict get $gain gm3]]
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}

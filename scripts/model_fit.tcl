@@ -1,0 +1,243 @@
+# ZINWA model fit
+
+namespace eval model {
+    variable pi 3.141592653589793
+    variable frequencies {2.40e9 2.44e9 2.48e9}
+    variable source 50.0
+}
+
+# complex arithmetic on {re im}
+proc model::add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc model::sub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+
+proc model::inv {a} {
+    lassign $a re im
+    set norm [expr {$re * $re + $im * $im}]
+    if {$norm == 0} {
+        error "model fit: inverse of zero"
+    }
+    list [expr {$re / $norm}] [expr {-$im / $norm}]
+}
+
+proc model::cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc model::omega {frequency} {
+    variable pi
+    expr {2 * $pi * $frequency}
+}
+
+# Read the "name = value" lines of an ngspice log. A line that starts with
+# "Error" voids the log, and every name in required must hold a number.
+proc model::figures {log required} {
+    if {![file readable $log]} {
+        error "model fit: no log $log"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    set values [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match -nocase "error*" $line]} {
+            error "model fit: [file tail $log] says $line"
+        }
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+
+    foreach name $required {
+        if {![dict exists $values $name]} {
+            error "model fit: [file tail $log] has no $name"
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "model fit: [file tail $log] gives $name = $value"
+        }
+    }
+    return $values
+}
+
+# Take the samples at 2.40, 2.44 and 2.48 GHz of figure PREFIX_re_low and so on
+proc model::samples {values prefix} {
+    set result {}
+    foreach suffix {_low "" _high} {
+        lappend result [list [dict get $values ${prefix}_re$suffix] [dict get $values ${prefix}_im$suffix]]
+    }
+    return $result
+}
+
+# Fit a series r, l and c to three impedances. Both the reactance and its
+# slope hold at 2.44 GHz. Where the slope is flatter than a capacitor's, l
+# is zero and c keeps the reactance at 2.44 GHz alone.
+proc model::series {impedances} {
+    variable frequencies
+    lassign [lmap f $frequencies {omega $f}] low centre high
+    lassign $impedances zlow zcentre zhigh
+
+    set resistance [lindex $zcentre 0]
+    set reactance [lindex $zcentre 1]
+    set slope [expr {([lindex $zhigh 1] - [lindex $zlow 1]) / ($high - $low)}]
+    set inductance [expr {($slope + $reactance / $centre) / 2}]
+    if {$inductance < 0} {
+        set inductance 0.0
+    }
+    set elastance [expr {$centre * ($centre * $inductance - $reactance)}]
+    if {$resistance <= 0 || $elastance <= 0} {
+        error "model fit: no series r, l and c gives [format %.4g%+.4gj $resistance $reactance] ohm"
+    }
+    dict create r $resistance l $inductance c [expr {1 / $elastance}]
+}
+
+proc model::series_impedance {fit frequency} {
+    set w [omega $frequency]
+    list [dict get $fit r] [expr {$w * [dict get $fit l] - 1 / ($w * [dict get $fit c])}]
+}
+
+# Fit a parallel r, l and c to three admittances, the same way. Where the
+# slope is flatter than a coil's, c is zero.
+proc model::tank {admittances} {
+    variable frequencies
+    lassign [lmap f $frequencies {omega $f}] low centre high
+    lassign $admittances ylow ycentre yhigh
+
+    set conductance [lindex $ycentre 0]
+    set susceptance [lindex $ycentre 1]
+    set slope [expr {([lindex $yhigh 1] - [lindex $ylow 1]) / ($high - $low)}]
+    set capacitance [expr {($slope + $susceptance / $centre) / 2}]
+    if {$capacitance < 0} {
+        set capacitance 0.0
+    }
+    set reluctance [expr {$centre * ($centre * $capacitance - $susceptance)}]
+    if {$conductance <= 0 || $reluctance <= 0} {
+        error "model fit: no parallel r, l and c gives [format %.4g%+.4gj $conductance $susceptance] S"
+    }
+    dict create r [expr {1 / $conductance}] l [expr {1 / $reluctance}] c $capacitance
+}
+
+proc model::tank_admittance {fit frequency} {
+    set w [omega $frequency]
+    list [expr {1 / [dict get $fit r]}] [expr {$w * [dict get $fit c] - 1 / ($w * [dict get $fit l])}]
+}
+
+# Voltage on the input capacitor per volt across the input, in magnitude,
+# with the source resistance in series (zero for a stiff drive)
+proc model::control_gain {input frequency source} {
+    set w [omega $frequency]
+    set loop [add [list $source 0.0] [series_impedance $input $frequency]]
+    expr {1 / ($w * [dict get $input c] * [cabs $loop])}
+}
+
+# Cubic coefficient from the gain at a large tone over the gain at a small
+# one. A memoryless i = gm v + gm3 v^3 gives gm A + 3/4 gm3 A^3 at the
+# fundamental for a control amplitude A.
+proc model::cubic {gm compression amplitude} {
+    if {$amplitude <= 0} {
+        error "model fit: the large tone has no amplitude"
+    }
+    expr {4.0 / 3.0 * $gm * ($compression - 1) / ($amplitude * $amplitude)}
+}
+
+# Stage 2 from its block bench, driven at c1 and seen at d2
+proc model::fit_gain {values} {
+    variable frequencies
+    set centre [lindex $frequencies 1]
+
+    set input [series [lmap y [samples $values yin] {inv $y}]]
+
+    # Output capacitor into the load
+    set zout_im [dict get $values zout_im]
+    if {$zout_im >= 0} {
+        error "model fit: the output branch is not capacitive ($zout_im ohm)"
+    }
+    set cout [expr {-1 / ([omega $centre] * $zout_im)}]
+    set branches [lmap f $frequencies {
+        inv [list 50.0 [expr {-1 / ([omega $f] * $cout)}]]
+    }]
+
+    set totals [samples $values yd]
+    set load [tank [lmap y $totals b $branches {sub $y $b}]]
+    set total [add [tank_admittance $load $centre] [lindex $branches 1]]
+
+    set control [control_gain $input $centre 0.0]
+    set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
+
+    set compression [expr {([dict get $values tone_large] / [dict get $values drive_large]) /
+                           ([dict get $values tone_small] / [dict get $values drive_small])}]
+    set gm3 [cubic $gm $compression [expr {[dict get $values drive_large] * $control}]]
+
+    set vn [expr {[dict get $values noise_d2] * [cabs $total] / $gm}]
+
+    dict create input $input load $load gm $gm gm3 $gm3 vn $vn cout $cout
+}
+
+# Stage 1 from its block bench, driven at rf_in and seen at d1. The stage 2
+# admittance that its bench puts on d1 is taken out of the load, because the
+# cascade adds stage 2's own input back.
+proc model::fit_input {values gain} {
+    variable frequencies
+    variable source
+    set centre [lindex $frequencies 1]
+
+    set input [series [samples $values zin]]
+
+    set next [lmap f $frequencies {inv [series_impedance [dict get $gain input] $f]}]
+    set totals [samples $values yd]
+    set load [tank [lmap y $totals n $next {sub $y $n}]]
+    set total [add [tank_admittance $load $centre] [lindex $next 1]]
+
+    set control [control_gain $input $centre $source]
+    set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
+
+    set compression [expr {([dict get $values tone_large] / [dict get $values drive_large]) /
+                           ([dict get $values tone_small] / [dict get $values drive_small])}]
+    set gm3 [cubic $gm $compression [expr {[dict get $values drive_large] * $control}]]
+
+    set vn [expr {[dict get $values noise_d1] * [cabs $total] / $gm}]
+
+    dict create input $input load $load gm $gm gm3 $gm3 vn $vn
+}
+
+# Write the two stage cards and the output capacitor for the cascade
+proc model::cards {path input gain corner} {
+    set channel [open $path w]
+    puts $channel "* ZINWA model parameters at $corner"
+    puts $channel "* Generated by scripts/model.tcl from the block benches at this corner."
+    foreach {name stage} [list zinwa_stage1 $input zinwa_stage2 $gain] {
+        set in [dict get $stage input]
+        set out [dict get $stage load]
+        puts $channel [format ".model %s zinwa_stage r_in=%.6g l_in=%.6g c_in=%.6g" \
+            $name [dict get $in r] [dict get $in l] [dict get $in c]]
+        puts $channel [format "+ gm=%.6g gm3=%.6g vn=%.6g" \
+            [dict get $stage gm] [dict get $stage gm3] [dict get $stage vn]]
+        puts $channel [format "+ r_out=%.6g l_out=%.6g c_out=%.6g" \
+            [dict get $out r] [dict get $out l] [dict get $out c]]
+    }
+    puts $channel [format ".param zinwa_cout=%.6g" [dict get $gain cout]]
+    close $channel
+}
+
+# Largest magnitude among signed differences
+proc model::worst {differences} {
+    if {[llength $differences] == 0} {
+        error "model fit: no difference to judge"
+    }
+    set worst 0.0
+    foreach difference $differences {
+        if {![string is double -strict $difference]} {
+            error "model fit: difference $difference is not a number"
+        }
+        if {abs($difference) > $worst} {
+            set worst [expr {abs($difference)}]
+        }
+    }
+    return $worst
+}
