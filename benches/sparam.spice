@@ -30,5 +30,10 @@ let s11 = db(2*v(rf_in)-1)
 meas ac s21_min_db min s21 from=2.40e9 to=2.48e9
 meas ac s11_max_db max s11 from=2.40e9 to=2.48e9
 meas ac s21_db find s21 at=2.44e9
+
+* write the curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.dat s21 s11
 .endc
 .end

@@ -31,6 +31,11 @@ meas tran vpw1_1p5us find v(xdut.pw1) at=2u
 meas tran vpw2_1p5us find v(xdut.pw2) at=2u
 meas tran vpw1_end find v(xdut.pw1) at=20.5u
 meas tran vpw2_end find v(xdut.pw2) at=20.5u
+
+* write the currents and wells for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) i(vsupply) v(xdut.pw1) v(xdut.pw2)
 .endc
 
 .include measure_settle.spice
