@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CROSSINGS := ss_cold_rclow ff_hot_rchigh ss_room_rclow ff_room_rchigh ff_hot_1v98
 CROSSING_BENCHES := sparam noise supply stability startup wells function
 
-.PHONY: all layout extract welldiodes picture characterise test test-benches signoff pending records clean
+.PHONY: all layout extract welldiodes picture characterise test test-benches signoff pending records datasheet clean
 
 all: layout extract characterise
 
@@ -72,6 +72,11 @@ records:
 	tclsh scripts/record.tcl --config runs/crossings.toml runs/crossings.md \
 	    "Process, temperature and supply crossings" \
 	    $(foreach corner,$(CROSSINGS),$(addsuffix @$(corner),$(CROSSING_BENCHES)))
+
+# Run the sign-off, then draw the datasheet plots from its folder
+datasheet: layout extract
+	signoff run signoff/zinwa.toml
+	tclsh scripts/datasheet.tcl
 
 clean:
 	rm -rf build spec

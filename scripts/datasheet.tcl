@@ -1,0 +1,436 @@
+# Datasheet plots
+#
+# tclsh scripts/datasheet.tcl ?--sim? ?RUN_FOLDER? ?FIGURE_FOLDER?
+# The plots are generated from the curves and values.csv of a finished
+# `signoff run signoff/zinwa.toml` (build/signoff/zinwa), so renew them with
+# `make datasheet` rather than editing them. With --sim the script reads the
+# folders that `signoff sim signoff/zinwa.toml BENCH` leaves instead
+# (RUN_FOLDER.sim.BENCH), which is meant for checking the plots while designing.
+
+set usage "tclsh scripts/datasheet.tcl ?--sim? ?RUN_FOLDER? ?FIGURE_FOLDER?"
+set config signoff/zinwa.toml
+set limits_file signoff/zinwa.limits.toml
+set sim 0
+if {[lindex $argv 0] eq "--sim"} {
+    set sim 1
+    set argv [lrange $argv 1 end]
+}
+if {[llength $argv] > 2 || [string match -* [lindex $argv 0]]} {
+    puts stderr "usage: $usage"
+    exit 1
+}
+set run_folder [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/zinwa"}]
+set figure_folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/figures"}]
+
+set band_low 2.40e9
+set band_high 2.48e9
+set centre 2.44e9
+set sweep_low 2.3e9
+set sweep_high 2.6e9
+set work build/datasheet
+set colours {#000000 #c0392b #2e6fc0 #16a0a0 #e08a1e}
+
+# The enable edge and the last reading must match benches/startup.spice
+set enable_time 0.5e-6
+set final_time 20.5e-6
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Read the corners and the limits of the rows that the plots mark
+proc read_limits {path} {
+    set corners {}
+    set rows {}
+    set table ""
+    set entry {}
+    foreach line [concat [split [read_text $path] \n] {[end]}] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> next]} {
+            if {$table eq "corner"} {
+                lappend corners $entry
+            } elseif {$table eq "spec" && [dict exists $entry name]} {
+                dict set rows [dict get $entry name] $entry
+            }
+            set table $next
+            set entry {}
+        } elseif {[regexp {^(\w+)\s*=\s*("[^"]*"|[-+0-9.eE]+)\s*(#.*)?$} $line -> key value]} {
+            dict set entry $key [string trim $value \"]
+        }
+    }
+    if {![llength $corners]} {
+        fail "$path names no corner"
+    }
+    foreach corner $corners {
+        foreach key {name vdd temp} {
+            if {![dict exists $corner $key]} {
+                fail "$path has a corner without $key"
+            }
+        }
+    }
+    return [list $corners $rows]
+}
+
+proc limit_of {rows name key} {
+    if {![dict exists $rows $name $key] || ![is_number [dict get $rows $name $key]]} {
+        fail "$::limits_file gives row $name no $key"
+    }
+    return [dict get $rows $name $key]
+}
+
+# Read values.csv into row,where pairs
+proc read_values {path} {
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "$path does not begin with signoff's header"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "$path line $number has [llength $fields] fields, not 5"
+        }
+        lassign $fields row where value
+        if {$value ne "" && ![is_number $value]} {
+            fail "$path line $number has the value \"$value\""
+        }
+        if {[dict exists $values "$row,$where"]} {
+            fail "$path holds $row at $where twice"
+        }
+        dict set values "$row,$where" $value
+    }
+    return $values
+}
+
+proc value_of {values path row where} {
+    if {![dict exists $values "$row,$where"] || [dict get $values "$row,$where"] eq ""} {
+        fail "$path holds no value of $row at $where"
+    }
+    return [dict get $values "$row,$where"]
+}
+
+# Read a wrdata file whose header must name exactly the given columns
+proc read_curves {path columns} {
+    set lines [split [string trim [read_text $path]] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[join $header " "] ne [join $columns " "]} {
+        fail "$path has the columns \"[join $header " "]\", not \"[join $columns " "]\""
+    }
+    set table [lrepeat [llength $columns] {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            fail "$path line $number has [llength $fields] fields, not [llength $columns]"
+        }
+        set index 0
+        foreach field $fields {
+            if {![is_number $field]} {
+                fail "$path line $number has \"$field\""
+            }
+            lset table $index end+1 $field
+            incr index
+        }
+    }
+    set scale [lindex $table 0]
+    if {[llength $scale] < 2} {
+        fail "$path holds fewer than two points"
+    }
+    foreach previous [lrange $scale 0 end-1] next [lrange $scale 1 end] {
+        if {$next <= $previous} {
+            fail "$path does not rise in [lindex $columns 0] ($previous, then $next)"
+        }
+    }
+    return $table
+}
+
+# Check that a scale spans a range, with a tolerance of a part in 1e9
+proc check_span {path scale low high} {
+    set slack [expr {1e-9 * abs($high - $low)}]
+    if {[lindex $scale 0] > $low + $slack || [lindex $scale end] < $high - $slack} {
+        fail "$path spans [lindex $scale 0] to [lindex $scale end], not $low to $high"
+    }
+}
+
+# Check that a linear sweep has lost no point
+proc check_even {path scale} {
+    set step [expr {[lindex $scale 1] - [lindex $scale 0]}]
+    foreach previous [lrange $scale 0 end-1] next [lrange $scale 1 end] {
+        if {abs($next - $previous - $step) > 1e-6 * $step} {
+            fail "$path steps unevenly from $previous to $next"
+        }
+    }
+}
+
+# Return the value of a column at one point of its scale
+proc value_at {path scale column point} {
+    foreach x $scale y $column {
+        if {abs($x - $point) <= 1e-9 * abs($point)} {
+            return $y
+        }
+    }
+    fail "$path has no point at $point"
+}
+
+proc extreme_in_band {path scale column function} {
+    set found {}
+    foreach x $scale y $column {
+        if {$x >= $::band_low - 1 && $x <= $::band_high + 1} {
+            lappend found $y
+        }
+    }
+    if {[llength $found] < 2} {
+        fail "$path has fewer than two points in the band"
+    }
+    return [tcl::mathfunc::$function {*}$found]
+}
+
+# Check a curve against the figure that signoff judged in the same run
+proc check_figure {what from_curve from_values tolerance} {
+    if {abs($from_curve - $from_values) > $tolerance} {
+        fail "$what is $from_curve on the curve but $from_values in values.csv, so the two are not from one run"
+    }
+}
+
+# Name the run of a bench from its own files
+proc run_of {bench} {
+    global sim run_folder config
+    if {$sim} {
+        set folder $run_folder.sim.$bench
+        set command "signoff sim $config $bench"
+    } else {
+        set folder $run_folder
+        set command "signoff run $config"
+        if {![file isfile [file join $folder report.json]]} {
+            fail "[file join $folder report.json] is missing, so the run did not finish"
+        }
+    }
+    set spec [file join $folder spec]
+    set values_path [file join $spec values.csv]
+    set values [read_values $values_path]
+    set date [clock format [file mtime $values_path] -format %Y-%m-%d -gmt 1]
+    return [dict create spec $spec values $values values_path $values_path command $command date $date]
+}
+
+# Read which core a run folder's netlist holds
+proc netlist_of {folder} {
+    if {[regexp -line {^\* zinwa_core, extracted by} [read_text [file join $folder cells.spice]]]} {
+        return "extracted core"
+    }
+    return "schematic core"
+}
+
+proc footnote {run netlists} {
+    set netlists [lsort -unique $netlists]
+    if {[llength $netlists] != 1} {
+        fail "the corners of one plot were run on different netlists ([join $netlists {, }])"
+    }
+    return "[dict get $run command], [lindex $netlists 0], [dict get $run date]"
+}
+
+# Write a gnuplot datablock
+proc datablock {name rows} {
+    set text "\$$name << EOD\n"
+    foreach row $rows {
+        append text [join $row " "] \n
+    }
+    return "${text}EOD\n"
+}
+
+proc columns_to_rows {scale column} {
+    set rows {}
+    foreach x $scale y $column {
+        lappend rows [list $x $y]
+    }
+    return $rows
+}
+
+proc escape {text} {
+    string map {\" \\\"} $text
+}
+
+# Label each corner with its supply and temperature
+proc corner_title {corner} {
+    return "[dict get $corner name], [dict get $corner vdd] V, [dict get $corner temp] C"
+}
+
+# Draw one plot through a temporary file, so a failed plot leaves no PNG
+proc draw {name title note body} {
+    global work figure_folder
+    set script [file join $work $name.gp]
+    set partial [file join $work $name.png]
+    set target [file join $figure_folder $name.png]
+    set text "set terminal pngcairo noenhanced size 640,400 font \"sans,9\"\n"
+    append text "set output \"$partial\"\n"
+    append text "set label 98 \"[escape $title]\" at screen 0.015, screen 0.96 left font \",10\"\n"
+    append text "set label 99 \"[escape $note]\" at screen 0.985, screen 0.96 right font \",7\" textcolor rgb \"#606060\"\n"
+    append text "set tmargin 3\nset grid lc rgb \"#dddddd\"\n"
+    append text $body
+    append text "unset output\n"
+    set channel [open $script w]
+    puts -nonewline $channel $text
+    close $channel
+    file delete $partial
+    if {[catch {exec gnuplot $script 2>@1} message]} {
+        fail "gnuplot failed on $script: $message"
+    }
+    if {![file isfile $partial] || [file size $partial] == 0} {
+        fail "gnuplot wrote no $partial"
+    }
+    file rename -force $partial $target
+    puts "datasheet: wrote $target ([expr {([file size $target] + 512) / 1024}] kB)"
+}
+
+# Draw a quantity over frequency at every corner, with the band shaded
+proc frequency_plot {name title note ylabel blocks setup limit} {
+    global band_low band_high sweep_low sweep_high corners colours
+    set body "set xrange \[[expr {$sweep_low / 1e9}]:[expr {$sweep_high / 1e9}]\]\nset xtics 0.05\n"
+    append body "set xlabel \"Frequency (GHz)\"\nset ylabel \"$ylabel\"\n"
+    append body "set object 1 rect from [expr {$band_low / 1e9}], graph 0 to [expr {$band_high / 1e9}], graph 1 behind fc rgb \"#e4ecf7\" fs solid noborder\n"
+    append body "set offsets 0, 0, graph 0.05, graph 0.05\nset key below center horizontal maxcols 3 samplen 2 height 1 font \",8\"\n"
+    set plots {}
+    set index 0
+    foreach corner $corners {
+        set colour [lindex $colours [expr {$index % [llength $colours]}]]
+        append body [datablock c$index [dict get $blocks [dict get $corner name]]]
+        lappend plots "\$c$index using (\$1/1e9):2 with lines lw 1.5 lc rgb \"$colour\" title \"[escape [corner_title $corner]]\""
+        incr index
+    }
+    lappend plots "keyentry with boxes fc rgb \"#e4ecf7\" fs solid noborder title \"band\""
+    append body $setup
+    lappend plots $limit
+    append body "plot [join $plots ", \\\n    "]\n"
+    draw $name $title $note $body
+}
+
+# Check for gnuplot and read the limits
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not on PATH (apt-get install gnuplot-nox)"
+}
+lassign [read_limits $limits_file] corners rows
+set s21_min [limit_of $rows s21 min]
+set s11_max [limit_of $rows s11 max]
+set nf_max [limit_of $rows nf max]
+
+# Read the S-parameters at every corner
+set run [run_of sparam]
+puts "datasheet: reading sparam from [dict get $run spec]"
+set sparam_blocks {}
+set netlists {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    set folder [file join [dict get $run spec] sparam $name]
+    set path [file join $folder sparam.dat]
+    lassign [read_curves $path {frequency s21 s11}] frequency s21 s11
+    check_span $path $frequency $sweep_low $sweep_high
+    check_even $path $frequency
+    check_figure "least S21 in band at $name" [extreme_in_band $path $frequency $s21 min] \
+        [value_of [dict get $run values] [dict get $run values_path] s21 $name] 1e-3
+    check_figure "greatest S11 in band at $name" [extreme_in_band $path $frequency $s11 max] \
+        [value_of [dict get $run values] [dict get $run values_path] s11 $name] 1e-3
+    lappend netlists [netlist_of $folder]
+    dict set sparam_blocks $name s21 [columns_to_rows $frequency $s21]
+    dict set sparam_blocks $name s11 [columns_to_rows $frequency $s11]
+}
+set sparam_note [footnote $run $netlists]
+
+# Read the noise figure at every corner
+set run [run_of noise]
+puts "datasheet: reading noise from [dict get $run spec]"
+set noise_blocks {}
+set netlists {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    set folder [file join [dict get $run spec] noise $name]
+    set path [file join $folder noise.dat]
+    lassign [read_curves $path {frequency nf_curve}] frequency nf
+    check_span $path $frequency $sweep_low $sweep_high
+    check_even $path $frequency
+    check_figure "noise figure at 2.44 GHz at $name" [value_at $path $frequency $nf $centre] \
+        [value_of [dict get $run values] [dict get $run values_path] nf $name] 1e-4
+    lappend netlists [netlist_of $folder]
+    dict set noise_blocks $name [columns_to_rows $frequency $nf]
+}
+set noise_note [footnote $run $netlists]
+
+# Read the start-up transient at tt
+set run [run_of startup]
+puts "datasheet: reading startup from [dict get $run spec]"
+set folder [file join [dict get $run spec] startup tt]
+set path [file join $folder startup.dat]
+lassign [read_curves $path {time i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) \
+    i(vsupply) v(xdut.pw1) v(xdut.pw2)}] time stage1 stage2 supply well1 well2
+check_span $path $time 0 $final_time
+set supply_ma [lmap current $supply {expr {-1e3 * $current}}]
+check_figure "supply current at the end of the start-up at tt" [lindex $supply_ma end] \
+    [value_of [dict get $run values] [dict get $run values_path] supply_current tt] 1e-4
+set settle_us [value_of [dict get $run values] [dict get $run values_path] bias_settling tt]
+set startup_note [footnote $run [list [netlist_of $folder]]]
+set startup_block {}
+foreach t $time one $stage1 two $stage2 supply $supply_ma pw1 $well1 pw2 $well2 {
+    lappend startup_block [list [expr {1e6 * $t}] [expr {1e3 * $one}] [expr {1e3 * $two}] $supply $pw1 $pw2]
+}
+
+file mkdir $work $figure_folder
+
+# Draw S21 and S11 with their limits across the band
+foreach {parameter limit words} [list s21 $s21_min "at least" s11 $s11_max "at most"] {
+    set label [string toupper $parameter]
+    set blocks {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set blocks $name [dict get $sparam_blocks $name $parameter]
+    }
+    set limit_block [datablock limit [list [list [expr {$band_low / 1e9}] $limit] [list [expr {$band_high / 1e9}] $limit]]]
+    frequency_plot zinwa_$parameter "$label at every corner" $sparam_note "$label (dB)" $blocks $limit_block \
+        "\$limit using 1:2 with lines lw 2.5 dt 2 lc rgb \"#d00000\" title \"limit, $words $limit dB\""
+}
+
+# Draw the noise figure with its limit at 2.44 GHz
+set limit_block "set arrow 1 from [expr {$centre / 1e9}], graph 0 to [expr {$centre / 1e9}], graph 1 nohead dt 3 lc rgb \"#808080\"\n"
+append limit_block [datablock limit [list [list [expr {$centre / 1e9}] $nf_max]]]
+frequency_plot zinwa_nf "Noise figure at every corner" $noise_note "Noise figure (dB)" $noise_blocks $limit_block \
+    "\$limit using 1:2 with points pt 11 ps 2 lc rgb \"#d00000\" title \"limit, at most $nf_max dB\""
+
+# Mark the enable edge and the settling time on both start-up plots
+set enabled [expr {1e6 * $enable_time}]
+set settled [expr {$enabled + $settle_us}]
+set edges "set xrange \[0:[expr {1e6 * $final_time}]\]\nset xlabel \"Time (us)\"\n"
+append edges "set offsets 0, 0, graph 0.05, graph 0.05\nset autoscale yfix\nset key inside right top\n"
+append edges "set arrow 1 from $enabled, graph 0 to $enabled, graph 1 nohead dt 2 lc rgb \"#808080\"\n"
+append edges "set arrow 2 from $settled, graph 0 to $settled, graph 1 nohead dt 3 lc rgb \"#808080\"\n"
+append edges [datablock startup $startup_block]
+set edge_keys [format {keyentry with lines dt 2 lc rgb "#808080" title "en rises, %.1f us", keyentry with lines dt 3 lc rgb "#808080" title "bias within 2%%, %.2f us later"} $enabled $settle_us]
+
+# Draw the stage and supply currents
+set body $edges
+append body "set ylabel \"Current (mA)\"\n"
+append body "plot \$startup using 1:2 with lines lw 1.5 lc rgb \"#2e6fc0\" title \"stage 1 (Ld1)\", \\\n"
+append body "    \$startup using 1:3 with lines lw 1.5 lc rgb \"#c0392b\" title \"stage 2 (Ld2)\", \\\n"
+append body "    \$startup using 1:4 with lines lw 1.5 lc rgb \"#000000\" title \"supply\", \\\n    $edge_keys\n"
+draw zinwa_startup_currents "Stage and supply currents from enable at tt" $startup_note $body
+
+# Draw the well potentials
+set body $edges
+append body "set ylabel \"Well potential (V)\"\n"
+append body "plot \$startup using 1:5 with lines lw 1.5 lc rgb \"#2e6fc0\" title \"pw1\", \\\n"
+append body "    \$startup using 1:6 with lines lw 1.5 lc rgb \"#c0392b\" title \"pw2\", \\\n    $edge_keys\n"
+draw zinwa_startup_wells "Well potentials from enable at tt" $startup_note $body
