@@ -1,14 +1,14 @@
 # ZINWA build and test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := sparam noise supply stability wells startup function
+TYPICAL := sparam noise supply stability wells startup function model
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_rclow ff_hot_rchigh ss_room_rclow ff_room_rchigh ff_hot_1v98
 CROSSING_BENCHES := sparam noise supply stability startup wells function
 
-.PHONY: all layout extract welldiodes picture characterise test test-benches signoff pending records datasheet clean
+.PHONY: all layout extract model welldiodes picture characterise test test-benches signoff pending records datasheet clean
 
-all: layout extract characterise
+all: layout extract model characterise
 
 # Draw the core, and size its well junctions from the drawing
 layout: build/layout/zinwa_core.gds build/layout/zinwa_welldiodes.spice
@@ -40,6 +40,14 @@ extract: build/extracted/zinwa_core.merged.spice
 build/extracted/zinwa_core.merged.spice: build/layout/zinwa_core.gds scripts/merge_fingers.tcl
 	signoff extract layout/extract.toml
 	tclsh scripts/merge_fingers.tcl build/extracted/zinwa_core.spice $@
+
+# Compile the Verilog-A model for simulations outside the sign-off, whose
+# model bench compiles its own copy
+model: build/model/zinwa_lna.osdi
+
+build/model/zinwa_lna.osdi: model/zinwa_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Run the typical-corner characterisation
 characterise:

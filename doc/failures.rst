@@ -172,3 +172,15 @@ fingers of Mr1 and Mr2 set a spread of about 5%. Both references and their
 cascode replicas now have four fingers and carry 187.5 uA from 30 mirror
 units, so the stages mirror at 18 and 6 to 1. The ten samples now lie within
 2.93 to 3.29 mA and 1.10 to 1.22 mA, for 0.19 mA more supply current.
+
+Stage 2 expansion held the intercept under -12 dBm
+--------------------------------------------------
+
+The first model fit put IIP3 at -12.31 dBm at tt and -12.19 dBm at ss_hot,
+under the specification's -12 dBm stretch limit. Stage 2 expands (its fitted
+gm3 is positive) and stage 1 drove it with 12 dB of voltage gain. Rd1 went
+from 5.73 um by 1.8 um (about 170 ohm) to 1.6 um (-11.86 dBm at tt), then
+1.4 um (-11.37 dBm, with the noise figure at ff_hot 3.87 dB), and is now
+1.5 um (about 142 ohm). The model gives -11.62 dBm at tt and -11.52 dBm at
+ss_hot, for 0.8 dB less S21 and 0.15 dB more noise figure at ff_hot
+(``signoff sim signoff/zinwa.toml model``, extracted core).

@@ -5,9 +5,13 @@ Supply current that ignores enable
 L1 a b 1n
 .ends coil
 
-.subckt stages n1 n2
+.subckt passives n1 n2
 Xld1 n1 0 coil
 Xld2 n2 0 coil
+.ends passives
+
+.subckt stages n1 n2
+Xpassives n1 n2 passives
 .ends stages
 
 Xdut n1 n2 stages

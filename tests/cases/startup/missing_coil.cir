@@ -5,9 +5,13 @@ Stage 2 coil missing
 L1 a b 1n
 .ends coil
 
-.subckt stages n1 n2
+.subckt passives n1 n2
 Xld1 n1 0 coil
 Rld2 n2 0 1
+.ends passives
+
+.subckt stages n1 n2
+Xpassives n1 n2 passives
 .ends stages
 
 Xdut n1 n2 stages

@@ -14,11 +14,15 @@ Bgain rf_out 0 v = 10 * (1 + v(pw1) - 0.4) * v(rf_in)
 
 * stage loads
 Vsupply vdd 0 1.8
-Xld1 vdd d1 toy_coil
-Rload2 vdd d2 100
+Xpassives vdd d1 d2 toy_passives
 Istage1 d1 0 3m
 Istage2 d2 0 1.2m
 .ends toy_lna
+
+.subckt toy_passives vdd d1 d2
+Xld1 vdd d1 toy_coil
+Rload2 vdd d2 100
+.ends toy_passives
 
 .subckt toy_coil a b
 L1 a mid 1n

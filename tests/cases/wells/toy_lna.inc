@@ -2,7 +2,8 @@
 
 * Each well leaks to 0.4 V through its own resistor, and the gain from rf_in
 * to rf_out is 10 * (1 + v(pw1) - 0.4), so S21 is 20 dB at the .op potential.
-* The stages sink 3 mA and 1.2 mA through loads named as in zinwa_lna, and Rd1
+* The stages sink 3 mA and 1.2 mA through loads named and nested as in
+* zinwa_lna, and Rd1
 * (30 ohm) carries a quarter of stage 1 against the 10 ohm coil.
 .subckt toy_lna rf_in rf_out en
 Xcore en pw1 dnw1 pw2 dnw2 vpre1 vpre2 toy_core
@@ -18,12 +19,16 @@ Bgain rf_out 0 v = 10 * (1 + v(pw1) - 0.4) * v(rf_in)
 
 * stage loads
 Vsupply vdd 0 1.8
-Xld1 vdd d1 toy_coil
-XRd1 d1 vdd toy_resistor
-Xld2 vdd d2 toy_coil
+Xpassives vdd d1 d2 toy_passives
 Istage1 d1 0 3m
 Istage2 d2 0 1.2m
 .ends toy_lna
+
+.subckt toy_passives vdd d1 d2
+Xld1 vdd d1 toy_coil
+XRd1 d1 vdd toy_resistor
+Xld2 vdd d2 toy_coil
+.ends toy_passives
 
 .subckt toy_coil a b
 L1 a mid 1n
