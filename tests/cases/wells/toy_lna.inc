@@ -3,8 +3,8 @@
 * Each well leaks to 0.4 V through its own resistor, and the gain from rf_in
 * to rf_out is 10 * (1 + v(pw1) - 0.4), so S21 is 20 dB at the .op potential.
 * The stages sink 3 mA and 1.2 mA through loads named and nested as in
-* zinwa_lna, and Rd1
-* (30 ohm) carries a quarter of stage 1 against the 10 ohm coil.
+* zinwa_lna, and Rd1 (30 ohm) carries a quarter of stage 1 against the 10 ohm
+* coil.
 .subckt toy_lna rf_in rf_out en
 Xcore en pw1 dnw1 pw2 dnw2 vpre1 vpre2 toy_core
 Rleak1 pw1 rest {rleak1}
