@@ -76,7 +76,7 @@ records:
 	tclsh scripts/record.tcl runs/forced_wells.md "Forced-well current sweeps" \
 	    wellsweep@ss_cold wellsweep@ff_cold
 	tclsh scripts/record.tcl runs/two_tone.md "Two-tone intercept on the transistors" \
-	    twotone@tt
+	    twotone@tt twotone@ss_hot twotone@ff_hot
 	tclsh scripts/record.tcl --config runs/crossings.toml runs/crossings.md \
 	    "Process, temperature and supply crossings" \
 	    $(foreach corner,$(CROSSINGS),$(addsuffix @$(corner),$(CROSSING_BENCHES)))

@@ -32,6 +32,11 @@ meas tran vpw2_1p5us find v(xdut.pw2) at=2u
 meas tran vpw1_end find v(xdut.pw1) at=20.5u
 meas tran vpw2_end find v(xdut.pw2) at=20.5u
 
+* read the standby supply current just before enable
+meas tran standby_current find i(vsupply) at=0.4u
+let standby_ma = -1000*standby_current
+print standby_ma
+
 * write the currents and wells for the datasheet
 set wr_singlescale
 set wr_vecnames

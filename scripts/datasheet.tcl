@@ -1,11 +1,13 @@
-# Datasheet plots
+# Datasheet plots and tables
 #
 # tclsh scripts/datasheet.tcl ?--sim? ?RUN_FOLDER? ?FIGURE_FOLDER?
-# The plots are generated from the curves and values.csv of a finished
-# `signoff run signoff/zinwa.toml` (build/signoff/zinwa), so renew them with
-# `make datasheet` rather than editing them. With --sim the script reads the
-# folders that `signoff sim signoff/zinwa.toml BENCH` leaves instead
-# (RUN_FOLDER.sim.BENCH), which is meant for checking the plots while designing.
+# The plots in doc/figures, the tables in doc/tables and the model cards
+# model/zinwa_lna_CORNER.spice are generated from the curves, logs and
+# values.csv of a finished `signoff run signoff/zinwa.toml` (build/signoff/zinwa),
+# so renew them with `make datasheet` rather than editing them. With --sim the
+# script draws the plots alone from the folders that `signoff sim
+# signoff/zinwa.toml BENCH` leaves (RUN_FOLDER.sim.BENCH), which is meant for
+# checking them while designing.
 
 set usage "tclsh scripts/datasheet.tcl ?--sim? ?RUN_FOLDER? ?FIGURE_FOLDER?"
 set config signoff/zinwa.toml
@@ -53,8 +55,8 @@ proc is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-# Read the corners and the limits of the rows that the plots mark
-proc read_limits {path} {
+# Read the corners and the rows of a configuration or limits file
+proc read_toml {path} {
     set corners {}
     set rows {}
     set table ""
@@ -69,10 +71,16 @@ proc read_limits {path} {
             }
             set table $next
             set entry {}
-        } elseif {[regexp {^(\w+)\s*=\s*("[^"]*"|[-+0-9.eE]+)\s*(#.*)?$} $line -> key value]} {
+        } elseif {[regexp {^(\w+)\s*=\s*("[^"]*"|[-+0-9.eE]+|true|false)\s*(#.*)?$} $line -> key value]} {
             dict set entry $key [string trim $value \"]
         }
     }
+    return [list $corners $rows]
+}
+
+# Read the corners and the limits of the rows that the plots mark
+proc read_limits {path} {
+    lassign [read_toml $path] corners rows
     if {![llength $corners]} {
         fail "$path names no corner"
     }
@@ -389,7 +397,7 @@ foreach t $time one $stage1 two $stage2 supply $supply_ma pw1 $well1 pw2 $well2 
     lappend startup_block [list [expr {1e6 * $t}] [expr {1e3 * $one}] [expr {1e3 * $two}] $supply $pw1 $pw2]
 }
 
-file mkdir $work $figure_folder
+file mkdir $work $figure_folder doc/tables
 
 # Draw S21 and S11 with their limits across the band
 foreach {parameter limit words} [list s21 $s21_min "at least" s11 $s11_max "at most"] {
@@ -434,3 +442,174 @@ append body "set ylabel \"Well potential (V)\"\n"
 append body "plot \$startup using 1:5 with lines lw 1.5 lc rgb \"#2e6fc0\" title \"pw1\", \\\n"
 append body "    \$startup using 1:6 with lines lw 1.5 lc rgb \"#c0392b\" title \"pw2\", \\\n    $edge_keys\n"
 draw zinwa_startup_wells "Well potentials from enable at tt" $startup_note $body
+
+# Read the name = value figures that a bench printed
+proc printed {path names} {
+    set values {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] && [is_number $value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path prints no $name"
+        }
+    }
+    return $values
+}
+
+# Write a file through a temporary copy, so a failure leaves the old one
+proc write_file {path text} {
+    set partial [file join $::work [file tail $path]]
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+    puts "datasheet: wrote $path"
+}
+
+proc list_table {title widths header rows} {
+    set text ".. list-table:: $title\n   :header-rows: 1\n   :widths: $widths\n\n"
+    foreach row [concat [list $header] $rows] {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
+    }
+    return $text\n
+}
+
+# Give a figure enough digits to tell it from its limit
+proc figure_text {value limits} {
+    foreach digits {3 4 5 6 7 8} {
+        set text [format %.${digits}g $value]
+        set clear 1
+        foreach limit $limits {
+            if {$text == [format %.${digits}g $limit]} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            return $text
+        }
+    }
+    return $text
+}
+
+# The rows, wells and model tables need every row of one whole run
+if {$sim} {
+    puts "datasheet: --sim draws the plots only, and the tables in doc/tables need a whole signoff run"
+    exit 0
+}
+set run [run_of model]
+set values [dict get $run values]
+set spec [dict get $run spec]
+set corner_names [lmap corner $corners {dict get $corner name}]
+lassign [read_toml $config] - own_rows
+
+# Collect every row that has a limit
+set table_rows {}
+foreach {name row} [concat $rows $own_rows] {
+    if {![dict exists $row min] && ![dict exists $row max]} {
+        continue
+    }
+    set bench [lindex [split [dict get $row figure] .] 0]
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    set bounds {}
+    set words {}
+    if {[dict exists $row min]} {
+        lappend bounds [dict get $row min]
+        lappend words "at least [dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend bounds [dict get $row max]
+        lappend words "at most [dict get $row max]"
+    }
+
+    # Take the worst figure, the one with the least margin to a limit
+    set worst ""
+    foreach key [dict keys $values "$name,*"] {
+        set figure [dict get $values $key]
+        if {$figure eq ""} {
+            fail "[dict get $run values_path] holds no value of $key"
+        }
+        set margins {}
+        if {[dict exists $row min]} {
+            lappend margins [expr {$figure - [dict get $row min]}]
+        }
+        if {[dict exists $row max]} {
+            lappend margins [expr {[dict get $row max] - $figure}]
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$worst eq "" || $margin < [lindex $worst 0]} {
+            set worst [list $margin $figure [lindex [split $key ,] 1]]
+        }
+    }
+    if {$worst eq ""} {
+        fail "[dict get $run values_path] holds no value of $name"
+    }
+    lassign $worst margin figure where
+
+    set typical "(mismatch only)"
+    if {[dict exists $values "$name,tt"]} {
+        set typical [figure_text [dict get $values "$name,tt"] $bounds]$unit
+    }
+    if {$bench eq "model"} {
+        set source "model fitted to the extracted core"
+    } else {
+        set source [netlist_of [file join $spec $bench [lindex $corner_names 0]]]
+    }
+    set status [expr {$margin >= 0 ? "met" : "missed"}]
+    if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+        append status " (stretch)"
+    }
+    lappend table_rows [list [dict get $row about] "[join $words {, }]$unit" $typical \
+        [figure_text $figure $bounds]$unit $where $source $status]
+}
+set generated ".. Generated by scripts/datasheet.tcl from [dict get $run command] ([dict get $run date]).\n"
+append generated ".. make datasheet renews it, so edit the script rather than this file.\n\n"
+set text $generated
+append text [list_table "Rows, [dict get $run command], [dict get $run date]" "40 14 11 11 8 10 6" \
+    {Row Limit Typical Worst Corner Source Status} $table_rows]
+
+write_file doc/tables/rows.rst $text
+
+# Collect the preset and settled potential of each well at every corner
+set well_rows {}
+foreach well {pw1 dnw1 pw2 dnw2} {
+    set row [list $well]
+    foreach corner $corner_names {
+        set path [file join $spec wells $corner run.log]
+        set printed [printed $path [list v${well}_release v$well]]
+        lappend row [format "%.3f / %.3f" [dict get $printed v${well}_release] [dict get $printed v$well]]
+    }
+    lappend well_rows $row
+}
+set text $generated
+append text [list_table "Well potentials in V at release / from .op, [dict get $run command], [dict get $run date]" \
+    "12 [lrepeat [llength $corner_names] 17]" [concat Well $corner_names] $well_rows]
+
+write_file doc/tables/wells.rst $text
+
+# Collect the model against the transistors at every corner
+set model_rows {}
+set columns {s21_db model_s21_db s21_error_db nf_db model_nf_db iip3_dbm}
+foreach corner $corner_names {
+    set printed [printed [file join $spec model $corner command.log] $columns]
+    lappend model_rows [concat $corner [lmap name $columns {format %.2f [dict get $printed $name]}]]
+}
+set text $generated
+append text [list_table "Model against the extracted core at 2.44 GHz, [dict get $run command], [dict get $run date]" \
+    "12 14 14 14 14 14 14" \
+    {Corner "S21, transistors (dB)" "S21, model (dB)" "Difference, magnitude (dB)" "NF, transistors (dB)" "NF, model (dB)" "IIP3, model (dBm)"} \
+    $model_rows]
+write_file doc/tables/model.rst $text
+
+# Copy the fitted model cards of every corner beside the model
+foreach corner $corner_names {
+    set cards [read_text [file join $spec model $corner zinwa_lna_fit.spice]]
+    write_file [file join model zinwa_lna_$corner.spice] \
+        "* Copied by scripts/datasheet.tcl from [dict get $run command] ([dict get $run date]).\n$cards"
+}

@@ -28,7 +28,7 @@ XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 W=17 L=17
 XRsn d2 sn vss sky130_fd_pr__res_high_po W=5.73 L=1.8
 XCsn sn vdd sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
-* supply decoupling, 60 pF undamped
+* supply decoupling, about 65 pF undamped
 XCdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 XCdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 XCdec3 vdd vss sky130_fd_pr__cap_mim_m3_1 W=90 L=90

@@ -1,0 +1,200 @@
+ZINWA datasheet
+===============
+
+ZINWA is a two-stage low-noise amplifier for 2.40 to 2.48 GHz in SKY130. Both
+stages are cascodes of nfet_01v8, and each sits in a deep n-well tub of its
+own whose p-well is joined to its deep n-well by a res_high_po resistor and
+tied to neither rail. Supply ripple therefore does not reach the transistor
+bodies through the deep n-well junction, which suits a receiver that shares
+its supply with a digital baseband. At the typical corner the gain is
+16.8 dB and the noise figure 3.15 dB at 2.44 GHz, from 5.0 mA at 1.8 V.
+
+Every figure below comes from ``signoff run signoff/zinwa.toml`` on the
+extracted core (the drawn zinwa_core, extracted with its parallel fingers
+merged, and zinwa_welldiodes sized from the drawn tubs), unless its source
+says model. The tables and plots name the run that made them, and
+``make datasheet`` renews them.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Use
+   * - rf_in
+     - input
+     - 50 ohm RF input, AC coupled on chip
+   * - rf_out
+     - output
+     - 50 ohm RF output, AC coupled on chip
+   * - en
+     - input
+     - 1.8 V CMOS enable, high to amplify
+   * - iref
+     - input
+     - Sinks a 50 uA reference current to vss
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V, fed through at most 1 nH and 0.5 ohm from the board
+   * - vss
+     - ground
+     -
+
+The cell zinwa_lna holds the drawn core and the parts outside it, which you
+place beside the core: the coils (lumped, Q of 12 at 2.44 GHz), the coupling,
+tank and decoupling MIM capacitors and the tank resistors. Their values are
+in spice/zinwa_passives.spice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - Part
+     - Value
+     - Place
+   * - Cin, Lg, Ls
+     - 54 um MIM, 5.3 nH, 1 nH
+     - Input match, rf_in to g1, and s1 to vss
+   * - Ld1, Ct1, Rd1
+     - 8 nH, 10 um MIM, 142 ohm
+     - Stage 1 tank, d1 to vdd
+   * - Cc
+     - 31 um MIM
+     - d1 to g2
+   * - Ld2, Ct2, Cout
+     - 4 nH, 15 um MIM, 17 um MIM
+     - Stage 2 tank, d2 to vdd, and d2 to rf_out
+   * - Rsn, Csn
+     - 170 ohm, 7 um MIM
+     - Output snubber, d2 to vdd
+   * - Cdec
+     - four 90 um MIM
+     - vdd to vss, about 65 pF
+
+Bias and enable
+---------------
+
+Sink 50 uA from iref to vss and hold en low while the supply and the
+reference come up. The well replica inside the core runs from iref whether
+or not en is high, and while en is low a start-up switch holds each p-well at
+the replica's potential. With en low the amplifier draws 0.36 mA at tt
+(extracted core, standby_ma of the startup bench in the same run).
+
+The replica's own well settles as slowly as the amplifier's wells do, which
+takes tens of microseconds after power-up at the hot corners and longer at
+ff_cold, so allow that time between power-up and the first enable.
+
+When en rises the mirror outputs turn on, and about 1 us later the enable
+timer opens the start-up switches. Each well then starts within 60 mV of the
+potential at which it settles, and every bias current stays within 2% of its
+final value from at most 1.43 us after enable.
+
+.. figure:: figures/zinwa_startup_currents.png
+
+   Stage and supply currents from enable at tt.
+
+.. figure:: figures/zinwa_startup_wells.png
+
+   Well potentials from enable at tt.
+
+The wells float where the impact ionisation current of the cascode devices
+balances the forward source junctions, which moves them by 0.6 V over the
+corners. The table gives each well's potential when the start-up switch
+opens (the preset) and its settled potential from the operating point.
+
+.. include:: tables/wells.rst
+
+Performance
+-----------
+
+The table holds every row of the specification and the project's own rows,
+with the typical figure at tt (1.8 V, 27 C) and the worst over the five
+corners tt, ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V,
+-40 C) and ff_hot (1.62 V, 85 C). ss corners carry resistors and capacitors
+high and ff corners low. Mismatch rows run ten fixed-seed samples at tt.
+Stretch rows gate nothing.
+
+.. include:: tables/rows.rst
+
+The row tie_isolation is a stretch goal that is not met. A copy with
+conventional well ties passes supply ripple to rf_out almost as weakly,
+because at equal decoupling most ripple reaches the output through the tank
+supplies and the vss return, not through the wells.
+
+.. figure:: figures/zinwa_s21.png
+
+   S21 over 2.3 to 2.6 GHz at every corner.
+
+.. figure:: figures/zinwa_s11.png
+
+   S11 over 2.3 to 2.6 GHz at every corner.
+
+.. figure:: figures/zinwa_nf.png
+
+   Noise figure over 2.3 to 2.6 GHz at every corner.
+
+The two-tone intercept of the transistors, from a transient with two tones of
+-35 dBm at 2.44 and 2.45 GHz, is in runs/two_tone.md (``make records``). The
+crossings of process, temperature, supply and passives are in
+runs/crossings.md.
+
+Model
+-----
+
+model/zinwa_lna.va holds one amplifier stage: a series input network
+(r_in, l_in, c_in), a transconductance on the input capacitor voltage with a
+cubic term (gm, gm3), a parallel output tank (r_out, l_out, c_out) and an
+equivalent input noise voltage (vn) on the input capacitor. Its elements are
+noiseless apart from vn. model/zinwa_lna.spice cascades two stages and the
+output capacitor as the amplifier does (subcircuit zinwa_lna_model with ports
+rf_in and rf_out). Compile the stage with OpenVAF, load it, and include the
+cards of one corner::
+
+   $ openvaf model/zinwa_lna.va -o zinwa_lna.osdi
+
+   * .spiceinit
+   osdi zinwa_lna.osdi
+
+   * deck
+   .include model/zinwa_lna.spice
+   .include model/zinwa_lna_tt.spice
+   Xlna rf_in rf_out zinwa_lna_model
+
+The cards model/zinwa_lna_CORNER.spice are the fit at each corner of the run
+above. The model bench (scripts/model.tcl) fits them from two block benches
+of the extracted core at that corner:
+
+- Stage 1 is the whole amplifier driven at rf_in and seen at d1. Its input
+  impedance, its admittance at d1 and its transfer are taken at 2.40, 2.44 and
+  2.48 GHz, with stage 2's input taken out of the load.
+- Stage 2 is driven alone through the interstage capacitor and seen at d2,
+  into its tank and the output capacitor with the 50 ohm load.
+- Each network holds its value and slope at 2.44 GHz. The cubic term comes
+  from the gain of a 2.44 GHz tone at two amplitudes (1 mV and 30 mV of source
+  EMF for stage 1, 1 mV and 60 mV at the interstage capacitor for stage 2),
+  and the noise from .noise of each block.
+
+The model's IIP3 comes from a transient of the cascade with two tones of
+-35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse
+product. The model has no memory in its nonlinearity, so it gives equal
+products on both sides, while the transistors' products differ by about 4 dB.
+Take the transistor record (runs/two_tone.md) where the intercept matters.
+
+.. include:: tables/model.rst
+
+Operating notes
+---------------
+
+- The supply bench returns vss ideally. With vss returned through 0.5 nH and
+  0.5 ohm, the rejection falls to about 16 dB at tt (schematic, before the
+  core was drawn), so give the amplifier a low-impedance ground.
+- At the hot corners a well released far from its settled potential would
+  take tens of microseconds to settle. The preset removes this, but only after
+  the replica has settled once after power-up.
+- The output needs its snubber (Rsn, Csn). Without it the drawn core's
+  drain-to-source capacitance of M4 gives the output a negative resistance
+  between 10 and 20 GHz.
