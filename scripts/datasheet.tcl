@@ -329,6 +329,95 @@ proc frequency_plot {name title note ylabel blocks setup limit} {
     draw $name $title $note $body
 }
 
+# Read the name = value figures that a bench printed
+proc printed {path names} {
+    set values {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] && [is_number $value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path prints no $name"
+        }
+    }
+    return $values
+}
+
+# Write a file through a temporary copy, so a failure leaves the old one
+proc write_file {path text} {
+    set partial [file join $::work [file tail $path]]
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+    puts "datasheet: wrote $path"
+}
+
+proc list_table {title widths header rows} {
+    set text ".. list-table:: $title\n   :header-rows: 1\n   :widths: $widths\n\n"
+    foreach row [concat [list $header] $rows] {
+        set first 1
+        foreach cell $row {
+            append text [expr {$first ? "   * - " : "     - "}] $cell \n
+            set first 0
+        }
+    }
+    return $text\n
+}
+
+# Give a figure enough digits to tell it from its limit
+proc figure_text {value limits} {
+    foreach digits {3 4 5 6 7 8} {
+        set text [format %.${digits}g $value]
+        set clear 1
+        foreach limit $limits {
+            if {$text == [format %.${digits}g $limit]} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            return $text
+        }
+    }
+    return $text
+}
+
+# Take the worst of a row's figures, the one with the least margin to a
+# limit, from a list of where and value pairs
+proc worst_figure {row entries} {
+    set worst ""
+    foreach {where figure} $entries {
+        if {![is_number $figure]} {
+            error "[dict get $row name] has the value \"$figure\" at $where"
+        }
+        set margins {}
+        if {[dict exists $row min]} {
+            lappend margins [expr {$figure - [dict get $row min]}]
+        }
+        if {[dict exists $row max]} {
+            lappend margins [expr {[dict get $row max] - $figure}]
+        }
+        if {![llength $margins]} {
+            error "[dict get $row name] has no limit"
+        }
+        set margin [tcl::mathfunc::min {*}$margins]
+        if {$worst eq "" || $margin < [lindex $worst 0]} {
+            set worst [list $margin $figure $where]
+        }
+    }
+    if {$worst eq ""} {
+        error "[dict get $row name] has no figure"
+    }
+    return $worst
+}
+
+# Stop here when the tests read the procedures
+if {[info exists ::datasheet_procedures_only]} {
+    return
+}
+
 # Check for gnuplot and read the limits
 if {[auto_execok gnuplot] eq ""} {
     fail "gnuplot is not on PATH (apt-get install gnuplot-nox)"
@@ -443,61 +532,6 @@ append body "plot \$startup using 1:5 with lines lw 1.5 lc rgb \"#2e6fc0\" title
 append body "    \$startup using 1:6 with lines lw 1.5 lc rgb \"#c0392b\" title \"pw2\", \\\n    $edge_keys\n"
 draw zinwa_startup_wells "Well potentials from enable at tt" $startup_note $body
 
-# Read the name = value figures that a bench printed
-proc printed {path names} {
-    set values {}
-    foreach line [split [read_text $path] \n] {
-        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] && [is_number $value]} {
-            dict set values $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            fail "$path prints no $name"
-        }
-    }
-    return $values
-}
-
-# Write a file through a temporary copy, so a failure leaves the old one
-proc write_file {path text} {
-    set partial [file join $::work [file tail $path]]
-    set channel [open $partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
-    puts "datasheet: wrote $path"
-}
-
-proc list_table {title widths header rows} {
-    set text ".. list-table:: $title\n   :header-rows: 1\n   :widths: $widths\n\n"
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach cell $row {
-            append text [expr {$first ? "   * - " : "     - "}] $cell \n
-            set first 0
-        }
-    }
-    return $text\n
-}
-
-# Give a figure enough digits to tell it from its limit
-proc figure_text {value limits} {
-    foreach digits {3 4 5 6 7 8} {
-        set text [format %.${digits}g $value]
-        set clear 1
-        foreach limit $limits {
-            if {$text == [format %.${digits}g $limit]} {
-                set clear 0
-            }
-        }
-        if {$clear} {
-            return $text
-        }
-    }
-    return $text
-}
-
 # The rows, wells and model tables need every row of one whole run
 if {$sim} {
     puts "datasheet: --sim draws the plots only, and the tables in doc/tables need a whole signoff run"
@@ -528,27 +562,13 @@ foreach {name row} [concat $rows $own_rows] {
         lappend words "at most [dict get $row max]"
     }
 
-    # Take the worst figure, the one with the least margin to a limit
-    set worst ""
+    # Take the worst figure
+    set entries {}
     foreach key [dict keys $values "$name,*"] {
-        set figure [dict get $values $key]
-        if {$figure eq ""} {
-            fail "[dict get $run values_path] holds no value of $key"
-        }
-        set margins {}
-        if {[dict exists $row min]} {
-            lappend margins [expr {$figure - [dict get $row min]}]
-        }
-        if {[dict exists $row max]} {
-            lappend margins [expr {[dict get $row max] - $figure}]
-        }
-        set margin [tcl::mathfunc::min {*}$margins]
-        if {$worst eq "" || $margin < [lindex $worst 0]} {
-            set worst [list $margin $figure [lindex [split $key ,] 1]]
-        }
+        lappend entries [lindex [split $key ,] 1] [dict get $values $key]
     }
-    if {$worst eq ""} {
-        fail "[dict get $run values_path] holds no value of $name"
+    if {[catch {worst_figure $row $entries} worst]} {
+        fail "[dict get $run values_path]: $worst"
     }
     lassign $worst margin figure where
 

@@ -1,0 +1,48 @@
+# Datasheet table tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set datasheet_procedures_only 1
+source [file join [file dirname $here] scripts datasheet.tcl]
+
+set gain {name s21 min 10.5}
+set reflection {name s11 max -8}
+set current {name stage1 min 2.801 max 3.423}
+
+test datasheet-1.1 {least gain, worst given last} -body {
+    worst_figure $gain {tt 16.5 ff_hot 14.8}
+} -result {4.300000000000001 14.8 ff_hot}
+
+test datasheet-1.2 {least gain, worst given first} -body {
+    worst_figure $gain {ff_hot 14.8 tt 16.5}
+} -result {4.300000000000001 14.8 ff_hot}
+
+test datasheet-1.3 {greatest reflection, both orders} -body {
+    list [lindex [worst_figure $reflection {tt -14.3 ff_hot -13.3}] 2] \
+        [lindex [worst_figure $reflection {ff_hot -13.3 tt -14.3}] 2]
+} -result {ff_hot ff_hot}
+
+test datasheet-1.4 {nearer bound of a window, both orders} -body {
+    list [lindex [worst_figure $current {low 2.95 high 3.40}] 2] \
+        [lindex [worst_figure $current {high 3.29 low 2.85}] 2]
+} -result {high low}
+
+test datasheet-1.5 {a figure beyond its limit has a negative margin} -body {
+    expr {[lindex [worst_figure $gain {tt 16.5 ff_hot 9.5}] 0] < 0}
+} -result 1
+
+test datasheet-2.1 {garbled figure} -body {
+    worst_figure $gain {tt 16.5 ff_hot nan}
+} -returnCodes error -match glob -result {*"nan" at ff_hot*}
+
+test datasheet-2.2 {row with no figure} -body {
+    worst_figure $gain {}
+} -returnCodes error -match glob -result {*no figure*}
+
+test datasheet-2.3 {row with no limit} -body {
+    worst_figure {name vpw1} {tt 0.46}
+} -returnCodes error -match glob -result {*no limit*}
+
+cleanupTests
