@@ -75,25 +75,33 @@ proc model::samples {values prefix} {
     return $result
 }
 
-# Fit a series r, l and c to three impedances. Both the reactance and its
-# slope hold at 2.44 GHz. Where the slope is flatter than a capacitor's, l
-# is zero and c keeps the reactance at 2.44 GHz alone.
-proc model::series {impedances} {
+# Fit a resonator to three samples at 2.40, 2.44 and 2.48 GHz, as its real
+# part, a reactive part that rises with frequency (mass) and one that falls
+# (spring). Both the imaginary part and its slope hold at 2.44 GHz. Where
+# the slope is flatter than the spring's alone, the mass is zero and the
+# spring keeps the imaginary part at 2.44 GHz alone.
+proc model::resonator {samples what} {
     variable frequencies
     lassign [lmap f $frequencies {omega $f}] low centre high
-    lassign $impedances zlow zcentre zhigh
+    lassign $samples sample_low sample_centre sample_high
 
-    set resistance [lindex $zcentre 0]
-    set reactance [lindex $zcentre 1]
-    set slope [expr {([lindex $zhigh 1] - [lindex $zlow 1]) / ($high - $low)}]
-    set inductance [expr {($slope + $reactance / $centre) / 2}]
-    if {$inductance < 0} {
-        set inductance 0.0
+    set real [lindex $sample_centre 0]
+    set imaginary [lindex $sample_centre 1]
+    set slope [expr {([lindex $sample_high 1] - [lindex $sample_low 1]) / ($high - $low)}]
+    set mass [expr {($slope + $imaginary / $centre) / 2}]
+    if {$mass < 0} {
+        set mass 0.0
     }
-    set elastance [expr {$centre * ($centre * $inductance - $reactance)}]
-    if {$resistance <= 0 || $elastance <= 0} {
-        error "model fit: no series r, l and c gives [format %.4g%+.4gj $resistance $reactance] ohm"
+    set spring [expr {$centre * ($centre * $mass - $imaginary)}]
+    if {$real <= 0 || $spring <= 0} {
+        error "model fit: no $what gives [format %.4g%+.4gj $real $imaginary]"
     }
+    list $real $mass $spring
+}
+
+# Fit a series r, l and c to three impedances
+proc model::series {impedances} {
+    lassign [resonator $impedances "series r, l and c"] resistance inductance elastance
     dict create r $resistance l $inductance c [expr {1 / $elastance}]
 }
 
@@ -102,24 +110,9 @@ proc model::series_impedance {fit frequency} {
     list [dict get $fit r] [expr {$w * [dict get $fit l] - 1 / ($w * [dict get $fit c])}]
 }
 
-# Fit a parallel r, l and c to three admittances, the same way. Where the
-# slope is flatter than a coil's, c is zero.
+# Fit a parallel r, l and c to three admittances
 proc model::tank {admittances} {
-    variable frequencies
-    lassign [lmap f $frequencies {omega $f}] low centre high
-    lassign $admittances ylow ycentre yhigh
-
-    set conductance [lindex $ycentre 0]
-    set susceptance [lindex $ycentre 1]
-    set slope [expr {([lindex $yhigh 1] - [lindex $ylow 1]) / ($high - $low)}]
-    set capacitance [expr {($slope + $susceptance / $centre) / 2}]
-    if {$capacitance < 0} {
-        set capacitance 0.0
-    }
-    set reluctance [expr {$centre * ($centre * $capacitance - $susceptance)}]
-    if {$conductance <= 0 || $reluctance <= 0} {
-        error "model fit: no parallel r, l and c gives [format %.4g%+.4gj $conductance $susceptance] S"
-    }
+    lassign [resonator $admittances "parallel r, l and c"] conductance capacitance reluctance
     dict create r [expr {1 / $conductance}] l [expr {1 / $reluctance}] c $capacitance
 }
 
