@@ -74,6 +74,7 @@ model::cards $cards $input $gain $corner
 set log [simulate cascade "ZINWA model cascade" \
     [list [file join $root model zinwa_lna.spice] $cards [file join $root benches model_cascade.spice]]]
 set model_values [model::figures $log {nf_db s21_low_db s21_db s21_high_db iip3_dbm gain_db}]
+puts "model: IIP3 from two tones of -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse product"
 
 # Model against the transistors
 set errors {}

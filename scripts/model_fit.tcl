@@ -34,7 +34,8 @@ proc model::omega {frequency} {
 }
 
 # Read the "name = value" lines of an ngspice log. A line that starts with
-# "Error" voids the log, and every name in required must hold a number.
+# "Error", and a failed measure or operating point, void the log, and every
+# name in required must hold a number.
 proc model::figures {log required} {
     if {![file readable $log]} {
         error "model fit: no log $log"
@@ -46,7 +47,7 @@ proc model::figures {log required} {
     set values [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[string match -nocase "error*" $line]} {
+        if {[string match -nocase "error*" $line] || [string match -nocase "*failed*" $line]} {
             error "model fit: [file tail $log] says $line"
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
@@ -58,6 +59,7 @@ proc model::figures {log required} {
         if {![dict exists $values $name]} {
             error "model fit: [file tail $log] has no $name"
         }
+        # refuse nan and inf as well as text
         set value [dict get $values $name]
         if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "model fit: [file tail $log] gives $name = $value"

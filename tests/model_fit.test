@@ -213,17 +213,21 @@ test model_fit-5.3 {block log with an error} -body {
     model::figures [file join $cases refused.log] {yd_re yd_im}
 } -returnCodes error -match glob -result {*says Error*}
 
-test model_fit-5.4 {no block log} -body {
+test model_fit-5.4 {block log with a failed measure} -body {
+    model::figures [file join $cases failed_measure.log] {yd_re yd_im}
+} -returnCodes error -match glob -result {*failed!*}
+
+test model_fit-5.5 {no block log} -body {
     model::figures [file join $cases absent.log] {yd_re}
 } -returnCodes error -match glob -result {*no log*}
 
-test model_fit-5.5 {load that no parallel r, l and c gives} -body {
+test model_fit-5.6 {load that no parallel r, l and c gives} -body {
     set values [stage2Values]
     dict set values yd_re -1e-3
     model::fit_gain $values
 } -returnCodes error -match glob -result {*no parallel r, l and c*}
 
-test model_fit-5.6 {good block log} -body {
+test model_fit-5.7 {good block log} -body {
     dict get [model::figures [file join $cases good.log] {yd_re yd_im}] yd_im
 } -result 8.0510353574e-04
 
