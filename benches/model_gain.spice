@@ -17,8 +17,9 @@ Iref iref 0 50u
 Ven enpin 0 {vdd}
 Ren enpin en 1k
 
-* drive at c1, noiseless terminations, and a probe current into d2
-Vdrive c1 0 dc 0 ac 1 sin(0 1m 2.44e9 0)
+* two-tone drive at c1, noiseless terminations, and a probe current into d2
+Vdrive c1 cb dc 0 ac 1 sin(0 0 2.44e9 0)
+Vdriveb cb 0 dc 0 sin(0 0 2.45e9 0)
 R1 rf_in 0 50 noisy=0
 R2 rf_out 0 50 noisy=0
 Iprobe 0 d2 dc 0 ac 0
@@ -64,25 +65,17 @@ let zout_re = real(zout[1])
 let zout_im = imag(zout[1])
 print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high zout_re zout_im
 
-* fundamental at d2 for a small and a large tone
-* Keep the drives as variables, which outlast the change of plot
-set drive_small = 1m
-set drive_large = 60m
-echo "drive_small = $drive_small"
-echo "drive_large = $drive_large"
-set tone_name = tone_small
-alter @vdrive[sin] = [ 0 $drive_small 2.44e9 0 ]
-tran 1p 20n 10n 1p
+* Drive two tones of 40 mV at 2.44 and 2.45 GHz, about what stage 1 gives
+* for -35 dBm at rf_in, and keep the drive in a variable, which outlasts the
+* change of plot.
+set drive = 40m
+let drive_amplitude = $drive
+print drive_amplitude
+alter @vdrive[sin] = [ 0 $drive 2.44e9 0 ]
+alter @vdriveb[sin] = [ 0 $drive 2.45e9 0 ]
+save v(d2)
+tran 2p 300n 190n 2p
 let tone_output = v(d2)
 .endc
 
-.include measure_fundamental.spice
-
-.control
-set tone_name = tone_large
-alter @vdrive[sin] = [ 0 $drive_large 2.44e9 0 ]
-tran 1p 20n 10n 1p
-let tone_output = v(d2)
-.endc
-
-.include measure_fundamental.spice
+.include measure_products.spice

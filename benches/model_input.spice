@@ -15,9 +15,10 @@ Iref iref 0 50u
 Ven enpin 0 {vdd}
 Ren enpin en 1k
 
-* noiseless ports, and a probe current into d1
-V1 e1 0 dc 0 ac 1 sin(0 1m 2.44e9 0)
-R1 e1 rf_in 50 noisy=0
+* two-tone source with noiseless ports, and a probe current into d1
+V1 e1 0 dc 0 ac 1 sin(0 0 2.44e9 0)
+V1b e2 e1 dc 0 sin(0 0 2.45e9 0)
+R1 e2 rf_in 50 noisy=0
 R2 rf_out 0 50 noisy=0
 Iprobe 0 d1 dc 0 ac 0
 
@@ -43,7 +44,7 @@ print noise_d1
 
 * input impedance, transfer to d1 and S21 at 2.40, 2.44 and 2.48 GHz
 ac lin 3 2.40e9 2.48e9
-let zin = 50*v(rf_in)/(v(e1) - v(rf_in))
+let zin = 50*v(rf_in)/(v(e2) - v(rf_in))
 let zin_re_low = real(zin[0])
 let zin_im_low = imag(zin[0])
 let zin_re = real(zin[1])
@@ -72,25 +73,17 @@ print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high
 alter v1 acmag=1
 alter iprobe acmag=0
 
-* fundamental at d1 for a small and a large tone
-* Keep the drives as variables, which outlast the change of plot
-set drive_small = 1m
-set drive_large = 30m
-echo "drive_small = $drive_small"
-echo "drive_large = $drive_large"
-set tone_name = tone_small
-alter @v1[sin] = [ 0 $drive_small 2.44e9 0 ]
-tran 1p 20n 10n 1p
+* Drive two tones of -35 dBm available at 2.44 and 2.45 GHz, as the
+* transistor bench does, and keep the drive in a variable, which outlasts
+* the change of plot.
+set drive = 11.25m
+let drive_amplitude = $drive
+print drive_amplitude
+alter @v1[sin] = [ 0 $drive 2.44e9 0 ]
+alter @v1b[sin] = [ 0 $drive 2.45e9 0 ]
+save v(d1)
+tran 2p 300n 190n 2p
 let tone_output = v(d1)
 .endc
 
-.include measure_fundamental.spice
-
-.control
-set tone_name = tone_large
-alter @v1[sin] = [ 0 $drive_large 2.44e9 0 ]
-tran 1p 20n 10n 1p
-let tone_output = v(d1)
-.endc
-
-.include measure_fundamental.spice
+.include measure_products.spice

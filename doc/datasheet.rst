@@ -120,10 +120,12 @@ Stretch rows gate nothing.
 
 .. include:: tables/rows.rst
 
-The row tie_isolation is a stretch goal that is not met. A copy with
-conventional well ties passes supply ripple to rf_out almost as weakly,
-because at equal decoupling most ripple reaches the output through the tank
-supplies and the vss return, not through the wells.
+The stretch rows iip3 and tie_isolation are not met. Both stages expand, most
+at ss_cold, where the intercept is lowest (runs/iip3.md). A copy with
+conventional well ties passes supply ripple to rf_out almost as weakly as
+ZINWA, because at equal decoupling most ripple reaches the output through the
+tank supplies and the vss return, not through the wells
+(runs/tie_isolation.md).
 
 .. figure:: figures/zinwa_s21.png
 
@@ -173,16 +175,21 @@ of the extracted core at that corner:
   2.48 GHz, with stage 2's input taken out of the load.
 - Stage 2 is driven alone through the interstage capacitor and seen at d2,
   into its tank and the output capacitor with the 50 ohm load.
-- Each network holds its value and slope at 2.44 GHz. The cubic term comes
-  from the gain of a 2.44 GHz tone at two amplitudes (1 mV and 30 mV of source
-  EMF for stage 1, 1 mV and 60 mV at the interstage capacitor for stage 2),
-  and the noise from .noise of each block.
+- Each network holds its value and slope at 2.44 GHz, and the noise comes
+  from .noise of each block.
+- The cubic term comes from a two-tone transient of each block at 2.44 and
+  2.45 GHz (11.25 mV of source EMF per tone for stage 1, 40 mV per tone at
+  the interstage capacitor for stage 2). The worse third-order product sets
+  its size, and the tone against the small-signal gain its sign.
 
 The model's IIP3 comes from a transient of the cascade with two tones of
 -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse
 product. The model has no memory in its nonlinearity, so it gives equal
-products on both sides, while the transistors' products differ by about 4 dB.
-Take the transistor record (runs/two_tone.md) where the intercept matters.
+products on both sides, where the transistors' products differ by 4 to 7 dB.
+Fitted to the worse product, it lies within 0.7 dB of the transistors' worse
+side at tt, ss_hot and ff_hot (runs/two_tone.md). The specification's stretch
+limit of -12 dBm is missed at tt, ss_hot and ss_cold, and runs/iip3.md
+records three attempts at it.
 
 .. include:: tables/model.rst
 

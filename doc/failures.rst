@@ -176,11 +176,22 @@ units, so the stages mirror at 18 and 6 to 1. The ten samples now lie within
 Stage 2 expansion held the intercept under -12 dBm
 --------------------------------------------------
 
-The first model fit put IIP3 at -12.31 dBm at tt and -12.19 dBm at ss_hot,
-under the specification's -12 dBm stretch limit. Stage 2 expands (its fitted
-gm3 is positive) and stage 1 drove it with 12 dB of voltage gain. Rd1 went
-from 5.73 um by 1.8 um (about 170 ohm) to 1.6 um (-11.86 dBm at tt), then
-1.4 um (-11.37 dBm, with the noise figure at ff_hot 3.87 dB), and is now
-1.5 um (about 142 ohm). The model gives -11.62 dBm at tt and -11.52 dBm at
-ss_hot, for 0.8 dB less S21 and 0.15 dB more noise figure at ff_hot
-(``signoff sim signoff/zinwa.toml model``, extracted core).
+The first model fit put IIP3 at -12.31 dBm at tt, under the specification's
+-12 dBm stretch limit. Stage 2 expands (its fitted gm3 is positive) and
+stage 1 drove it with 12 dB of voltage gain. Rd1 went from 5.73 um by 1.8 um
+(about 170 ohm) to 1.5 um (about 142 ohm), for 0.8 dB less S21 and 0.15 dB
+more noise figure at ff_hot, and the transistors' intercept at tt rose from
+-13.85 to -13.18 dBm (runs/two_tone.md). The row is still missed, and
+runs/iip3.md records three attempts.
+
+Single-tone fit overstated the intercept
+----------------------------------------
+
+The first fit took each stage's cubic term from the gain of one 2.44 GHz tone
+at two amplitudes. That model gave -11.62 dBm at tt and -4.10 dBm at ff_hot,
+while the transistors' two-tone bench gave -13.18 and -9.02 dBm on the worse
+side. The transistors' products differ by 4 to 7 dB between the two sides,
+which a single tone cannot show. Each block bench now runs the two-tone
+transient of the transistor bench, and the cubic term follows the worse
+product. The model then lies within 0.7 dB of the transistors' worse side
+(``signoff sim signoff/zinwa.toml model``, ``make records``).

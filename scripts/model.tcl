@@ -52,7 +52,7 @@ foreach prefix {zin yd yin} {
         lappend complex_names($prefix) ${prefix}_re$suffix ${prefix}_im$suffix
     }
 }
-set tone_names {drive_small drive_large tone_small tone_large transfer}
+set tone_names {transfer drive_amplitude product_low tone_low tone_high product_high}
 
 # Stage 2 block
 set log [simulate gain "ZINWA model block, stage 2" \

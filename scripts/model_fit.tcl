@@ -131,14 +131,25 @@ proc model::control_gain {input frequency source} {
     expr {1 / ($w * [dict get $input c] * [cabs $loop])}
 }
 
-# Cubic coefficient from the gain at a large tone over the gain at a small
-# one. A memoryless i = gm v + gm3 v^3 gives gm A + 3/4 gm3 A^3 at the
-# fundamental for a control amplitude A.
-proc model::cubic {gm compression amplitude} {
+# Cubic coefficient from two equal tones of control amplitude A. A
+# memoryless i = gm v + gm3 v^3 gives each tone gm A + 9/4 gm3 A^3 and each
+# third-order product 3/4 |gm3| A^3. The worse product sets the size of gm3,
+# and the tone at 2.44 GHz against the small-signal transfer sets its sign.
+proc model::cubic {gm values control} {
+    set drive [dict get $values drive_amplitude]
+    set amplitude [expr {$drive * $control}]
     if {$amplitude <= 0} {
-        error "model fit: the large tone has no amplitude"
+        error "model fit: the two tones have no amplitude"
     }
-    expr {4.0 / 3.0 * $gm * ($compression - 1) / ($amplitude * $amplitude)}
+    foreach name {tone_low tone_high} {
+        if {[dict get $values $name] <= 0} {
+            error "model fit: the block gives no $name"
+        }
+    }
+    set ratio [expr {max([dict get $values product_low] / [dict get $values tone_low],
+                         [dict get $values product_high] / [dict get $values tone_high])}]
+    set sign [expr {[dict get $values tone_low] / $drive >= [dict get $values transfer] ? 1 : -1}]
+    expr {$sign * $ratio * $gm / ($amplitude * $amplitude * (0.75 - 2.25 * $sign * $ratio))}
 }
 
 # Stage 2 from its block bench, driven at c1 and seen at d2
@@ -165,9 +176,7 @@ proc model::fit_gain {values} {
     set control [control_gain $input $centre 0.0]
     set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
 
-    set compression [expr {([dict get $values tone_large] / [dict get $values drive_large]) /
-                           ([dict get $values tone_small] / [dict get $values drive_small])}]
-    set gm3 [cubic $gm $compression [expr {[dict get $values drive_large] * $control}]]
+    set gm3 [cubic $gm $values $control]
 
     set vn [expr {[dict get $values noise_d2] * [cabs $total] / $gm}]
 
@@ -192,9 +201,7 @@ proc model::fit_input {values gain} {
     set control [control_gain $input $centre $source]
     set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
 
-    set compression [expr {([dict get $values tone_large] / [dict get $values drive_large]) /
-                           ([dict get $values tone_small] / [dict get $values drive_small])}]
-    set gm3 [cubic $gm $compression [expr {[dict get $values drive_large] * $control}]]
+    set gm3 [cubic $gm $values $control]
 
     set vn [expr {[dict get $values noise_d1] * [cabs $total] / $gm}]
 

@@ -14,8 +14,8 @@ Xls s1 vss zinwa_coil l=1n
 * stage 1 tank, tuned to vdd
 Xld1 vdd d1 zinwa_coil l=8n
 XCt1 d1 vdd sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* Rd1 about 142 ohm loads the tank to Q near 1, which sets 16.7 dB at tt
-* and keeps the swing at stage 2 low enough for a model IIP3 of -11.6 dBm
+* Rd1 about 142 ohm loads the tank to Q near 1, which sets 16.8 dB at tt
+* and lowers the drive into stage 2, whose expansion sets the intercept
 XRd1 d1 vdd vss sky130_fd_pr__res_high_po W=5.73 L=1.5
 XCc c1 g2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 

@@ -42,8 +42,23 @@ proc sampled {values prefix samples} {
     return $values
 }
 
+# Two equal tones of control amplitude A through a memoryless cubic stage
+# give each tone gm A + 9/4 gm3 A^3 and each product 3/4 |gm3| A^3, scaled
+# here to the bench's output. The product above the tones is set 6 dB lower,
+# as the transistors give it, so the lower one is the worse.
+proc twoTones {name drive transfer gm gm3 amplitude} {
+    upvar 1 $name values
+    set scale [expr {$drive * $transfer / $gm}]
+    set tone [expr {$scale * ($gm + 2.25 * $gm3 * $amplitude * $amplitude)}]
+    set product [expr {$scale * 0.75 * abs($gm3) * $amplitude * $amplitude}]
+    dict set values tone_low $tone
+    dict set values tone_high $tone
+    dict set values product_low $product
+    dict set values product_high [expr {$product / 2}]
+}
+
 # Stage 2 with a known input, load, output capacitor, gm, cubic term and
-# noise, as its block bench would print it. The large tone of 60 mV at c1
+# noise, as its block bench would print it. Each tone of 40 mV at c1
 # reaches the input capacitor as amplitude * control. The fit holds each
 # network exactly at 2.44 GHz but its parts only to the three-point slope,
 # and gm is referred to the fitted input capacitor, so the parts and gm come
@@ -70,12 +85,10 @@ proc stage2Values {} {
     set control [expr {1 / ($w * $c * [magnitude [seriesZ $r $l $c 2.44e9]])}]
     set total [magnitude [lindex $totals 1]]
     set transfer [expr {$gm * $control / $total}]
-    set amplitude [expr {0.06 * $control}]
+    set amplitude [expr {0.04 * $control}]
     dict set values transfer $transfer
-    dict set values drive_small 1e-3
-    dict set values tone_small [expr {1e-3 * $transfer}]
-    dict set values drive_large 0.06
-    dict set values tone_large [expr {0.06 * $transfer * (1 + 0.75 * $gm3 / $gm * $amplitude * $amplitude)}]
+    dict set values drive_amplitude 0.04
+    twoTones values 0.04 $transfer $gm $gm3 $amplitude
     dict set values noise_d2 [expr {$vn * $gm / $total}]
     return $values
 }
@@ -99,11 +112,19 @@ test model_fit-1.2 {stage 2 gm, cubic term and noise come back} -body {
         [relative [dict get $fit vn] [dict get $stage2 vn] 1e-3]
 } -result {ok ok ok}
 
-test model_fit-1.3 {compression gives a negative cubic term} -body {
+test model_fit-1.3 {compressed tones give a negative cubic term} -body {
     set values [stage2Values]
-    dict set values tone_large [expr {0.99 * [dict get $values tone_large]}]
+    dict set values tone_low [expr {0.99 * [dict get $values transfer] * 0.04}]
     expr {[dict get [model::fit_gain $values] gm3] < 0}
 } -result 1
+
+test model_fit-1.4 {worse product above the tones} -body {
+    set values [stage2Values]
+    set low [dict get $values product_low]
+    dict set values product_low [dict get $values product_high]
+    dict set values product_high $low
+    relative [dict get [model::fit_gain $values] gm3] [dict get $stage2 gm3] 1e-3
+} -result ok
 
 # Stage 1 behind the 50 ohm source, with the admittance of stage 2's input
 # on d1 beside its own load
@@ -126,12 +147,10 @@ proc stage1Values {} {
     set control [expr {1 / ($w * $c * hypot($zre + 50, $zim))}]
     set total [magnitude [lindex $totals 1]]
     set transfer [expr {$gm * $control / $total}]
-    set amplitude [expr {0.03 * $control}]
+    set amplitude [expr {11.25e-3 * $control}]
     dict set values transfer $transfer
-    dict set values drive_small 1e-3
-    dict set values tone_small [expr {1e-3 * $transfer}]
-    dict set values drive_large 0.03
-    dict set values tone_large [expr {0.03 * $transfer * (1 + 0.75 * $gm3 / $gm * $amplitude * $amplitude)}]
+    dict set values drive_amplitude 11.25e-3
+    twoTones values 11.25e-3 $transfer $gm $gm3 $amplitude
     dict set values noise_d1 [expr {$vn * $gm / $total}]
     return $values
 }
