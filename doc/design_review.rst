@@ -79,9 +79,11 @@ run signoff/zinwa.toml``, over the five corners.
    * - L1
      - S21 25.0 to 28.4 dB, and an input intercept near -18.5 dBm.
      - Serious
-     - Rd1 cut to about 170 ohm, stage 2 cut to 1.13 mA.
-     - sparam bench (above). Two-tone run at tt on the transistors:
-       -13.9 dBm at 17.7 dB of gain (runs/two_tone.md).
+     - Rd1 cut to about 170 ohm, then 142 ohm, stage 2 cut to 1.15 mA.
+     - sparam bench (above). Model bench at every corner (IIP3 -13.5 dBm at
+       tt, -14.5 dBm at ss_cold). Two-tone runs on the transistors: -13.2
+       dBm at tt, -12.6 dBm at ss_hot, -9.0 dBm at ff_hot (runs/two_tone.md).
+       The stretch limit of -12 dBm is missed (runs/iip3.md).
    * - L2
      - The preset node is undriven, so the wells drift for tens of
        microseconds after release at the hot corners.

@@ -46,6 +46,7 @@ proc simulate {name title includes} {
     return $log
 }
 
+# Name the figures that the block benches print
 set circuit [list $header $netlist [file join $root spice zinwa_passives.spice]]
 foreach prefix {zin yd yin} {
     foreach suffix {_low "" _high} {
@@ -54,21 +55,21 @@ foreach prefix {zin yd yin} {
 }
 set tone_names {transfer drive_amplitude product_low tone_low tone_high product_high}
 
-# Stage 2 block
+# Fit stage 2 from its block bench
 set log [simulate gain "ZINWA model block, stage 2" \
     [concat $circuit [list [file join $root benches model_gain.spice]]]]
 set gain_values [model::figures $log [concat $complex_names(yin) $complex_names(yd) \
     $tone_names zout_re zout_im noise_d2]]
 set gain [model::fit_gain $gain_values]
 
-# Stage 1 block, which is the whole amplifier seen at d1
+# Fit stage 1 from its block bench, which is the whole amplifier seen at d1
 set log [simulate input "ZINWA model block, stage 1" \
     [concat $circuit [list [file join $root benches model_input.spice]]]]
 set input_values [model::figures $log [concat $complex_names(zin) $complex_names(yd) \
     $tone_names noise_d1 nf_db s21_low_db s21_db s21_high_db]]
 set input [model::fit_input $input_values $gain]
 
-# Cascade of the fitted stages
+# Run the cascade of the fitted stages
 set cards [file join $run zinwa_lna_fit.spice]
 model::cards $cards $input $gain $corner
 set log [simulate cascade "ZINWA model cascade" \
@@ -76,7 +77,7 @@ set log [simulate cascade "ZINWA model cascade" \
 set model_values [model::figures $log {nf_db s21_low_db s21_db s21_high_db iip3_dbm gain_db}]
 puts "model: IIP3 from two tones of -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse product"
 
-# Model against the transistors
+# Compare the model with the transistors
 set errors {}
 foreach name {s21_low_db s21_db s21_high_db} {
     lappend errors [expr {[dict get $model_values $name] - [dict get $input_values $name]}]

@@ -35,7 +35,7 @@ The replica's own well settles as slowly as the amplifier's wells do, which take
 
 ## Results
 
-`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and both planted circuit faults are caught. At tt the gain is 16.8 dB and the noise figure 3.15 dB at 2.44 GHz, from 5.0 mA. The stretch row tie_isolation is not met and is listed in signoff/pending. `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
+`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and both planted circuit faults are caught. At tt the gain is 16.8 dB and the noise figure 3.15 dB at 2.44 GHz, from 5.0 mA. The stretch rows iip3 (-14.5 dBm from the model at ss_cold, against -12 dBm) and tie_isolation are not met, and both are listed in signoff/pending with their records (runs/iip3.md, runs/tie_isolation.md). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
 
 | Document | Contents |
 |---|---|
@@ -56,7 +56,7 @@ layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators
 
 | Cell | Ports | Contents |
 |---|---|---|
-| zinwa_lna | rf_in rf_out en iref vdd vss | Top level with coils, coupling, tank and decoupling capacitors and the well diodes |
+| zinwa_lna | rf_in rf_out en iref vdd vss | Top level: the core, its well diodes and the passives |
 | zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq | The drawn core |
 | zinwa_input | g s d cas pw vss | Inductively degenerated cascode M1, M2 |
 | zinwa_gain | g d cas pw vss | Tuned-load cascode M3, M4 |
