@@ -117,7 +117,7 @@ Drawn drain capacitance made the output negative
 The first extraction of the drawn core put about 20 fF between the drain and
 source of M4, mostly between the alternate diffusion stripes and their
 straps. The common-gate device then gave the output a negative resistance
-from 10 to 20 GHz (|S22| up to 1.005 at 17 GHz, mu' -1.004 at tt), which the
+from 10 to 20 GHz (S22 up to 1.005 in magnitude at 17 GHz, mu' -1.004 at tt), which the
 schematic, without wiring capacitance, never showed. An RC snubber of about
 170 ohm and 0.1 pF from d2 to vdd (XRsn, XCsn in zinwa_lna) damps that band
 and costs about 0.7 dB of S21 in the band.
