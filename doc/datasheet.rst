@@ -144,6 +144,23 @@ The two-tone intercept of the transistors, from a transient with two tones of
 crossings of process, temperature, supply and passives are in
 runs/crossings.md.
 
+Layout
+------
+
+The core is drawn in Magic from the kit's device generators by
+layout/zinwa_core.tcl, about 290 by 170 um. The three deep n-well tubs of
+stage 1, stage 2 and the well replica sit along the bottom, each with its
+n-well ring and p-well tap, and each bias reference beside the device that it
+mirrors. The coils and the MIM capacitors of zinwa_passives are not part of
+it. Its ports g1, s1, d1, g2 and d2 take the passives, and pw1, dnw1, pw2,
+dnw2, pwq and dnwq take the well junctions. ``signoff run
+signoff/zinwa_core.toml`` passes DRC and LVS on it, with each well a net of
+its own.
+
+.. figure:: figures/zinwa_core.png
+
+   The drawn core.
+
 Model
 -----
 

@@ -532,6 +532,20 @@ append body "plot \$startup using 1:5 with lines lw 1.5 lc rgb \"#2e6fc0\" title
 append body "    \$startup using 1:6 with lines lw 1.5 lc rgb \"#c0392b\" title \"pw2\", \\\n    $edge_keys\n"
 draw zinwa_startup_wells "Well potentials from enable at tt" $startup_note $body
 
+# Draw the core from its Magic build, framed with the build it came from
+set gds build/layout/zinwa_core.gds
+if {![file isfile $gds]} {
+    fail "$gds is missing, so the core has not been drawn (make layout)"
+}
+set picture [file join $work zinwa_core_layout.png]
+if {[catch {exec tclsh scripts/layout_png.tcl build/layout $picture} message]} {
+    fail "scripts/layout_png.tcl failed: $message"
+}
+set body "unset border\nunset tics\nunset key\nunset grid\nset size ratio -1\n"
+append body "plot \"$picture\" binary filetype=png with rgbimage\n"
+draw zinwa_core "Drawn core, about 290 by 170 um" \
+    "layout/zinwa_core.tcl in Magic (make layout), [clock format [file mtime $gds] -format %Y-%m-%d -gmt 1]" $body
+
 # The rows, wells and model tables need every row of one whole run
 if {$sim} {
     puts "datasheet: --sim draws the plots only, and the tables in doc/tables need a whole signoff run"
