@@ -4,8 +4,12 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+# Read the script's procedures without its arguments, which are the tests'
 set datasheet_procedures_only 1
+set options $argv
+set argv {}
 source [file join [file dirname $here] scripts datasheet.tcl]
+set argv $options
 
 set gain {name s21 min 10.5}
 set reflection {name s11 max -8}
