@@ -9,9 +9,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 17.867 |
-| s11_max_db | -15.471 |
-| s21_db | 17.997 |
+| s21_min_db | 17.157 |
+| s11_max_db | -15.601 |
+| s21_db | 17.289 |
 
 ## Noise at ss_cold_rclow
 
@@ -19,7 +19,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 2.4861 |
+| nf_db | 2.5874 |
 
 ## Supply at ss_cold_rclow
 
@@ -27,9 +27,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -26.015 |
-| s21_db | 17.997 |
-| vdd_rejection_db | 44.012 |
+| supply_db | -25.831 |
+| s21_db | 17.289 |
+| vdd_rejection_db | 43.12 |
 
 ## Stability at ss_cold_rclow
 
@@ -47,19 +47,21 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.63198 |
-| vpw2_1us | 0.62636 |
-| vpw1_1p5us | 0.6198 |
-| vpw2_1p5us | 0.61651 |
-| vpw1_end | 0.61 |
-| vpw2_end | 0.60504 |
-| stage1_final | 0.0028011 |
-| stage2_final | 0.0011072 |
+| vpw1_1us | 0.63202 |
+| vpw2_1us | 0.62637 |
+| vpw1_1p5us | 0.61984 |
+| vpw2_1p5us | 0.6165 |
+| vpw1_end | 0.61006 |
+| vpw2_end | 0.60503 |
+| standby_current | -0.00033529 |
+| standby_ma | 0.33529 |
+| stage1_final | 0.002782 |
+| stage2_final | 0.0011075 |
 | supply_final | 0.0048103 |
-| stage1_settled | 1.2974e-06 |
-| stage2_settled | 1.1852e-06 |
-| supply_settled | 1.2748e-06 |
-| settle_us | 0.79737 |
+| stage1_settled | 1.2973e-06 |
+| stage2_settled | 1.1904e-06 |
+| supply_settled | 1.2767e-06 |
+| settle_us | 0.79732 |
 | idd_ma | 4.8103 |
 
 ## Wells at ss_cold_rclow
@@ -68,28 +70,28 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1 | 0.61 |
-| vdnw1 | 0.61 |
+| vpw1 | 0.61006 |
+| vdnw1 | 0.61006 |
 | vpw2 | 0.60503 |
 | vdnw2 | 0.60503 |
 | stage1_ma | 2.9956 |
 | stage2_ma | 1.1074 |
-| s21_op_db | 17.997 |
-| slope_pw1 | 1.8652e-06 |
-| slope_pw2 | 7.6011e-07 |
-| s21_forced_op_db | 17.997 |
+| s21_op_db | 17.289 |
+| slope_pw1 | 1.8694e-06 |
+| slope_pw2 | 7.6008e-07 |
+| s21_forced_op_db | 17.289 |
 | release | 1.2843e-06 |
-| vpw1_release | 0.63722 |
-| vdnw1_release | 0.63783 |
-| vpw2_release | 0.62914 |
-| vdnw2_release | 0.62943 |
+| vpw1_release | 0.63727 |
+| vdnw1_release | 0.63787 |
+| vpw2_release | 0.6291 |
+| vdnw2_release | 0.62941 |
 | release_us | 0.78425 |
-| gmin_shift_mv | 3.665e-08 |
+| gmin_shift_mv | 3.374e-08 |
 | gmin_ratio | 1.7103e-10 |
-| forcing_error_db | 1.0281e-05 |
-| s21_release_db | 17.951 |
-| s21_shift_db | 0.046582 |
-| preset_error_mv | 27.221 |
+| forcing_error_db | 4.7972e-05 |
+| s21_release_db | 17.239 |
+| s21_shift_db | 0.049486 |
+| preset_error_mv | 27.208 |
 
 ## Function at ss_cold_rclow
 
@@ -99,13 +101,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -9.5025e-09 |
-| output_sin_integral | 7.5044e-09 |
+| output_cos_integral | -8.7287e-09 |
+| output_sin_integral | 6.9169e-09 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 1.303e-06 |
-| output_rms | 0.057166 |
-| gain_db | 18.14 |
+| output_mean | 1.1685e-06 |
+| output_rms | 0.052568 |
+| gain_db | 17.413 |
 
 ## Sparam at ff_hot_rchigh
 
@@ -113,9 +115,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 15.337 |
-| s11_max_db | -11.922 |
-| s21_db | 15.786 |
+| s21_min_db | 14.697 |
+| s11_max_db | -12.061 |
+| s21_db | 15.137 |
 
 ## Noise at ff_hot_rchigh
 
@@ -123,7 +125,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 3.5048 |
+| nf_db | 3.6132 |
 
 ## Supply at ff_hot_rchigh
 
@@ -131,9 +133,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -33.488 |
-| s21_db | 15.786 |
-| vdd_rejection_db | 49.274 |
+| supply_db | -33.375 |
+| s21_db | 15.137 |
+| vdd_rejection_db | 48.512 |
 
 ## Stability at ff_hot_rchigh
 
@@ -156,13 +158,15 @@ The section "Against the limits" is written by hand and kept when the record is 
 | vpw1_1p5us | 0.072314 |
 | vpw2_1p5us | 0.072061 |
 | vpw1_end | 0.065985 |
-| vpw2_end | 0.065531 |
-| stage1_final | 0.0030372 |
+| vpw2_end | 0.06553 |
+| standby_current | -0.00036442 |
+| standby_ma | 0.36442 |
+| stage1_final | 0.0030213 |
 | stage2_final | 0.0012021 |
 | supply_final | 0.0051365 |
 | stage1_settled | 1.9468e-06 |
-| stage2_settled | 1.5735e-06 |
-| supply_settled | 1.8849e-06 |
+| stage2_settled | 1.5731e-06 |
+| supply_settled | 1.8853e-06 |
 | settle_us | 1.4468 |
 | idd_ma | 5.1365 |
 
@@ -178,22 +182,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 | vdnw2 | 0.017877 |
 | stage1_ma | 3.1891 |
 | stage2_ma | 1.2023 |
-| s21_op_db | 15.786 |
+| s21_op_db | 15.137 |
 | slope_pw1 | 6.0355e-09 |
 | slope_pw2 | 3.7713e-09 |
-| s21_forced_op_db | 15.786 |
+| s21_forced_op_db | 15.137 |
 | release | 2.0997e-06 |
 | vpw1_release | 0.071943 |
 | vdnw1_release | 0.071972 |
-| vpw2_release | 0.071564 |
-| vdnw2_release | 0.071609 |
+| vpw2_release | 0.071565 |
+| vdnw2_release | 0.07161 |
 | release_us | 1.5997 |
-| gmin_shift_mv | 1.2065e-05 |
+| gmin_shift_mv | 1.2634e-05 |
 | gmin_ratio | 3.4471e-08 |
-| forcing_error_db | 3.4624e-05 |
-| s21_release_db | 15.671 |
-| s21_shift_db | 0.11508 |
-| preset_error_mv | 53.684 |
+| forcing_error_db | 1.5022e-05 |
+| s21_release_db | 15.022 |
+| s21_shift_db | 0.11434 |
+| preset_error_mv | 53.685 |
 
 ## Function at ff_hot_rchigh
 
@@ -203,13 +207,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -9.2301e-09 |
-| output_sin_integral | -1.4412e-09 |
+| output_cos_integral | -8.5804e-09 |
+| output_sin_integral | -1.2298e-09 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 1.0467e-06 |
-| output_rms | 0.044096 |
-| gain_db | 15.887 |
+| output_mean | 9.7406e-07 |
+| output_rms | 0.040908 |
+| gain_db | 15.237 |
 
 ## Sparam at ss_room_rclow
 
@@ -217,9 +221,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 17.262 |
-| s11_max_db | -15.091 |
-| s21_db | 17.4 |
+| s21_min_db | 16.541 |
+| s11_max_db | -15.207 |
+| s21_db | 16.681 |
 
 ## Noise at ss_room_rclow
 
@@ -227,7 +231,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 3.1412 |
+| nf_db | 3.2661 |
 
 ## Supply at ss_room_rclow
 
@@ -235,9 +239,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -26.977 |
-| s21_db | 17.4 |
-| vdd_rejection_db | 44.378 |
+| supply_db | -26.752 |
+| s21_db | 16.681 |
+| vdd_rejection_db | 43.433 |
 
 ## Stability at ss_room_rclow
 
@@ -255,19 +259,21 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.45107 |
+| vpw1_1us | 0.45112 |
 | vpw2_1us | 0.44321 |
-| vpw1_1p5us | 0.45737 |
+| vpw1_1p5us | 0.45743 |
 | vpw2_1p5us | 0.44904 |
-| vpw1_end | 0.45992 |
+| vpw1_end | 0.45999 |
 | vpw2_end | 0.45296 |
-| stage1_final | 0.0028895 |
+| standby_current | -0.00035913 |
+| standby_ma | 0.35913 |
+| stage1_final | 0.00287 |
 | stage2_final | 0.0011292 |
 | supply_final | 0.0049547 |
-| stage1_settled | 1.5531e-06 |
-| stage2_settled | 1.251e-06 |
-| supply_settled | 1.4896e-06 |
-| settle_us | 1.0531 |
+| stage1_settled | 1.5538e-06 |
+| stage2_settled | 1.2509e-06 |
+| supply_settled | 1.49e-06 |
+| settle_us | 1.0538 |
 | idd_ma | 4.9547 |
 
 ## Wells at ss_room_rclow
@@ -276,27 +282,27 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1 | 0.45992 |
-| vdnw1 | 0.45992 |
+| vpw1 | 0.45999 |
+| vdnw1 | 0.45999 |
 | vpw2 | 0.45296 |
 | vdnw2 | 0.45296 |
 | stage1_ma | 3.0865 |
 | stage2_ma | 1.1298 |
-| s21_op_db | 17.4 |
-| slope_pw1 | 3.5205e-06 |
+| s21_op_db | 16.681 |
+| slope_pw1 | 3.5279e-06 |
 | slope_pw2 | 1.3755e-06 |
-| s21_forced_op_db | 17.4 |
+| s21_forced_op_db | 16.681 |
 | release | 1.313e-06 |
-| vpw1_release | 0.44839 |
-| vdnw1_release | 0.44799 |
+| vpw1_release | 0.44843 |
+| vdnw1_release | 0.44802 |
 | vpw2_release | 0.44057 |
 | vdnw2_release | 0.44036 |
 | release_us | 0.813 |
-| gmin_shift_mv | 8.4373e-09 |
+| gmin_shift_mv | 6.9295e-09 |
 | gmin_ratio | 9.4509e-11 |
-| forcing_error_db | 3.944e-05 |
-| s21_release_db | 17.443 |
-| s21_shift_db | 0.04244 |
+| forcing_error_db | 1.2216e-05 |
+| s21_release_db | 16.723 |
+| s21_shift_db | 0.042591 |
 | preset_error_mv | 12.393 |
 
 ## Function at ss_room_rclow
@@ -307,13 +313,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -8.869e-09 |
-| output_sin_integral | 6.8983e-09 |
+| output_cos_integral | -8.1436e-09 |
+| output_sin_integral | 6.3539e-09 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 1.1671e-06 |
-| output_rms | 0.053042 |
-| gain_db | 17.49 |
+| output_mean | 1.0546e-06 |
+| output_rms | 0.048751 |
+| gain_db | 16.759 |
 
 ## Sparam at ff_room_rchigh
 
@@ -321,9 +327,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 17.639 |
-| s11_max_db | -13.628 |
-| s21_db | 18.078 |
+| s21_min_db | 16.996 |
+| s11_max_db | -13.817 |
+| s21_db | 17.426 |
 
 ## Noise at ff_room_rchigh
 
@@ -331,7 +337,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 2.6785 |
+| nf_db | 2.7571 |
 
 ## Supply at ff_room_rchigh
 
@@ -339,9 +345,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -30.397 |
-| s21_db | 18.078 |
-| vdd_rejection_db | 48.474 |
+| supply_db | -30.363 |
+| s21_db | 17.426 |
+| vdd_rejection_db | 47.789 |
 
 ## Stability at ff_room_rchigh
 
@@ -359,20 +365,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.071105 |
-| vpw2_1us | 0.071002 |
-| vpw1_1p5us | 0.07067 |
-| vpw2_1p5us | 0.070219 |
-| vpw1_end | 0.070032 |
-| vpw2_end | 0.06959 |
-| stage1_final | 0.0030481 |
-| stage2_final | 0.0012129 |
-| supply_final | 0.0051662 |
-| stage1_settled | 1.9559e-06 |
-| stage2_settled | 1.6268e-06 |
-| supply_settled | 1.9345e-06 |
-| settle_us | 1.4559 |
-| idd_ma | 5.1662 |
+| vpw1_1us | 0.071111 |
+| vpw2_1us | 0.07101 |
+| vpw1_1p5us | 0.070667 |
+| vpw2_1p5us | 0.070254 |
+| vpw1_end | 0.070105 |
+| vpw2_end | 0.069672 |
+| standby_current | -0.00036694 |
+| standby_ma | 0.36694 |
+| stage1_final | 0.0030321 |
+| stage2_final | 0.0012124 |
+| supply_final | 0.0051663 |
+| stage1_settled | 1.9578e-06 |
+| stage2_settled | 1.6428e-06 |
+| supply_settled | 1.9264e-06 |
+| settle_us | 1.4578 |
+| idd_ma | 5.1663 |
 
 ## Wells at ff_room_rchigh
 
@@ -386,22 +394,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 | vdnw2 | 0.040517 |
 | stage1_ma | 3.2032 |
 | stage2_ma | 1.2122 |
-| s21_op_db | 18.078 |
+| s21_op_db | 17.426 |
 | slope_pw1 | 1.669e-11 |
-| slope_pw2 | 1.0315e-11 |
-| s21_forced_op_db | 18.078 |
-| release | 1.9386e-06 |
-| vpw1_release | 0.070385 |
-| vdnw1_release | 0.070446 |
-| vpw2_release | 0.069789 |
-| vdnw2_release | 0.069878 |
-| release_us | 1.4386 |
+| slope_pw2 | 1.0316e-11 |
+| s21_forced_op_db | 17.426 |
+| release | 1.9385e-06 |
+| vpw1_release | 0.070434 |
+| vdnw1_release | 0.070488 |
+| vpw2_release | 0.069845 |
+| vdnw2_release | 0.069927 |
+| release_us | 1.4385 |
 | gmin_shift_mv | 0.005796 |
-| gmin_ratio | 1.2603e-05 |
-| forcing_error_db | 1.5685e-05 |
-| s21_release_db | 18.013 |
-| s21_shift_db | 0.064998 |
-| preset_error_mv | 32.845 |
+| gmin_ratio | 1.2601e-05 |
+| forcing_error_db | 2.2622e-05 |
+| s21_release_db | 17.361 |
+| s21_shift_db | 0.064903 |
+| preset_error_mv | 32.894 |
 
 ## Function at ff_room_rchigh
 
@@ -411,13 +419,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -1.2133e-08 |
-| output_sin_integral | -1.0359e-09 |
+| output_cos_integral | -1.1261e-08 |
+| output_sin_integral | -8.2818e-10 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 1.3823e-06 |
-| output_rms | 0.057518 |
-| gain_db | 18.189 |
+| output_mean | 1.2846e-06 |
+| output_rms | 0.053319 |
+| gain_db | 17.533 |
 
 ## Sparam at ff_hot_1v98
 
@@ -425,9 +433,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 16.196 |
-| s11_max_db | -13.496 |
-| s21_db | 16.358 |
+| s21_min_db | 15.476 |
+| s11_max_db | -13.577 |
+| s21_db | 15.64 |
 
 ## Noise at ff_hot_1v98
 
@@ -435,7 +443,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 3.517 |
+| nf_db | 3.6595 |
 
 ## Supply at ff_hot_1v98
 
@@ -443,9 +451,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -27.808 |
-| s21_db | 16.358 |
-| vdd_rejection_db | 44.167 |
+| supply_db | -27.486 |
+| s21_db | 15.64 |
+| vdd_rejection_db | 43.126 |
 
 ## Stability at ff_hot_1v98
 
@@ -463,20 +471,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.072771 |
-| vpw2_1us | 0.071702 |
-| vpw1_1p5us | 0.072644 |
-| vpw2_1p5us | 0.072039 |
-| vpw1_end | 0.067148 |
-| vpw2_end | 0.066501 |
-| stage1_final | 0.0030924 |
-| stage2_final | 0.0012413 |
-| supply_final | 0.0052957 |
-| stage1_settled | 1.5261e-06 |
-| stage2_settled | 1.2908e-06 |
-| supply_settled | 1.5499e-06 |
-| settle_us | 1.0499 |
-| idd_ma | 5.2957 |
+| vpw1_1us | 0.072762 |
+| vpw2_1us | 0.0717 |
+| vpw1_1p5us | 0.072633 |
+| vpw2_1p5us | 0.072044 |
+| vpw1_end | 0.067139 |
+| vpw2_end | 0.066507 |
+| standby_current | -0.00037214 |
+| standby_ma | 0.37214 |
+| stage1_final | 0.0030718 |
+| stage2_final | 0.0012412 |
+| supply_final | 0.005296 |
+| stage1_settled | 1.5252e-06 |
+| stage2_settled | 1.2903e-06 |
+| supply_settled | 1.5535e-06 |
+| settle_us | 1.0535 |
+| idd_ma | 5.296 |
 
 ## Wells at ff_hot_1v98
 
@@ -488,24 +498,24 @@ The section "Against the limits" is written by hand and kept when the record is 
 | vdnw1 | 0.020289 |
 | vpw2 | 0.017891 |
 | vdnw2 | 0.01789 |
-| stage1_ma | 3.2989 |
+| stage1_ma | 3.299 |
 | stage2_ma | 1.2418 |
-| s21_op_db | 16.358 |
+| s21_op_db | 15.64 |
 | slope_pw1 | 6.0242e-09 |
 | slope_pw2 | 3.7704e-09 |
-| s21_forced_op_db | 16.358 |
+| s21_forced_op_db | 15.64 |
 | release | 1.415e-06 |
-| vpw1_release | 0.072704 |
-| vdnw1_release | 0.072734 |
-| vpw2_release | 0.071562 |
-| vdnw2_release | 0.071628 |
-| release_us | 0.91496 |
-| gmin_shift_mv | 1.3469e-05 |
+| vpw1_release | 0.072698 |
+| vdnw1_release | 0.072727 |
+| vpw2_release | 0.071581 |
+| vdnw2_release | 0.071643 |
+| release_us | 0.915 |
+| gmin_shift_mv | 1.3156e-05 |
 | gmin_ratio | 3.4479e-08 |
-| forcing_error_db | 1.7459e-05 |
-| s21_release_db | 16.245 |
-| s21_shift_db | 0.11362 |
-| preset_error_mv | 53.671 |
+| forcing_error_db | 2.9035e-05 |
+| s21_release_db | 15.527 |
+| s21_shift_db | 0.11322 |
+| preset_error_mv | 53.69 |
 
 ## Function at ff_hot_1v98
 
@@ -515,13 +525,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -7.2213e-09 |
-| output_sin_integral | 6.7946e-09 |
+| output_cos_integral | -6.6471e-09 |
+| output_sin_integral | 6.278e-09 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 8.8312e-07 |
-| output_rms | 0.046779 |
-| gain_db | 16.404 |
+| output_mean | 8.2187e-07 |
+| output_rms | 0.043131 |
+| gain_db | 15.7 |
 
 ## Against the limits
 
@@ -539,24 +549,25 @@ The table below sets each figure beside the limit of its row in the specificatio
 
 | Row | Limit | ss_cold_rclow | ff_hot_rchigh | ss_room_rclow | ff_room_rchigh | ff_hot_1v98 |
 |---|---|---|---|---|---|---|
-| s21 (dB) | at least 10.5 | 17.87 | 15.34 | 17.26 | 17.64 | 16.20 |
-| s11 (dB) | at most -8 | -15.47 | -11.92 | -15.09 | -13.63 | -13.50 |
-| nf (dB) | at most 4.5 | 2.49 | 3.50 | 3.14 | 2.68 | 3.52 |
-| vdd_rejection (dB) | at least 25 | 44.0 | 49.3 | 44.4 | 48.5 | 44.2 |
+| s21 (dB) | at least 10.5 | 17.16 | 14.70 | 16.54 | 17.00 | 15.48 |
+| s11 (dB) | at most -8 | -15.60 | -12.06 | -15.21 | -13.82 | -13.58 |
+| nf (dB) | at most 4.5 | 2.59 | 3.61 | 3.27 | 2.76 | 3.66 |
+| vdd_rejection (dB) | at least 25 | 43.1 | 48.5 | 43.4 | 47.8 | 43.1 |
 | stability | at least 1 | 1.00000059 | 1.00000097 | 1.00000059 | 1.00000097 | 1.00000059 |
 | bias_settling (us) | at most 5 | 0.80 | 1.45 | 1.05 | 1.46 | 1.05 |
 | supply_current (mA) | at most 6.5, tt only | 4.81 | 5.14 | 4.95 | 5.17 | 5.30 |
-| preset_gain_shift (dB) | at most 0.5 | 0.047 | 0.115 | 0.042 | 0.065 | 0.114 |
+| preset_gain_shift (dB) | at most 0.5 | 0.049 | 0.114 | 0.043 | 0.065 | 0.113 |
 | gmin_ratio | at most 0.1 | 1.7e-10 | 3.4e-8 | 9.5e-11 | 1.3e-5 | 3.4e-8 |
-| function (dB) | at least 10.5 | 18.14 | 15.89 | 17.49 | 18.19 | 16.40 |
-| gmin_rerun_shift (mV), own row | at most 1 | 3.7e-8 | 1.2e-5 | 8.4e-9 | 5.8e-3 | 1.3e-5 |
-| well_forcing (dB), own row | at most 0.05 | 1.0e-5 | 3.5e-5 | 3.9e-5 | 1.6e-5 | 1.7e-5 |
+| function (dB) | at least 10.5 | 17.41 | 15.24 | 16.76 | 17.53 | 15.70 |
+| gmin_rerun_shift (mV), own row | at most 1 | 3.4e-8 | 1.3e-5 | 6.9e-9 | 5.8e-3 | 1.3e-5 |
+| well_forcing (dB), own row | at most 0.05 | 4.8e-5 | 1.5e-5 | 1.2e-5 | 2.3e-5 | 2.9e-5 |
 
 Every bench ran at every crossing and printed all of its figures. Every row in the table is met at every crossing, and none is missed. The rows supply_current and function_typ judge the typical corner only, so their figures here are for information, and they are within those limits as well. The row s21_mismatch and the mismatch rows of the wells bench sample mismatch at tt and were not run here. The rows vpw1, vdnw1, vpw2 and vdnw2 have no limit, and their figures are in the wells tables.
 
 The smallest margins are these:
 
-- S11 is worst where the capacitors are high, at -11.9 dB for ff_hot_rchigh. That is 3.9 dB inside the row s11, and 1.3 dB worse than the worst of the locked corners (-13.2 dB at ff_hot, on the extracted core in `signoff run signoff/zinwa.toml`).
-- S21 is least at ff_hot_rchigh, 15.3 dB against 10.5 dB.
+- S11 is worst where the capacitors are high, at -12.1 dB for ff_hot_rchigh. That is 4.1 dB inside the row s11, and 0.8 dB worse than the worst of the locked corners (-13.3 dB at ff_hot, on the extracted core in `signoff run signoff/zinwa.toml`).
+- S21 is least at ff_hot_rchigh, 14.7 dB against 10.5 dB.
+- The noise figure is greatest at ff_hot_1v98, 3.66 dB against 4.5 dB.
 - The stability factor is least at 10 MHz at every crossing, where Cin blocks port 1 and mu tends to 1. It stays above 1 by 6e-7 to 1e-6, as at the locked corners, and mu_prime_min is at least 1.0022.
-- The enable timer is an RC of res_high_po and MIM, so its delay (release_us in the wells tables) follows the passives. It is 0.78 us at ss_cold_rclow and 1.60 us at ff_hot_rchigh, outside the worst-corner target of 0.7 to 1.4 us in the design's budgets at the slow end. Bias settling follows it, up to 1.46 us at ff_room_rchigh against the 5 us of the row bias_settling. At every crossing the preset stays within 54 mV of the .op well (preset_error_mv), and the S21 shift that the row preset_gain_shift judges is at most 0.12 dB.
+- The enable timer is an RC of res_high_po and MIM, so its delay (release_us in the wells tables) follows the passives. It is 0.78 us at ss_cold_rclow and 1.60 us at ff_hot_rchigh, outside the worst-corner target of 0.7 to 1.4 us in the design's budgets at the slow end. Bias settling follows it, up to 1.46 us at ff_room_rchigh against the 5 us of the row bias_settling. At every crossing the preset stays within 54 mV of the .op well (preset_error_mv), and the S21 shift that the row preset_gain_shift judges is at most 0.11 dB.
