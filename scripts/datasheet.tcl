@@ -188,6 +188,17 @@ proc check_even {path scale} {
     }
 }
 
+# Read the sweep over the plotted band that a bench wrote at one corner,
+# and return its folder, its path and its columns
+proc sweep {run bench corner columns} {
+    set folder [file join [dict get $run spec] $bench $corner]
+    set path [file join $folder $bench.dat]
+    set table [read_curves $path $columns]
+    check_span $path [lindex $table 0] $::sweep_low $::sweep_high
+    check_even $path [lindex $table 0]
+    return [list $folder $path {*}$table]
+}
+
 # Return the value of a column at one point of its scale
 proc value_at {path scale column point} {
     foreach x $scale y $column {
@@ -434,11 +445,7 @@ set sparam_blocks {}
 set netlists {}
 foreach corner $corners {
     set name [dict get $corner name]
-    set folder [file join [dict get $run spec] sparam $name]
-    set path [file join $folder sparam.dat]
-    lassign [read_curves $path {frequency s21 s11}] frequency s21 s11
-    check_span $path $frequency $sweep_low $sweep_high
-    check_even $path $frequency
+    lassign [sweep $run sparam $name {frequency s21 s11}] folder path frequency s21 s11
     check_figure "least S21 in band at $name" [extreme_in_band $path $frequency $s21 min] \
         [value_of [dict get $run values] [dict get $run values_path] s21 $name] 1e-3
     check_figure "greatest S11 in band at $name" [extreme_in_band $path $frequency $s11 max] \
@@ -456,11 +463,7 @@ set noise_blocks {}
 set netlists {}
 foreach corner $corners {
     set name [dict get $corner name]
-    set folder [file join [dict get $run spec] noise $name]
-    set path [file join $folder noise.dat]
-    lassign [read_curves $path {frequency nf_curve}] frequency nf
-    check_span $path $frequency $sweep_low $sweep_high
-    check_even $path $frequency
+    lassign [sweep $run noise $name {frequency nf_curve}] folder path frequency nf
     check_figure "noise figure at 2.44 GHz at $name" [value_at $path $frequency $nf $centre] \
         [value_of [dict get $run values] [dict get $run values_path] nf $name] 1e-4
     lappend netlists [netlist_of $folder]
