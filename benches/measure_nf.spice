@@ -11,6 +11,9 @@ let reference = 4 * 1.380649e-23 * 290 * @r1[resistance]
 let nf_factor = 1 + density^2 / reference
 let nf_db = 10 * log10(nf_factor)
 
+* keep the noise figure at every point of the sweep for the datasheet
+let nf_curve = 10 * log10(1 + inoise_spectrum^2 / reference)
+
 * print only from exactly one point
 * A noisy source or load would be counted on top of the 290 K source, so the
 * figure is refused unless both port resistors are noiseless.

@@ -37,8 +37,8 @@ let product_high = 2*sqrt(products_ci4^2 + products_si4^2)/100n
 
 * Refuse a run that does not cover the window, because integ silently
 * shortens it to the data.
-let valid = (vecmin(time) le 200n) & (vecmax(time) ge 300n)
-if valid
+let products_valid = (vecmin(time) le 200n) & (vecmax(time) ge 300n)
+if products_valid
   print product_low tone_low tone_high product_high
 else
   echo "Error: the products need a transient from 200 to 300 ns"

@@ -26,16 +26,14 @@ Xdut rf_in rf_out en iref vdd 0 zinwa_lna
 set num_threads=1
 op
 noise v(rf_out) V1 lin 31 2.3e9 2.6e9
+.endc
 
-* write the noise figure at every point for the datasheet, as measure_nf.spice
-* reckons it at 2.44 GHz
-setplot noise1
-let source_noise = 4 * 1.380649e-23 * 290 * @r1[resistance]
-let nf_curve = 10 * log10(1 + inoise_spectrum^2 / source_noise)
+.include measure_nf.spice
+
+.control
+* write the noise figure over the band for the datasheet
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat nf_curve
 .endc
-
-.include measure_nf.spice
 .end

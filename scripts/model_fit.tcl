@@ -152,6 +152,18 @@ proc model::cubic {gm values control} {
     expr {$sign * $ratio * $gm / ($amplitude * $amplitude * (0.75 - 2.25 * $sign * $ratio))}
 }
 
+# Transconductance, cubic term and input noise of a stage whose output
+# node sees the admittance total at 2.44 GHz, from the bench's transfer to
+# that node and its noise density there
+proc model::transconductance {values input total source noise} {
+    variable frequencies
+    set control [control_gain $input [lindex $frequencies 1] $source]
+    set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
+    set gm3 [cubic $gm $values $control]
+    set vn [expr {[dict get $values $noise] * [cabs $total] / $gm}]
+    dict create gm $gm gm3 $gm3 vn $vn
+}
+
 # Stage 2 from its block bench, driven at c1 and seen at d2
 proc model::fit_gain {values} {
     variable frequencies
@@ -173,14 +185,8 @@ proc model::fit_gain {values} {
     set load [tank [lmap y $totals b $branches {sub $y $b}]]
     set total [add [tank_admittance $load $centre] [lindex $branches 1]]
 
-    set control [control_gain $input $centre 0.0]
-    set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
-
-    set gm3 [cubic $gm $values $control]
-
-    set vn [expr {[dict get $values noise_d2] * [cabs $total] / $gm}]
-
-    dict create input $input load $load gm $gm gm3 $gm3 vn $vn cout $cout
+    dict merge [dict create input $input load $load cout $cout] \
+        [transconductance $values $input $total 0.0 noise_d2]
 }
 
 # Stage 1 from its block bench, driven at rf_in and seen at d1. The stage 2
@@ -198,14 +204,8 @@ proc model::fit_input {values gain} {
     set load [tank [lmap y $totals n $next {sub $y $n}]]
     set total [add [tank_admittance $load $centre] [lindex $next 1]]
 
-    set control [control_gain $input $centre $source]
-    set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
-
-    set gm3 [cubic $gm $values $control]
-
-    set vn [expr {[dict get $values noise_d1] * [cabs $total] / $gm}]
-
-    dict create input $input load $load gm $gm gm3 $gm3 vn $vn
+    dict merge [dict create input $input load $load] \
+        [transconductance $values $input $total $source noise_d1]
 }
 
 # Write the two stage cards and the output capacitor for the cascade

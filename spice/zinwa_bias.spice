@@ -13,7 +13,7 @@ XMp0 iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=5.2 as=5.2 pd=37
 * fingers keep the stage current within about 4% under mismatch
 XMp1 p1 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=120 nf=30 ad=18.6 as=18.6 pd=138 ps=138
 XMs1 ga1 enb p1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
-* 30 units, 187.5 uA into the stage 2 reference (M3 = 6 x Mr2, 1.13 mA)
+* 30 units, 187.5 uA into the stage 2 reference (M3 = 6 x Mr2, 1.15 mA)
 XMp2 p2 iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=120 nf=30 ad=18.6 as=18.6 pd=138 ps=138
 XMs2 ga2 enb p2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.2 as=2.3 pd=10 ps=12
 * one unit each into the cascode gate diodes
