@@ -1,8 +1,12 @@
 # ZINWA build and test
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := sparam noise supply stability wells startup function model
+TYPICAL := sparam noise supply stability package wells startup function model
+CORES := $(shell nproc)
+space := $(subst ,, )
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+BONDS := bond_vss=0.75n bond_vss=1n bond_vss=1.25n bond_dec=1n bond_dec=2n bond_dec=5n bond_dec=10n
 CROSSINGS := ss_cold_rclow ff_hot_rchigh ss_room_rclow ff_room_rchigh ff_hot_1v98
 CROSSING_BENCHES := sparam noise supply stability startup wells function
 
@@ -34,12 +38,16 @@ welldiodes: build/layout/zinwa_welldiodes.spice
 picture: build/layout/zinwa_core.gds
 	tclsh scripts/layout_png.tcl build/layout doc/figures/zinwa_core_layout.png
 
-# Extract the drawn core with signoff's match, and merge its parallel fingers
+# Extract the drawn core with signoff's match, merge its parallel fingers and
+# leave the well junctions to zinwa_welldiodes
 extract: build/extracted/zinwa_core.merged.spice
 
-build/extracted/zinwa_core.merged.spice: build/layout/zinwa_core.gds scripts/merge_fingers.tcl
+build/extracted/zinwa_core.merged.spice: build/layout/zinwa_core.gds build/layout/zinwa_welldiodes.spice \
+        scripts/merge_fingers.tcl scripts/junction_caps.tcl
 	signoff extract layout/extract.toml
-	tclsh scripts/merge_fingers.tcl build/extracted/zinwa_core.spice $@
+	tclsh scripts/merge_fingers.tcl build/extracted/zinwa_core.spice build/extracted/zinwa_core.fingers.spice
+	tclsh scripts/junction_caps.tcl build/extracted/zinwa_core.fingers.spice \
+	    build/layout/zinwa_welldiodes.spice $@
 
 # Compile the Verilog-A model for simulations outside the sign-off, whose
 # model bench compiles its own copy
@@ -49,11 +57,12 @@ build/model/zinwa_lna.osdi: model/zinwa_lna.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# Run the typical-corner characterisation
+# Run the typical-corner characterisation, the benches side by side
 characterise:
-	@for bench in $(TYPICAL); do \
-	    signoff sim signoff/zinwa.toml $$bench --corner tt --samples 0 | head -n 1 || exit 1; \
-	done
+	signoff sim signoff/zinwa.toml $(TYPICAL) --corner tt --samples 0 -j $(CORES) \
+	    --out build/signoff/characterise > build/characterise.log 2>&1 \
+	    || { cat build/characterise.log; exit 1; }
+	@grep -E '^($(subst $(space),|,$(TYPICAL))) tt:' build/characterise.log
 
 # Run the measurement tests, then the sign-off, then print what is open
 test: layout extract test-benches signoff pending
@@ -75,6 +84,8 @@ pending:
 records:
 	tclsh scripts/record.tcl runs/forced_wells.md "Forced-well current sweeps" \
 	    wellsweep@ss_cold wellsweep@ff_cold
+	tclsh scripts/record.tcl runs/package.md "Package bonds" \
+	    $(foreach corner,$(CORNERS),package@$(corner) $(addprefix package@$(corner)@,$(BONDS)))
 	tclsh scripts/record.tcl runs/two_tone.md "Two-tone intercept on the transistors" \
 	    twotone@tt twotone@ss_hot twotone@ff_hot
 	tclsh scripts/record.tcl --config runs/crossings.toml runs/crossings.md \

@@ -4,8 +4,8 @@
 .include zinwa_core.spice
 .include zinwa_passives.spice
 
-.subckt zinwa_lna rf_in rf_out en iref vdd vss
-Xcore g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq zinwa_core
+.subckt zinwa_lna rf_in rf_out en iref vdd vss_in vss vss_dec
+Xcore g1 s1 d1 g2 d2 en iref rail vss pw1 dnw1 pw2 dnw2 pwq dnwq zinwa_core
 Xwells pw1 dnw1 pw2 dnw2 pwq dnwq vss zinwa_welldiodes
-Xpassives rf_in g1 s1 d1 d1 g2 d2 rf_out vdd vss zinwa_passives
+Xpassives rf_in g1 s1 d1 d1 g2 d2 rf_out vdd rail vss vss_in vss_dec zinwa_passives
 .ends zinwa_lna

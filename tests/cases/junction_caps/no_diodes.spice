@@ -1,0 +1,3 @@
+* no junctions at all
+.subckt diodes pw1 dnw1 vss
+.ends diodes
