@@ -10,7 +10,10 @@ meas ac floating_supply_db find floating_transfer at=2.44e9
 meas ac tied_supply_db find tied_transfer at=2.44e9
 
 * refuse a transfer from a copy that is not stable
-let stable = ({$stability}.floating_mu_min ge 1) & ({$stability}.tied_mu_min ge 1)
+let stable = 0
+if $?stability
+  let stable = ({$stability}.floating_mu_min ge 1) & ({$stability}.tied_mu_min ge 1)
+end
 if stable
   let isolation_gain_db = tied_supply_db - floating_supply_db
   print isolation_gain_db

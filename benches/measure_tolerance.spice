@@ -2,9 +2,26 @@
 
 * The bench runs port 1 over 2.3 to 2.6 GHz three times, with the part at
 * its nominal value (plot forward_band), at its low end (short_bond) and at
-* its high end (long_bond). V1 drives e1 behind 50 ohm to rf_in.
+* its high end (long_bond). V1 drives e1 behind 50 ohm to rf_in, and V2 at
+* e2 is quiet.
 .control
-setplot $long_bond
+* refuse a run that is not named, or named twice
+let named = 0
+if $?forward_band
+  if $?short_bond
+    if $?long_bond
+      strcmp first_pair $forward_band $short_bond
+      strcmp second_pair $short_bond $long_bond
+      strcmp third_pair $forward_band $long_bond
+      if ($first_pair ne 0) & ($second_pair ne 0) & ($third_pair ne 0)
+        let named = 1
+      end
+    end
+  end
+end
+if named
+  setplot $long_bond
+end
 
 * check the sweeps and the drive
 let hertz = real(frequency)
@@ -15,6 +32,7 @@ if same_sweep
   let same_sweep = (vecmax(abs(short_hertz - hertz)) le 1e-9*vecmax(hertz)) & (vecmax(abs(nominal_hertz - hertz)) le 1e-9*vecmax(hertz))
 end
 let drive = (vecmax(mag(v(e1) - 1)) lt 1e-9) & (vecmax(mag({$short_bond}.v(e1) - 1)) lt 1e-9) & (vecmax(mag({$forward_band}.v(e1) - 1)) lt 1e-9)
+let quiet = (vecmax(mag(v(e2))) lt 1e-9) & (vecmax(mag({$short_bond}.v(e2))) lt 1e-9) & (vecmax(mag({$forward_band}.v(e2))) lt 1e-9)
 
 * take the worst of the three at each frequency
 let long_s11 = db(2*v(rf_in) - 1)
@@ -26,7 +44,7 @@ let worst = (pair + nominal_s11 + abs(pair - nominal_s11))/2
 * report over 2.40 to 2.48 GHz
 let inband = (hertz ge 2.40e9*(1 - 1e-9)) & (hertz le 2.48e9*(1 + 1e-9))
 let outside = 1 - inband
-let valid = same_sweep & drive & (mean(inband)*length(inband) ge 2)
+let valid = named & same_sweep & drive & quiet & (mean(inband)*length(inband) ge 2)
 if valid
   let s11_short_db = vecmax(short_s11*inband - 1000*outside)
   let s11_long_db = vecmax(long_s11*inband - 1000*outside)

@@ -38,11 +38,20 @@ foreach {number name floating tied} {
 foreach {number name} {
     2.1 no_ac
     2.2 no_tied_output
+    2.3 tied_unstable
+    2.4 floating_unstable
+    2.5 no_stability
+    2.6 no_tied_mu
 } {
     test conventional-$number "$name is refused" -body {
         deckRefuses [file join $cases $name.cir] isolation_gain_db
     } -result ok
 }
+
+# Figures left in the ripple run must not stand in for an unnamed stability plot
+test conventional-2.7 "no_stability_current is refused" -body {
+    deckRefuses [file join $cases no_stability_current.cir] isolation_gain_db
+} -result ok
 
 file delete -force $scratch
 cleanupTests

@@ -37,9 +37,12 @@ proc sweepPoints {} {
     return $points
 }
 
-# Return the least mu of the pad with two series tanks and its frequency
-proc tankMinimum {tanks} {
-    set s [expr {49.0 / 51.0}]
+# Return the least mu of the pad (S21 = s, 49/51 unless given) with two series
+# tanks, and its frequency
+proc tankMinimum {tanks {s {}}} {
+    if {$s eq {}} {
+        set s [expr {49.0 / 51.0}]
+    }
     set least {}
     foreach frequency [sweepPoints] {
         set reactance 0.0
@@ -103,6 +106,42 @@ foreach {number name} {
         deckRefuses [file join $cases $name] mu_min
     } -result ok
 }
+
+# two copies measured by prefix
+
+set heavyTanks {10.86e-9 2.487e-9 81.27e-12 3.019e-12}
+set lightTanks {26.96e-9 1.001e-9 32.73e-12 7.496e-12}
+
+foreach {number name first second} {
+    3.1 two_copies.cir floating tied
+    3.2 two_copies_swapped.cir tied floating
+} {
+    test stability-$number "each prefix reads its own pad in $name" -body {
+        lassign [tankMinimum $heavyTanks 0.5] heavyMu heavyFrequency
+        lassign [tankMinimum $lightTanks] lightMu lightFrequency
+        set values [caseFigures $name]
+        list [near [dict get $values ${first}_mu_min] $heavyMu 1e-7] \
+            [near [dict get $values ${first}_mu_min_freq] $heavyFrequency \
+                [expr {1e-6 * $heavyFrequency}]] \
+            [near [dict get $values ${first}_mu_prime_min] 4.0 1e-7] \
+            [near [dict get $values ${second}_mu_min] $lightMu 1e-7] \
+            [near [dict get $values ${second}_mu_min_freq] $lightFrequency \
+                [expr {1e-6 * $lightFrequency}]] \
+            [near [dict get $values ${second}_mu_prime_min] $padPrime 1e-7] \
+            [dict exists $values mu_min]
+    } -result {ok ok ok ok ok ok 0}
+}
+
+test stability-3.3 {undriven tied copy is refused and the floating copy kept} -body {
+    puts "  simulating two_copies_tied_undriven.cir"
+    set text [runDeck [file join $cases two_copies_tied_undriven.cir]]
+    set values [deckFigures $text]
+    lassign [tankMinimum $heavyTanks 0.5] heavyMu
+    list [near [dict get $values floating_mu_min] $heavyMu 1e-7] \
+        [dict exists $values tied_mu_min] \
+        [dict exists $values tied_mu_prime_min] \
+        [regexp {Error: stability needs} $text]
+} -result {ok 0 0 1}
 
 file delete -force $scratch
 cleanupTests

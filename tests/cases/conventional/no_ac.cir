@@ -12,6 +12,11 @@ Rconv_out conv_out 0 50
 
 .control
 op
+
+* name the stability figures of both copies
+set stability = $curplot
+let floating_mu_min = 1.5
+let tied_mu_min = 1.5
 .endc
 
 .include ../../../benches/measure_isolation.spice

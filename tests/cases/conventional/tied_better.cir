@@ -12,6 +12,12 @@ Rconv_out conv_out 0 50
 
 .control
 op
+
+* name the stability figures of both copies
+set stability = $curplot
+let floating_mu_min = 1
+let tied_mu_min = 2.5
+
 ac lin 5 2.42e9 2.46e9
 .endc
 

@@ -1,0 +1,23 @@
+Dividers with the stability figures in the ripple run and no plot named
+
+Vsupply board 0 dc 1.8 ac 1
+
+* floating copy, 450 ohm into 50 ohm
+Rfloating board rf_out 450
+R2 rf_out 0 50
+
+* tied copy, 50 ohm into 50 ohm
+Rtied board conv_out 50
+Rconv_out conv_out 0 50
+
+.control
+op
+ac lin 5 2.42e9 2.46e9
+
+* stability figures in the ripple run, with no plot named
+let floating_mu_min = 1.5
+let tied_mu_min = 1.5
+.endc
+
+.include ../../../benches/measure_isolation.spice
+.end

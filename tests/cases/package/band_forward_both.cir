@@ -1,0 +1,30 @@
+Resonator pad with port 2 driven in the port 1 run
+
+* ports
+V1 e1 0 dc 0 ac 1
+R1 e1 rf_in 50
+V2 e2 0 dc 0 ac 1
+R2 e2 rf_out 50
+
+* input resonator, tuned to 2.42 GHz
+L1 rf_in tuned 10n
+C1 tuned pad_in 0.4325p
+
+* T pad, its series arm shorted at 2.35 GHz
+Ra pad_in mid 20
+Lk pad_in trap 5n
+Ck trap mid 0.9173p
+Rb mid 0 100
+Rc mid rf_out 30
+
+.control
+* sweep with both ports driven, then port 2 alone
+ac lin 31 2.3e9 2.6e9
+set forward_band = $curplot
+alter @v1[acmag]=0
+ac lin 31 2.3e9 2.6e9
+set reverse_band = $curplot
+.endc
+
+.include ../../../benches/measure_band.spice
+.end
