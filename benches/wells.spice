@@ -25,10 +25,11 @@ Xdut rf_in rf_out en iref vdd 0 0 0 zinwa_lna
 
 .control
 set num_threads=1
-* Each well pair carries 13 junctions: M1 or M3, M2 or M4, Mc, Mr and Mb with
-* two each, the start-up switch and pw2dn on the p-well, and ps2dn on the deep
-* n-well.
-set junctions = 13
+* Each well pair carries 21 junctions: M1 or M3, M2 or M4, Mc, Mr, Mb and the
+* four end dummies of Mc and Mr with two each, the start-up switch and pw2dn on
+* the p-well, and ps2dn on the deep n-well. The merged extraction joins each
+* pair of dummies into one device and has 17, so 21 bounds both netlists.
+set junctions = 21
 .endc
 
 .include measure_wells.spice

@@ -102,10 +102,12 @@ proc pin {row net x y layer} {
 # MOS device with its fingers strapped
 # Alternate diffusion stripes join on two metal2 bars, the gate contacts on
 # metal1 bars above and below, joined on the left. The pins are the gate bar
-# (top), source bar (left end) and drain bar (right end).
-proc mos {row name kind x y w l nf gate drain source} {
-    set rows [generate $name $kind $x $y [list w $w l $l nf $nf guard 0 \
-        viasrc 100 viadrn 100 viagate 100]]
+# (top), source bar (left end) and drain bar (right end). With dummies set, that
+# many extra fingers at each end have gate and both stripes on the source.
+proc mos {row name kind x y w l nf gate drain source {dummies 0}} {
+    if {$dummies && $nf % 2} { error "$name: dummy fingers need an even finger count" }
+    set rows [generate $name $kind $x $y [list w $w l $l nf [expr {$nf + 2 * $dummies}] \
+        guard 0 viasrc 100 viadrn 100 viagate 100]]
     lassign $rows rects bx1 by1 bx2 by2
     set contacts [expr {[string match *nfet* $kind] ? "ndiffc" : "pdiffc"}]
     set stripes [lsort -real -index 0 [lmap r [dict get $rects $contacts] {
@@ -114,29 +116,76 @@ proc mos {row name kind x y w l nf gate drain source} {
     }]]
     lassign [lindex $stripes 0] first low high
     set middle [expr {($low + $high) / 2}]
+    set count [llength $stripes]
+    set inner [lindex $stripes $dummies 0]
+    set outer [lindex $stripes end-$dummies 0]
 
     # gate bars over the contact rows
     set top {}
     set bottom {}
+    set spare {}
     foreach r [dict get $rects polycont] {
         lassign $r x1 y1 x2 y2
-        if {$y1 > $middle} { lappend top $r } else { lappend bottom $r }
+        set xc [expr {($x1 + $x2) / 2}]
+        if {$xc < $inner || $xc > $outer} {
+            lappend spare $r
+        } elseif {$y1 > $middle} {
+            lappend top $r
+        } else {
+            lappend bottom $r
+        }
     }
     set left [expr {$first - 26 - 28 - 46}]
+    set xg [expr {($first + [lindex $stripes end 0]) / 2}]
     set bars {}
-    foreach group [list $top $bottom] {
+    foreach group [list $top $bottom] side {1 -1} {
         if {![llength $group]} continue
-        set x1 [tcl::mathfunc::min {*}[lmap r $group {lindex $r 0}]]
         set x2 [tcl::mathfunc::max {*}[lmap r $group {lindex $r 2}]]
         lassign [lindex $group 0] -> y1 -> y2
-        paint_rect metal1 $left [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
-        lappend bars [expr {$y1 - 6}] [expr {$y2 + 6}]
+        set end [expr {$x2 + 12}]
+
+        # Run the top bar on under the gate pin, which lies right of the last
+        # top contact of a two-finger device with dummies.
+        if {$side > 0} { set end [expr {max($end, $xg + 26)}] }
+
+        # A bar that would cross a dummy contact moves out by a contact row and
+        # a metal1 space, with stubs back to the gate contacts.
+        set shift 0
+        foreach r $spare {
+            if {[lindex $r 0] < $end && ([lindex $r 1] > $middle) == ($side > 0)} {
+                set shift [expr {76 * $side}]
+            }
+        }
+        set b1 [expr {$y1 - 6 + $shift}]
+        set b2 [expr {$y2 + 6 + $shift}]
+        paint_rect metal1 $left $b1 $end $b2
+        if {$shift} {
+            foreach r $group {
+                lassign $r cx1 cy1 cx2 cy2
+                paint_rect metal1 [expr {$cx1 - 12}] [expr {min($b1, $cy1 - 6)}] \
+                    [expr {$cx2 + 12}] [expr {max($b2, $cy2 + 6)}]
+            }
+        }
+        lappend bars $b1 $b2
     }
     paint_rect metal1 $left [tcl::mathfunc::min {*}$bars] [expr {$left + 46}] \
         [tcl::mathfunc::max {*}$bars]
 
+    # dummy gates to the outer stripe beside them
+    foreach r $spare {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        set index 0
+        while {[lindex $stripes $index 0] < $xc} { incr index }
+        if {$xc < $inner} { incr index -1 }
+        set xs [lindex $stripes $index 0]
+        paint_rect metal1 [expr {min($xs - 23, $x1 - 12)}] [expr {$y1 - 6}] \
+            [expr {max($xs + 23, $x2 + 12)}] [expr {$y2 + 6}]
+        paint_rect metal1 [expr {$xs - 23}] [expr {min($y1 - 6, $high)}] [expr {$xs + 23}] \
+            [expr {max($y2 + 6, $low)}]
+    }
+
     # source and drain bars
-    set count [llength $stripes]
     if {$count == 2} {
         set ydrain $middle
         set ysource $middle
@@ -148,7 +197,8 @@ proc mos {row name kind x y w l nf gate drain source} {
     set drains {}
     foreach s $stripes index [lsearch -all $stripes *] {
         set xc [lindex $s 0]
-        if {$index % 2 == 0} {
+        set real [expr {$index - $dummies}]
+        if {$real < 0 || $real > $nf || $real % 2 == 0} {
             via1 $xc $ysource
             lappend sources $xc
         } else {
@@ -165,7 +215,6 @@ proc mos {row name kind x y w l nf gate drain source} {
 
     # pins
     set gtop [tcl::mathfunc::max {*}$bars]
-    set xg [expr {($first + [lindex $stripes end 0]) / 2}]
     paint_rect metal1 [expr {$xg - 26}] [expr {$gtop - 10}] [expr {$xg + 26}] [expr {$gtop + 90}]
     pin $row $gate $xg [expr {$gtop + 60}] metal1
     pin $row $source [expr {$sleft + 37}] $ysource metal2
@@ -337,9 +386,10 @@ set pfet sky130_fd_pr__pfet_01v8
 proc mos_row {row x y devices} {
     set top $y
     foreach device $devices {
-        lassign $device name kind w l nf gate drain source
+        lassign $device name kind w l nf gate drain source dummies
+        if {$dummies eq ""} { set dummies 0 }
         lassign [mos $row $name [set ::$kind] [expr {$x + 200}] $y $w $l $nf $gate $drain \
-            $source] x1 y1 x2 y2
+            $source $dummies] x1 y1 x2 y2
         set x [expr {$x2 + 80}]
         set top [expr {max($top, $y2)}]
     }
@@ -347,23 +397,26 @@ proc mos_row {row x y devices} {
 }
 
 # stage tubs: each reference beside the device that it mirrors
+# The references carry one dummy finger at each end of their own diffusion, on
+# their source net, so that their edge fingers see the same neighbours at the
+# same pitch as the inner fingers of M1 to M4.
 set y0 0
 set tubs {
     {1 pw1 dnw1 {
         {M1 nfet 5 0.15 72 g1 x1 s1}
-        {Mr1 nfet 5 0.15 4 ga1 xr1 vss}
-        {Mc1 nfet 5 0.15 4 cas1 ga1 xr1}
+        {Mr1 nfet 5 0.15 4 ga1 xr1 vss 1}
+        {Mc1 nfet 5 0.15 4 cas1 ga1 xr1 1}
         {M2 nfet 5 0.15 36 cas1 d1 x1}
         {Mb1 nfet 0.42 3 1 cas1 cas1 vss}}}
     {2 pw2 dnw2 {
         {M3 nfet 5 0.15 24 g2 x2 vss}
-        {Mr2 nfet 5 0.15 4 ga2 xr2 vss}
-        {Mc2 nfet 5 0.15 4 cas2 ga2 xr2}
+        {Mr2 nfet 5 0.15 4 ga2 xr2 vss 1}
+        {Mc2 nfet 5 0.15 4 cas2 ga2 xr2 1}
         {M4 nfet 5 0.15 24 cas2 d2 x2}
         {Mb2 nfet 0.42 3 1 cas2 cas2 vss}}}
     {q pwq dnwq {
-        {Mqr nfet 5 0.15 2 gq xqr vss}
-        {Mqc nfet 5 0.15 2 casq gq xqr}
+        {Mqr nfet 5 0.15 2 gq xqr vss 1}
+        {Mqc nfet 5 0.15 2 casq gq xqr 1}
         {Mq1 nfet 5 0.15 4 gq xq vss}
         {Mq2 nfet 5 0.15 2 casq vdd xq}
         {Mqb nfet 0.42 3 1 casq casq vss}}}

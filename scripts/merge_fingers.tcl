@@ -59,6 +59,12 @@ foreach line $lines {
     } else {
         set ends [list as ps ad pd]
     }
+
+    # Magic gives a finger whose drain and source are one net (an end dummy) only
+    # one of its two stripes, and can add the node's whole diffusion as the other
+    # end. Count the first end twice, so that a pair of end dummies carries its
+    # drawn area.
+    if {$drain eq $source} { set ends [list ad pd ad pd] }
     set key [list $first $gate $second $body $model [dict get $values l] [dict get $values w]]
     if {![dict exists $groups $key]} {
         dict set groups $key [dict create count 0 ad 0 pd 0 as 0 ps 0]

@@ -28,12 +28,26 @@ XMs4 cas2 enb p4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 * from a multi-finger device
 XMc1 ga1 cas1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
 XMr1 xr1 ga1 vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
+* Each reference has a dummy finger at both ends of its own diffusion, at the
+* finger pitch, so that its edge fingers see the same neighbours as the inner
+* fingers of M1 and M2. Every dummy terminal is on the reference's source, so the
+* dummies are off. ad is the outer stripe, as half the stripe shared with the
+* reference.
+XMr1_dummy_left vss vss vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMr1_dummy_right vss vss vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMc1_dummy_left xr1 xr1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMc1_dummy_right xr1 xr1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 * long narrow diode puts cas1 about 0.3 V above Vgs(M2), the M1 drain margin
 XMb1 cas1 cas1 vss pw1 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * stage 2 references in pw2
 XMc2 ga2 cas2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
 XMr2 xr2 ga2 vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
+* dummies as in pw1
+XMr2_dummy_left vss vss vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMr2_dummy_right vss vss vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMc2_dummy_left xr2 xr2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMc2_dummy_right xr2 xr2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 XMb2 cas2 cas2 vss pw2 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * disable pulldowns
@@ -78,6 +92,11 @@ XMq5 casq iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 * Mc1, Mr1 and Mb1 again, so that casq and the replica drain match stage 1
 XMqc gq casq xqr pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 XMqr xqr gq vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
+* dummies as in pw1
+XMqr_dummy_left vss vss vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMqr_dummy_right vss vss vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMqc_dummy_left xqr xqr xqr pwq sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
+XMqc_dummy_right xqr xqr xqr pwq sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 XMqb casq casq vss pwq sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * M1 and M2 at 1/18, so that their leakage and impact ionisation per width match
 * the stage at the fast corners, where leakage alone sets the wells; Mq1 mirrors

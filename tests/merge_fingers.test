@@ -38,6 +38,15 @@ test merge-1.3 {other lines pass unchanged} -body {
     regexp -line {^Cw0 d g 1e-15$} $text
 } -result 1
 
+# Each tied finger counts the end that Magic recorded for it twice
+test merge-1.4 {end dummies shorted on their source carry their drawn area} -body {
+    lindex [merge tied_dummies.spice] 0
+} -result {XM0 s s s b sky130_fd_pr__nfet_01v8 ad=2.375 pd=15.95 as=2.375 ps=15.95 w=10 l=0.15 nf=2}
+
+test merge-1.5 {the reference beside them stays a device of its own} -body {
+    lindex [merge tied_dummies.spice] 1
+} -result {XM1 d g s b sky130_fd_pr__nfet_01v8 ad=3 pd=4 as=1 ps=2 w=5 l=0.15 nf=1}
+
 test merge-2.1 {an unreadable area fails} -body {
     lindex [merge garbled.spice] 0
 } -result failed
