@@ -37,9 +37,10 @@ XCsn sn rail sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * supply choke and decoupling, about 65 pF undamped
 * The decoupling returns through its own bond, so the pad of vss_dec moves
-* with the ripple current. The choke keeps that current small, and the rail
-* stays about 20 dB under the board ripple at 2.44 GHz.
-Xchoke vdd rail zinwa_coil l=4n
+* with the ripple current. The choke keeps that current small. At 8 nH it
+* holds the tank ripple far enough under the deep n-well path of a copy
+* with conventional ties, for 51 mV of DC drop in its loss.
+Xchoke vdd rail zinwa_coil l=8n
 XCdec1 rail vss_dec sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 XCdec2 rail vss_dec sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 XCdec3 rail vss_dec sky130_fd_pr__cap_mim_m3_1 W=90 L=90
