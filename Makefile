@@ -84,7 +84,7 @@ pending:
 records:
 	tclsh scripts/record.tcl runs/forced_wells.md "Forced-well current sweeps" \
 	    wellsweep@ss_cold wellsweep@ff_cold
-	tclsh scripts/record.tcl runs/package.md "Package bonds" \
+	tclsh scripts/record.tcl --config runs/package.toml runs/package.md "Package bonds" \
 	    $(foreach corner,$(CORNERS),package@$(corner) $(addprefix package@$(corner)@,$(BONDS)))
 	tclsh scripts/record.tcl runs/two_tone.md "Two-tone intercept on the transistors" \
 	    twotone@tt twotone@ss_hot twotone@ff_hot

@@ -7,7 +7,7 @@ own whose p-well is joined to its deep n-well by a res_high_po resistor and
 tied to neither rail. Supply ripple therefore does not reach the transistor
 bodies through the deep n-well junction, which suits a receiver that shares
 its supply with a digital baseband. At the typical corner the gain is
-16.8 dB and the noise figure 3.15 dB at 2.44 GHz, from 5.0 mA at 1.8 V.
+16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA at 1.8 V.
 
 Every figure below comes from ``signoff run signoff/zinwa.toml`` on the
 extracted core (the drawn zinwa_core, extracted with its parallel fingers
@@ -40,14 +40,21 @@ Pins
    * - vdd
      - supply
      - 1.62 to 1.98 V, fed through at most 1 nH and 0.5 ohm from the board
+   * - vss_in
+     - ground
+     - Return of the degeneration coil Ls alone
    * - vss
      - ground
-     -
+     - Core, stage 2 and bias
+   * - vss_dec
+     - ground
+     - Return of the supply decoupling
 
 The cell zinwa_lna holds the drawn core and the parts outside it, which you
 place beside the core: the coils (lumped, Q of 12 at 2.44 GHz), the coupling,
-tank and decoupling MIM capacitors and the tank resistors. Their values are
-in spice/zinwa_passives.spice.
+tank and decoupling MIM capacitors, the tank resistors and the supply choke.
+Their values are in spice/zinwa_passives.spice, which also holds the vss_in
+bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
 
 .. list-table::
    :header-rows: 1
@@ -57,23 +64,26 @@ in spice/zinwa_passives.spice.
      - Value
      - Place
    * - Cin, Lg, Ls
-     - 54 um MIM, 5.3 nH, 1 nH
-     - Input match, rf_in to g1, and s1 to vss
+     - 54 um MIM, 5.3 nH, 0.8 nH
+     - Input match, rf_in to g1, and s1 to the vss_in pad
    * - Ld1, Ct1, Rd1
      - 8 nH, 10 um MIM, 142 ohm
-     - Stage 1 tank, d1 to vdd
+     - Stage 1 tank, d1 to the rail
    * - Cc
      - 31 um MIM
      - d1 to g2
    * - Ld2, Ct2, Cout
-     - 4 nH, 15 um MIM, 17 um MIM
-     - Stage 2 tank, d2 to vdd, and d2 to rf_out
+     - 4 nH, 14.5 um MIM, 16.5 um MIM
+     - Stage 2 tank, d2 to the rail, and d2 to rf_out
    * - Rsn, Csn
      - 170 ohm, 7 um MIM
-     - Output snubber, d2 to vdd
+     - Output snubber, d2 to the rail
+   * - Lchoke
+     - 4 nH
+     - Supply choke, vdd pad to the rail of the core and tanks
    * - Cdec
      - four 90 um MIM
-     - vdd to vss, about 65 pF
+     - Rail to vss_dec, about 65 pF
 
 Bias and enable
 ---------------
@@ -120,11 +130,11 @@ Stretch rows gate nothing.
 
 .. include:: tables/rows.rst
 
-The stretch rows iip3 and tie_isolation are not met. Both stages expand, most
-at ss_cold, where the intercept is lowest (runs/iip3.md). A copy with
-conventional well ties passes supply ripple to rf_out almost as weakly as
-ZINWA, because at equal decoupling most ripple reaches the output through the
-tank supplies and the vss return, not through the wells
+The stretch row iip3 is not met. Both stages expand, most at ss_cold, where
+the intercept is lowest (runs/iip3.md). The stretch row tie_isolation is met:
+a copy with conventional well ties, its deep n-wells on the vdd pad, passes
+at least 7.2 dB more supply ripple to rf_out (ff_cold). With its deep n-wells
+on the filtered rail instead, it passes 0.6 to 1.9 dB more
 (runs/tie_isolation.md).
 
 .. figure:: figures/zinwa_s21.png
@@ -144,15 +154,66 @@ The two-tone intercept of the transistors, from a transient with two tones of
 crossings of process, temperature, supply and passives are in
 runs/crossings.md.
 
+The output match is centred between the cap corners. S22 at 2.44 GHz is
+-12.6 dB at tt and -7.8 dB at ss_hot, its worst corner, with ideal grounds
+(table below). The output coil's Q holds the loaded Q of the match near 6,
+so the MIM corners move it by more than its width.
+
+Package and grounds
+-------------------
+
+The amplifier has three ground pins, which you join only on the board.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Pin
+     - Carries
+     - Bond
+   * - vss_in
+     - The degeneration coil alone, no supply or bias current
+     - 0.5 nH and 0.5 ohm, counted in Ls. The match holds S11 under -10.3 dB
+       for 0.3 to 0.7 nH.
+   * - vss
+     - Stage 2, the bias and the core
+     - At most 1 nH, or 0.75 nH for S11 under -8 dB across the vss_in
+       tolerance
+   * - vss_dec
+     - The supply decoupling
+     - At most 5 nH for stability and match, and as short as you can for the
+       supply rejection
+   * - vdd
+     - The supply, through an 8 nH choke on its way to the rail of the core,
+       tanks and decoupling
+     - 1 nH and 0.5 ohm from the board, as the specification sets it
+
+A shared ground bond closes a loop through the whole amplifier. With one vss
+bond of 0.5 nH the amplifier was potentially unstable at every corner (mu
+about -0.98), and the decoupling's ripple current lifted the input stage's
+ground, which cut the supply rejection to about 16 dB.
+
+Every row of the specification is judged with the three ground pins on an
+ideal ground, and the vss_in bond is part of Ls there too. The package bench
+(benches/package.spice) puts 1 nH and 0.5 ohm on vdd and 0.5 nH and 0.5 ohm on
+vss and on vss_dec, with the ports, the reference sink and the enable driver
+on the board ground, and it moves the vss_in bond by 0.2 nH either way. The
+largest vss and vss_dec bonds come from sweeps of that bench in
+runs/package.md. Its figures at every corner:
+
+.. include:: tables/package.rst
+
 Layout
 ------
 
 The core is drawn in Magic from the kit's device generators by
-layout/zinwa_core.tcl, about 290 by 170 um. The three deep n-well tubs of
+layout/zinwa_core.tcl, about 285 by 171 um. The three deep n-well tubs of
 stage 1, stage 2 and the well replica sit along the bottom, each with its
 n-well ring and p-well tap, and each bias reference beside the device that it
-mirrors. The coils and the MIM capacitors of zinwa_passives are not part of
-it. Its ports g1, s1, d1, g2 and d2 take the passives, and pw1, dnw1, pw2,
+mirrors. Each reference has a dummy finger at both ends of its own diffusion,
+at the finger pitch, so that its edge fingers see what the inner fingers of
+M1 to M4 see. The coils and the MIM capacitors of zinwa_passives are not part
+of it. Its ports g1, s1, d1, g2 and d2 take the passives, and pw1, dnw1, pw2,
 dnw2, pwq and dnwq take the well junctions. ``signoff run
 signoff/zinwa_core.toml`` passes DRC and LVS on it, with each well a net of
 its own.
@@ -206,16 +267,17 @@ products on both sides, where the transistors' products differ by 4 to 7 dB.
 Fitted to the worse product, it lies within 0.7 dB of the transistors' worse
 side at tt, ss_hot and ff_hot (runs/two_tone.md). The specification's stretch
 limit of -12 dBm is missed at tt, ss_hot and ss_cold, and runs/iip3.md
-records three attempts at it.
+records three attempts at it. Stage 2 sets most of the intercept.
 
 .. include:: tables/model.rst
 
 Operating notes
 ---------------
 
-- The supply bench returns vss ideally. With vss returned through 0.5 nH and
-  0.5 ohm, the rejection falls to about 16 dB at tt (schematic, before the
-  core was drawn), so give the amplifier a low-impedance ground.
+- Keep the three grounds apart on the die and in the package. Returning the
+  decoupling to the vss_in pad makes the amplifier potentially unstable in
+  band (mu 0.30 to 0.56 in the package bench), which the planted ground
+  fault shows.
 - At the hot corners a well released far from its settled potential would
   take tens of microseconds to settle. The preset removes this, but only after
   the replica has settled once after power-up.

@@ -180,5 +180,107 @@ comes from the extracted core in ``signoff run signoff/zinwa.toml``.
        (145 fF on pw1) beside the kit junction of zinwa_welldiodes, so that
        capacitance is counted about twice.
      - Minor
-     - None. It shunts Rfloat at RF, which the floating well tolerates.
-     - well_forcing row, 2.8e-5 dB.
+     - Repaired as P4 below.
+     - tests/junction_caps.test.
+
+Package, grounds and the drawn core
+-----------------------------------
+
+These came from runs of the extracted core with the package on its pins and
+from the review of the plan for the package. Every figure here comes from the
+extracted core in ``signoff run signoff/zinwa.toml`` of the landing that
+added the ground pins, unless the row names another run. The package bench
+puts 1 nH and 0.5 ohm on vdd and 0.5 nH and 0.5 ohm on vss and vss_dec, with
+the ports, the reference sink and the enable driver on the board ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - One vss bond shared by the input stage and the decoupling makes the
+       amplifier potentially unstable at every corner (mu about -0.98, S11
+       -0.7 to -4.1 dB in band).
+     - Serious
+     - Ground pins vss_in (Ls alone), vss (core and stage 2) and vss_dec
+       (decoupling), joined only on the board. Ls grew to 1.3 nH to hold
+       the match across the vss_in bond.
+     - package bench at every corner: mu at least 1.000001 (own row
+       package_stability), K at least 9.1 in band, S11 -11.6 dB worst and
+       -10.4 dB worst over the bond tolerance (own row package_s11), S21
+       12.8 dB worst (own row package_s21). Fault
+       tests/faults/decoupling_on_vss_in.patch, caught by package_stability.
+       Bond sweeps in runs/package.md.
+   * - P2
+     - With one bond the decoupling's ripple current lifts the ground, and
+       the supply rejection falls to about 16 dB.
+     - Serious
+     - The ground pins of P1, and an 8 nH choke from the vdd pad to the rail
+       of the core, tanks and decoupling (N4).
+     - package bench: rejection 48.3 dB worst at ff_cold (own row
+       package_rejection, limit 25 dB, budget 35 dB).
+   * - P3
+     - The conventional bench ran both copies on the single-bond ground,
+       where both would oscillate.
+     - Serious
+     - Both copies take the package's pins and bonds, and the bench prints
+       each copy's mu and refuses the transfer of a copy under 1.
+     - conventional bench: both copies at mu 1.000001, tie_isolation 7.24 dB
+       worst at ff_cold (stretch, met). Path split and attempts in
+       runs/tie_isolation.md. Tests in tests/conventional.test and
+       tests/stability.test.
+   * - P4
+     - Magic's p-well to deep n-well and deep n-well to substrate area
+       capacitance stood beside the kit junctions of zinwa_welldiodes.
+     - Minor
+     - scripts/junction_caps.tcl drops every extracted capacitor across a
+       pair that zinwa_welldiodes joins by a junction, so the kit diodes
+       alone carry those junctions, with their bias dependence (148 fF
+       across pw1 and dnw1 dropped).
+     - ``make extract`` prints each dropped value. tests/junction_caps.test.
+   * - P5
+     - S22 at 2.44 GHz is -6.1 dB at ss_hot.
+     - Minor
+     - Ct2 and Cout centred between the cap corners: -12.6 dB at tt, -7.8 dB
+       at ss_hot. The coil's Q holds the loaded Q of the match near 6, and a
+       tank resistor for -10 dB at every corner would cost about 3 dB of S21
+       and the package S21 row at ff_hot.
+     - sparam bench prints s22_db and s22_max_db, the package bench
+       s22_max_db. Both are in the datasheet.
+   * - P6
+     - The references have no dummy fingers, so their edge fingers differ
+       from the interior fingers of the devices they mirror.
+     - Minor
+     - A dummy finger at each end of Mr1, Mc1, Mr2, Mc2, Mqr and Mqc, in the
+       reference's own diffusion at the finger pitch, with every terminal on
+       the reference's source.
+     - signoff run signoff/zinwa_core.toml: DRC and LVS pass with the
+       dummies. In ``signoff sim signoff/zinwa.toml wells --corner tt``
+       before and after them, pw1 and pw2 moved by -1.8 and -3.7 mV.
+   * - P7
+     - ``make`` ran the typical benches one after another.
+     - Minor
+     - One ``signoff sim`` call runs them side by side on every core.
+     - ``make characterise``, about 3.7 minutes on eight cores, bound by the
+       model and function benches.
+   * - N3
+     - Half of Ls sits in the vss_in bond, which the specification's
+       benches leave out.
+     - Serious
+     - The vss_in bond (0.5 nH and 0.5 ohm) is modelled inside zinwa_lna in
+       series with the 0.8 nH coil, so every bench sees the whole Ls.
+     - sparam bench with every ground pin on the ideal ground: S11 -17.0 dB
+       worst. package bench: S11 with the bond at 0.3 and 0.7 nH.
+   * - N4
+     - The decoupling behind its own bond lets ripple reach vdd at about
+       -10 dB, and the rejection with three grounds was 31.6 to 33.1 dB.
+     - Serious
+     - A tank supply filter on vss_dec did not help, because the vss_dec pad
+       moves with the decoupling's current. The choke feeds the whole die
+       instead (doc/failures.rst).
+     - package bench: rejection 48.3 to 50.2 dB.
+

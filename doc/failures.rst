@@ -195,3 +195,55 @@ which a single tone cannot show. Each block bench now runs the two-tone
 transient of the transistor bench, and the cubic term follows the worse
 product. The model then lies within 0.7 dB of the transistors' worse side
 (``signoff sim signoff/zinwa.toml model``, ``make records``).
+
+One vss pin made the amplifier unstable in a package
+----------------------------------------------------
+
+With vss behind one bond of 0.5 nH and 0.5 ohm and the ports on the board
+ground, mu fell to -0.97 to -0.99 at every corner and S11 rose to -0.7 to
+-4.1 dB, because the decoupling's ripple and the stages' signal currents
+shared the bond with the input stage. The amplifier now has three ground
+pins that join only on the board: vss_in for the degeneration coil alone,
+vss for the core and stage 2, and vss_dec for the decoupling. The package
+bench holds mu, S11, S21 and the supply rejection there at every corner.
+
+Package S11 missed the bond tolerance
+-------------------------------------
+
+With Ls at 1 nH in all (a 0.5 nH coil and the 0.5 nH vss_in bond), the input
+resistance in the package was 26 ohm at tt, against 35 ohm with ideal
+grounds. Stage 2's current through the vss bond moves the core ground, to
+which stage 1's cascode and gate filter capacitors return (in scratch runs at
+tt, returning Cc1 or Cf1 to an ideal ground took back 1.2 or 0.7 dB of S11).
+With the vss_in bond 0.2 nH shorter, S11 reached -7.96 dB at tt and
+-7.61 dB at ss_cold. The coil is now 0.8 nH, so Ls is 1.3 nH, and S11 over
+the bond tolerance is -10.4 dB at worst (ff_cold). This costs about 0.75 dB
+of S21 and 0.2 dB of noise figure at ff_hot (4.02 against 3.81 dB). Returning the stage 1 bias
+capacitors Cc1 and Cf1 to the vss_in pad instead gave -10.2 dB at tt with
+the 1 nH coil and no loss of gain, but it needs a new core port and brought
+mu' down to 1.0006, so it was not taken.
+
+Tank supply filter did not raise the package rejection
+------------------------------------------------------
+
+With three grounds the supply rejection in the package was 31.6 to 33.1 dB,
+under the 35 dB budget. A 4 nH coil from vdd to a tank rail with a 65 pF
+bank to vss_dec did not help (30.4 to 32.2 dB), because the ripple current of
+the main decoupling moves the vss_dec pad, and the bank follows that pad. The
+same bank returned to vss made the amplifier potentially unstable (K 0.6 at
+tt, -0.04 at ff_cold). A 4 nH choke now runs from the vdd pin to a rail that
+feeds the whole die, core and decoupling included, so little ripple current
+reaches vss_dec, and the package rejection rose to 43.5 to 45.4 dB. The choke
+was then raised to 8 nH for the tie isolation (runs/tie_isolation.md), which
+gives 48.3 to 50.2 dB for 51 mV of DC drop in the coil's loss resistance.
+
+The output match cannot stay under -10 dB across the cap corners
+----------------------------------------------------------------
+
+S22 at 2.44 GHz was -6.1 dB at ss_hot with ideal grounds. The output tank's
+coil (Q of 12) sets the loaded Q of the match near 6, and the MIM corners
+move the tank by about 3 to 4%, so no pair of Ct2 and Cout keeps S22 under
+-10 dB at every corner. A sweep of both put the best balance at 14.5 um and
+16.5 um, with S22 at 2.44 GHz of -12.5 dB at tt and -7.8 dB at ss_hot. A
+resistor across the tank to halve the loaded Q would cost about 3 dB of S21,
+and the package S21 row at ff_hot (12.9 dB against 10.5 dB) would not hold.

@@ -340,11 +340,12 @@ proc frequency_plot {name title note ylabel blocks setup limit} {
     draw $name $title $note $body
 }
 
-# Read the name = value figures that a bench printed
+# Read the name = value figures that a bench printed, with or without the
+# frequency that a meas of a least or greatest value adds
 proc printed {path names} {
     set values {}
     foreach line [split [read_text $path] \n] {
-        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value] && [is_number $value]} {
+        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)(\s+at=\s*\S+)?\s*$} $line -> name value] && [is_number $value]} {
             dict set values $name $value
         }
     }
@@ -546,7 +547,7 @@ if {[catch {exec tclsh scripts/layout_png.tcl build/layout $picture} message]} {
 }
 set body "unset border\nunset tics\nunset key\nunset grid\nset size ratio -1\n"
 append body "plot \"$picture\" binary filetype=png with rgbimage\n"
-draw zinwa_core "Drawn core, about 290 by 170 um" \
+draw zinwa_core "Drawn core, about 285 by 171 um" \
     "layout/zinwa_core.tcl in Magic (make layout), [clock format [file mtime $gds] -format %Y-%m-%d -gmt 1]" $body
 
 # The rows, wells and model tables need every row of one whole run
@@ -629,6 +630,35 @@ append text [list_table "Well potentials in V at release / from .op, [dict get $
     "12 [lrepeat [llength $corner_names] 17]" [concat Well $corner_names] $well_rows]
 
 write_file doc/tables/wells.rst $text
+
+# Collect the package figures and the output match at every corner
+set package_names {mu_min k_min_band s11_max_db s11_bond_max_db s21_min_db s22_max_db rejection_db}
+set package_titles {
+    "mu, least over 0.01 to 20 GHz" "K, least over 2.3 to 2.6 GHz" "S11, greatest in band (dB)"
+    "S11, greatest in band with the vss_in bond 0.2 nH either way (dB)" "S21, least in band (dB)"
+    "S22, greatest in band (dB)" "Supply rejection at 2.44 GHz (dB)"}
+set package_rows {}
+foreach title $package_titles name $package_names {
+    set row [list $title]
+    foreach corner $corner_names {
+        set printed [printed [file join $spec package $corner run.log] $package_names]
+        set format [expr {[string match mu_* $name] ? "%.6f" : "%.2f"}]
+        lappend row [format $format [dict get $printed $name]]
+    }
+    lappend package_rows $row
+}
+foreach {title name} {"S22 at 2.44 GHz, ideal grounds (dB)" s22_db "S22, greatest in band, ideal grounds (dB)" s22_max_db} {
+    set row [list $title]
+    foreach corner $corner_names {
+        set printed [printed [file join $spec sparam $corner run.log] [list $name]]
+        lappend row [format %.2f [dict get $printed $name]]
+    }
+    lappend package_rows $row
+}
+set text $generated
+append text [list_table "Package bench and output match, [dict get $run command], [dict get $run date]" \
+    "30 [lrepeat [llength $corner_names] 14]" [concat Figure $corner_names] $package_rows]
+write_file doc/tables/package.rst $text
 
 # Collect the model against the transistors at every corner
 set model_rows {}

@@ -3,19 +3,22 @@
 ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its supply with a digital baseband. It has two cascode stages of nfet_01v8, each in its own deep n-well tub. A res_high_po resistor joins each stage's p-well to its deep n-well and neither well is tied to a rail, so supply ripple no longer reaches the transistor bodies through the deep n-well junction (A Gm-Boosting Technique for Millimeter-Wave Low-Noise Amplifiers in 28-nm Triple-Well Bulk CMOS Using Floating Resistor in Body Biasing, Section II). Impact ionisation in the common-gate devices lifts each p-well to a small forward body bias, and the bias mirror's reference devices sit in the same well, so the stage currents follow the well.
 
 ```
-            vdd (1 nH, 0.5 ohm from the board, 65 pF MIM on chip)
-               |                                  |                       |
- rf_in --Cin--Lg--+ g1                        Ld1 || Ct1 || Rd1      Ld2 || Ct2 || Rsn+Csn
-                  |                               | d1                    | d2
-             +----+----------------+              +--Cc--+ g2        +----+--Cout-- rf_out
-             | zinwa_input  M1 M2  |---------------------| zinwa_gain M3 M4 |
-             |   p-well pw1        |                     |   p-well pw2     |
-             +--+------------------+                     +--+---------------+
-                | s1                                        |
-                Ls            zinwa_bias: PMOS mirror from iref, cascode references
-                |             in each well, gate filters, enable gating and timer,
-               vss            well replica and preset followers
-                              zinwa_well (x2): Rfloat and start-up switch per well
+     vdd pin (1 nH, 0.5 ohm from the board) --Lchoke 4 nH-- rail (65 pF MIM to vss_dec)
+                                                             |                        |
+ rf_in --Cin--Lg--+ g1                             Ld1 || Ct1 || Rd1      Ld2 || Ct2 || Rsn+Csn
+                  |                                      | d1                   | d2
+             +----+----------------+                     +--Cc--+ g2       +----+--Cout-- rf_out
+             | zinwa_input  M1 M2  |----------------------------| zinwa_gain M3 M4 |
+             |   p-well pw1        |                            |   p-well pw2     |
+             +--+------------------+                            +--+---------------+
+                | s1                                               |
+                Ls (0.8 nH coil)     zinwa_bias: PMOS mirror from iref, cascode references
+                |                    in each well, gate feeds, enable gating and timer,
+              vss_in pad             well replica and preset followers
+                |                    zinwa_well (x2): Rfloat and start-up switch per well
+              vss_in bond (0.5 nH, 0.5 ohm, part of Ls)
+                |
+              vss_in pin             core, stage 2 and bias on vss
 ```
 
 ## Operation
@@ -30,19 +33,23 @@ The replica's own well settles as slowly as the amplifier's wells do, which take
 | rf_out | output | 50 ohm RF output, AC coupled on chip |
 | en | input | 1.8 V CMOS enable, high to amplify |
 | iref | input | Sinks a 50 uA reference current to vss |
-| vdd | supply | 1.62 to 1.98 V |
-| vss | ground | |
+| vdd | supply | 1.62 to 1.98 V, through the on-chip choke to the rail of the core and tanks |
+| vss_in | ground | Return of the degeneration coil Ls alone; its bond of 0.5 nH is half of Ls |
+| vss | ground | Core, stage 2 and bias |
+| vss_dec | ground | Return of the supply decoupling |
+
+The three grounds join only on the board. A shared ground bond closes a loop through the whole amplifier and lets the decoupling's ripple current lift the input stage's ground, which in a package made the amplifier potentially unstable (mu about -0.98) and cut the supply rejection to about 16 dB. Bond vss_in with 0.5 nH (the match holds S11 under -10 dB for 0.3 to 0.7 nH), and vss and vss_dec with at most 1 nH and 5 nH (runs/package.md).
 
 ## Results
 
-`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and both planted circuit faults are caught. At tt the gain is 16.8 dB and the noise figure 3.15 dB at 2.44 GHz, from 5.0 mA. The stretch rows iip3 (-14.5 dBm from the model at ss_cold, against -12 dBm) and tie_isolation are not met, and both are listed in signoff/pending with their records (runs/iip3.md, runs/tie_isolation.md). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
+`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and the three planted circuit faults are caught. At tt the gain is 16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -10.3 dB across the vss_in bond's tolerance, S21 is at least 12.8 dB and the supply rejection at least 48.3 dB. The stretch row tie_isolation is met (7.2 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.9 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
 
 | Document | Contents |
 |---|---|
-| [Datasheet](doc/datasheet.rst) | Pins, parts outside the core, bias and enable, every row with its typical and worst figure, well potentials, plots, and the Verilog-A model |
+| [Datasheet](doc/datasheet.rst) | Pins, parts outside the core, bias and enable, every row with its typical and worst figure, well potentials, plots, package and grounds, and the Verilog-A model |
 | [Design review](doc/design_review.rst) | Failing cases found in the plan and on the drawn core, with their fixes and the runs that cover them |
 | [Design failures](doc/failures.rst) | Each failure met during design, with its cause and fix |
-| runs/ | Records too long for every landing: crossings, forced-well sweeps, two-tone intercept, preset replica, supply isolation attempts |
+| runs/ | Records too long for every landing: crossings, forced-well sweeps, package bond sweeps, two-tone intercept, preset replica, supply isolation attempts |
 
 signoff's own table (spec/table.md) marks the rows "on the schematic", because zinwa_welldiodes, which has no layout of its own, is simulated from its netlist. zinwa_core is the extracted netlist in every run, and each run folder's cells.spice names it as extracted by the project.
 
@@ -50,20 +57,20 @@ signoff's own table (spec/table.md) marks the rows "on the schematic", because z
 
 ![Drawn core](doc/figures/zinwa_core_layout.png)
 
-layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (49 devices, about 290 by 170 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) and the MIM capacitors. Every net runs on a metal2 track in the channel above its row, nets that span rows join on metal3 trunks on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
+layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (55 devices once the fingers are merged, about 285 by 171 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors, with a dummy finger at each end of its diffusion. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) and the MIM capacitors. Every net runs on a metal2 track in the channel above its row, nets that span rows join on metal3 trunks on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
 
 ## Cells
 
 | Cell | Ports | Contents |
 |---|---|---|
-| zinwa_lna | rf_in rf_out en iref vdd vss | Top level: the core, its well diodes and the passives |
+| zinwa_lna | rf_in rf_out en iref vdd vss_in vss vss_dec | Top level: the core, its well diodes and the passives |
 | zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq | The drawn core |
 | zinwa_input | g s d cas pw vss | Inductively degenerated cascode M1, M2 |
 | zinwa_gain | g d cas pw vss | Tuned-load cascode M3, M4 |
 | zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
 | zinwa_well | pw dnw vpre preset vss | Rfloat and the start-up switch |
 | zinwa_welldiodes | pw1 dnw1 pw2 dnw2 pwq dnwq vss | Kit pw2dn and ps2dn junctions of the three tubs, from the drawn well areas (generated) |
-| zinwa_passives | rf_in g1 s1 d1 c1 g2 d2 rf_out vdd vss | Coils, match, tanks, interstage and output capacitors, snubber and decoupling outside the core (c1 is the near plate of the interstage capacitor) |
+| zinwa_passives | rf_in g1 s1 d1 c1 g2 d2 rf_out vdd rail vss vss_in vss_dec | Coils, match, vss_in bond, tanks, interstage and output capacitors, snubber, supply choke and decoupling outside the core (c1 is the near plate of the interstage capacitor, rail the supply behind the choke) |
 | zinwa_coil | a b | Lumped coil with Q = 12 at 2.44 GHz |
 | zinwa_stage (model/zinwa_lna.va) | in out | Verilog-A stage: input network, transconductance with a cubic term, output tank, input noise |
 | zinwa_lna_model (model/zinwa_lna.spice) | rf_in rf_out | Cascade of two fitted stages and the output capacitor |
@@ -73,11 +80,11 @@ layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators
 The project needs ngspice 45, OpenVAF, Magic, Netgen, KLayout, tclsh, make and `signoff`, the sign-off command, which must be on your PATH. `make datasheet` also needs gnuplot (Debian's gnuplot-nox). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ```
-make            # the drawn core, its extraction, the model and the typical-corner figures of every bench
+make            # the drawn core, its extraction, the model and the typical-corner figures of every bench, run side by side
 make test       # measurement tests, signoff run on every configuration, open items
 make datasheet  # signoff run, then the datasheet's plots, tables and model cards
 make model      # compile model/zinwa_lna.va into build/model
-make records    # forced-well sweeps, two-tone intercept and the corner crossings, into runs/
+make records    # forced-well sweeps, package bond sweeps, two-tone intercept and the corner crossings, into runs/
 make picture    # redraw doc/figures/zinwa_core_layout.png after a layout change
 make welldiodes # copy the drawn well junctions into spice/ after a layout change
 ```

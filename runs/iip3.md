@@ -45,6 +45,20 @@ The stage 2 mirror output Mp2 was widened in a scratch copy of the extracted net
 
 With 60 units stage 2 compresses (gm3 -0.10 A/V^3 at ss_cold), and stage 1's own expansion (+0.30 A/V^3 at ss_cold) then holds the intercept under -12 dBm at ss_cold. The 60-unit design would draw about 6.1 mA at tt (an estimate, 4.99 mA plus the added 1.15 mA) against the specification's 6.5 mA. Not kept.
 
+## On the package ground plan
+
+The ground pins moved Ls from 1 nH to 1.3 nH (a 0.8 nH coil and the 0.5 nH vss_in bond), which lowers stage 1's gain, and the output match and the supply choke changed with them. These are no attempt at the row, but they move it. The figures come from `signoff run signoff/zinwa.toml` on the extracted core of the landed design.
+
+| Corner | IIP3, model (dBm) | S21 at 2.44 GHz, transistors (dB) | NF, transistors (dB) |
+|---|---|---|---|
+| tt | -12.89 | 16.29 | 3.31 |
+| ss_hot | -12.52 | 16.02 | 3.77 |
+| ss_cold | -13.90 | 17.08 | 2.61 |
+| ff_cold | -10.85 | 17.41 | 2.30 |
+| ff_hot | -8.48 | 13.85 | 4.02 |
+
+The intercept rose by 0.64 dB at ss_cold and at tt, for 0.54 dB less S21 at tt and 0.21 dB more noise figure at ff_hot. The row is still missed by 1.90 dB at ss_cold.
+
 ## Result
 
-The row stays unmet with its best figure of the kept design, -14.54 dBm at ss_cold (-13.53 dBm at tt), and stands in signoff/pending. Meeting it at ss_cold takes both less stage 1 gain and about twice the stage 2 current, which leaves too little margin on the noise figure and the supply current.
+The row stays unmet with its best figure of the kept design, now -13.90 dBm at ss_cold (-12.89 dBm at tt) on the package ground plan, and stands in signoff/pending. Meeting it at ss_cold takes both less stage 1 gain and about twice the stage 2 current, which leaves too little margin on the noise figure and the supply current.

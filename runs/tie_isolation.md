@@ -1,10 +1,71 @@
 # Supply isolation against conventional well ties
 
+The stretch row tie_isolation is met on the ground plan with the 8 nH supply choke: the copy with conventional well ties passes 7.24 dB more supply ripple to rf_out than ZINWA at ff_cold, its worst corner, against the specification's 6 dB. Every figure in this section comes from the extracted core (`signoff sim signoff/zinwa.toml conventional --samples 0`, and scratch copies of it named below).
+
+## The bench
+
+Both copies take the package of the package bench: the supply through 1 nH and 0.5 ohm, vss and vss_dec each through 0.5 nH and 0.5 ohm, vss_in on the board ground behind its own bond inside zinwa_lna, and the ports, the reference sinks and the enable drivers on the board ground. The conventional copy ties pw1 to the vss_in pad and pw2 to its vss pad, each through 200 ohm, and both deep n-wells to its vdd pad, as the specification defines conventional ties. The bench runs both port sweeps of each copy from 10 MHz to 20 GHz and prints each copy's mu. The isolation figure is refused unless both copies have mu of at least 1, because an AC transfer of a circuit that would oscillate is no figure. In every run below that printed a figure, both copies had mu of 1.000001 at 10 MHz, where the input capacitor blocks port 1.
+
+## Paths on the ground plan
+
+The transfer from the board supply to rf_out at 2.44 GHz in dB, with a 4 nH choke, the design before the attempts below. A path is quietened in a scratch copy by feeding it from a copy of its rail taken through 1 Mohm into 1 F, which keeps its DC and removes its ripple. Each change is made in both copies, except the last column, which quietens the deep n-well ties of the tied copy alone.
+
+| Corner | Floating copy | Tied copy | Row | Floating, tanks quiet | Floating, core quiet | Tied, ties quiet |
+|---|---|---|---|---|---|---|
+| tt | -29.58 | -21.70 | 7.88 | -42.45 | -31.83 | -28.16 |
+| ss_hot | -29.93 | -19.93 | 10.00 | -43.28 | -32.04 | -29.36 |
+| ss_cold | -28.22 | -20.03 | 8.20 | -41.39 | -30.44 | -26.50 |
+| ff_cold | -27.46 | -23.07 | 4.39 | -41.27 | -29.26 | -26.96 |
+| ff_hot | -31.20 | -23.23 | 7.97 | -44.39 | -33.02 | -31.31 |
+
+The tanks carry most of the floating copy's transfer: with them quiet it falls by 12.9 to 13.8 dB, and with the core's rail quiet by only 1.8 to 2.3 dB. With its ties quiet, the tied copy lies within 1.8 dB of the floating one, so the deep n-well ties to the unfiltered vdd pad are what the row measures. The row is worst at ff_cold because there the tied copy's body path is weakest against its tank paths. The common path of the single-ground design (below) is gone, because the ports and the input stage now return to the board apart from the decoupling.
+
+## Attempts
+
+Each attempt changes spice/zinwa_passives.spice only, so both copies carry it.
+
+1. Supply choke from 4 to 8 nH (kept). The rail ripple falls by about 5 dB, which lowers the tank paths in both copies and leaves the tied copy's body path as it was.
+2. Decoupling returned to vss instead of vss_dec. The decoupling's current then flows through the core's ground bond, and both copies become potentially unstable in band (mu 0.41 to 0.90 for the floating copy and 0.34 to 0.88 for the tied copy, least at 2.19 to 2.52 GHz). The bench refuses the figure at every corner, and the package rows fail too (package mu 0.41 at ff_cold, K -0.05).
+3. Stage 1 tank on a sub-rail behind ten res_high_po units of 5.73 by 0.5 um in parallel (10 ohm) with two 90 um MIM squares to vss_dec, the choke at 4 nH. Stage 1's tank path is amplified by stage 2, so it was filtered alone.
+
+isolation_gain_db in dB:
+
+| Design | tt | ss_hot | ss_cold | ff_cold | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| Before the attempts (4 nH choke) | 7.88 | 10.00 | 8.20 | 4.39 | 7.97 | 4.39 at ff_cold |
+| Attempt 1, 8 nH choke | 12.75 | 15.93 | 14.24 | 7.24 | 11.93 | 7.24 at ff_cold |
+| Attempt 2, decoupling on vss | refused | refused | refused | refused | refused | no figure |
+| Attempt 3, stage 1 tank sub-rail | 6.52 | 8.31 | 6.86 | 3.87 | 6.59 | 3.87 at ff_cold |
+
+Attempt 3 makes the row worse at ff_cold (3.87 against 4.39 dB). Its sub-rail returns through the vss_dec bond as the main decoupling does, and the cause was not analysed further. It also costs 0.05 dB of noise figure at ff_hot (4.06 dB). Attempt 1 costs 51 mV of DC drop in the choke's loss and moves no other row by more than 0.05 dB (S21 13.54 dB and NF 4.02 dB at ff_hot, package rejection 48.3 dB at ff_cold).
+
+## With the deep n-wells on the filtered rail
+
+A conventional design with this top level could tie its deep n-wells to the filtered rail instead of the vdd pad. A scratch copy of the bench with the tied copy's deep n-wells on its rail, with the 8 nH choke, gives:
+
+| Corner | Floating copy | Tied copy | Tied less floating |
+|---|---|---|---|
+| tt | -34.39 | -32.48 | 1.92 |
+| ss_hot | -34.72 | -34.12 | 0.61 |
+| ss_cold | -33.06 | -31.44 | 1.62 |
+| ff_cold | -32.33 | -31.24 | 1.09 |
+| ff_hot | -36.09 | -34.92 | 1.17 |
+
+So the choke that filters the tanks would also filter the wells of a conventional copy, and the floating wells then buy 0.6 to 1.9 dB. The row as the specification defines it (deep n-wells on the vdd pin) is met, and this figure is given beside it.
+
+## Runs
+
+The row figures come from `signoff sim signoff/zinwa.toml conventional --samples 0` with each design's spice/zinwa_passives.spice in place, and from `signoff run signoff/zinwa.toml` for the kept design. The path, attempt and rail runs were made in copies of the project outside the repository with the changes named above, each with `signoff sim signoff/zinwa.toml conventional sparam noise supply stability package kick startup --samples 0`.
+
+## Before the ground pins
+
+This part is the earlier record, made when the amplifier had one vss pin and the conventional bench returned each copy's vss through 0.5 nH and 0.5 ohm. Its figures come from the schematic of that design, not from the design above.
+
 The stretch row tie_isolation is missed. Its worst figure is 0.41 dB at ss_hot against 6 dB on the design as built, and 0.33 dB with the best fair attempt below. No change at the top level that keeps the conventional copy fair can meet it, because most of the ripple that reaches rf_out in the conventional bench enters through the vss return, and that path is common to both copies.
 
 Every figure in this record comes from the schematic (spice/, with estimated wire loads and well junctions). The runs that made them are listed under Runs.
 
-## Paths from the supply to the output
+### Paths from the supply to the output
 
 In the conventional bench each copy returns vss to ground through 0.5 nH and 0.5 ohm, while its ports, reference sink and enable driver return to ground directly. The supply ripple current through that return moves vss by -3.4 to -7.9 dB of the board ripple, and vdd less vss moves by only -23 to -26 dB. The amplifier cannot tell the movement of vss against its port grounds from an input signal, so it amplifies it. This common path carries almost all of the transfer in both copies.
 
@@ -34,11 +95,11 @@ The same copies with their ports, reference sink and enable driver returned to t
 
 Here the tied copy is 2 to 5 dB quieter than the floating one, because its body path arrives nearly in antiphase with tank 1 and cancels part of it. With every path from vdd switched off, nothing is left of the floating copy's transfer (below -260 dB), so the floating wells do remove the body path completely.
 
-## Best figure without the other paths
+### Best figure without the other paths
 
 With tank 1, tank 2 and the core's vdd pin switched off in both copies, and the ties kept in the tied copy, the bench reads 2.22 dB (tt), 3.47 dB (ss_cold), 0.43 dB (ss_hot), 1.06 dB (ff_cold) and 0.47 dB (ff_hot). The best figure that the row can reach on chip is therefore 0.43 dB at ss_hot, and the common path sets it. That path cannot be removed at the top level while the supply pin keeps its decoupling, because the ripple current into the pin then depends on the board feed and the return alone, and a single-ended input takes vss movement as signal. If the common path were removed too, the floating copy would keep no path from vdd and the figure would have no bound. The body path of the tied copy alone is -36 to -43 dB with vss as the reference.
 
-## Attempts
+### Attempts
 
 Every attempt changes spice/zinwa_lna.spice only. Both copies in the conventional bench instantiate it, so current, load and decoupling stay equal, and the bench's 200 ohm taps and ties are unchanged.
 
@@ -77,11 +138,11 @@ At tt, ss_cold and ss_hot, signoff reports gmin_rerun_shift as not measured for 
 
 For attempt 2, the tone gain from enable is 18.92 dB at tt and 16.20 dB at ff_hot (at least 10.5 dB), and S21 over ten mismatch samples at tt is at least 18.20 dB (at least 10.5 dB).
 
-### Attempt 1
+#### Attempt 1
 
 The resistors drop 41 mV at the 4.1 mA of both stages. The tank paths fall by about 19 dB, and vdd_rejection rises by 18 to 22 dB at every corner. The row does not move, because the common path is untouched, and at ss_hot it falls from 0.41 to 0.24 dB.
 
-### Attempt 2
+#### Attempt 2
 
 The coil drops 21 mV and sits 35 dB above the bank at 2.44 GHz. It resonates with the bank near 310 MHz, where its own loss holds the Q near 1.5. vdd_rejection rises by 33 to 36 dB at every corner. The row reads 0.33 dB at ss_hot, 0.1 dB under the bound of 0.43 dB for a design with no tank or core path, which is as far as a fair change at the top level can take it.
 
@@ -89,13 +150,13 @@ With the ports, reference sink and enable driver of each copy returned to its ow
 
 Attempt 2 meets every other row at every corner and has the best figure of the fair attempts, but it is not kept. It moves the row by less than 0.1 dB and costs one more coil and 65 pF more MIM outside the drawn core, while the supply rejection row already holds by more than 17 dB without it.
 
-### Attempt 3 and why it is not kept
+#### Attempt 3 and why it is not kept
 
 At 2.44 GHz the trap puts about 700 ohm between the supply pin and the decoupling, so little ripple current reaches the vss return, and the floating copy's transfer falls by 14 to 27 dB. The supply pin is then left with nearly the whole board ripple, and the bench ties the conventional copy's deep n-wells to that pin. The tied copy's body path then dominates its transfer, and the row is met with 6.4 dB to spare.
 
 That margin comes from where the bench ties the deep n-wells, not from the floating wells. In a scratch copy of the conventional bench whose tied copy has its deep n-wells on vrf, the rail that carries its decoupling and tanks, the figure falls to 0.24 dB at ss_hot. A conventional design with this top level would tie its deep n-wells to the decoupled rail, so in the bench as written the tied copy is worse than a fair copy. Attempt 3 is not kept for that reason, although it meets every other row.
 
-## Supply rejection with a vss return
+### Supply rejection with a vss return
 
 The supply bench returns vss to ground directly. A scratch copy of it with the amplifier's vss returned through 0.5 nH and 0.5 ohm, as in the conventional bench, gives at tt:
 
@@ -108,11 +169,11 @@ The supply bench returns vss to ground directly. A scratch copy of it with the a
 
 The common path thus limits supply rejection as well as tie isolation whenever vss has a return of this size, and 15.9 dB is below the 25 dB of the row.
 
-## What the row needs
+### What the row needs
 
 The common path has to go, and that needs a change outside the top level. One way is a separate vss pin for the input stage, carrying Ls and the input port's ground and no supply current, with the benches returning each pin on its own. The other is a differential input stage, which changes zinwa_input and the core. On the evidence of the runs with each copy's own vss as the reference, attempt 2 would then meet the row by 15 dB or more at every corner. A supply trap such as attempt 3 meets the conventional bench only while the tied copy's deep n-wells stay on the undecoupled pin.
 
-## Runs
+### Runs
 
 Each design's figures come from these commands, run in the project with that design's spice/zinwa_lna.spice in place. The design before the attempts is the one at commit d37b042.
 
