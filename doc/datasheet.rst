@@ -263,9 +263,10 @@ of the extracted core at that corner:
 The model's IIP3 comes from a transient of the cascade with two tones of
 -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse
 product. The model has no memory in its nonlinearity, so it gives equal
-products on both sides, where the transistors' products differ by 4 to 7 dB.
-Fitted to the worse product, it lies within 0.7 dB of the transistors' worse
-side at tt, ss_hot and ff_hot (runs/two_tone.md). The specification's stretch
+products on both sides, where the transistors' products differ by 3 to 10 dB.
+Fitted to the worse product, it lies within 0.9 dB of the transistors' worse
+side at tt, ss_hot and ff_hot: -12.89 against -12.15 dBm at tt, -12.52 against
+-11.64 dBm at ss_hot and -8.48 against -8.99 dBm at ff_hot (runs/two_tone.md). The specification's stretch
 limit of -12 dBm is missed at tt, ss_hot and ss_cold, and runs/iip3.md
 records three attempts at it. Stage 2 sets most of the intercept.
 

@@ -9,9 +9,11 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 17.157 |
-| s11_max_db | -15.601 |
-| s21_db | 17.289 |
+| s21_min_db | 15.796 |
+| s11_max_db | -18.227 |
+| s21_db | 16.094 |
+| s22_max_db | -7.4328 |
+| s22_db | -9.2908 |
 
 ## Noise at ss_cold_rclow
 
@@ -19,7 +21,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 2.5874 |
+| nf_db | 2.7824 |
 
 ## Supply at ss_cold_rclow
 
@@ -27,9 +29,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -25.831 |
-| s21_db | 17.289 |
-| vdd_rejection_db | 43.12 |
+| supply_db | -45.745 |
+| s21_db | 16.094 |
+| vdd_rejection_db | 61.84 |
 
 ## Stability at ss_cold_rclow
 
@@ -39,7 +41,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | mu_min | 1 |
 | mu_min_freq | 1e+07 |
-| mu_prime_min | 1.0023 |
+| mu_prime_min | 1.0022 |
 
 ## Startup at ss_cold_rclow
 
@@ -47,22 +49,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.63202 |
-| vpw2_1us | 0.62637 |
-| vpw1_1p5us | 0.61984 |
-| vpw2_1p5us | 0.6165 |
-| vpw1_end | 0.61006 |
-| vpw2_end | 0.60503 |
-| standby_current | -0.00033529 |
-| standby_ma | 0.33529 |
-| stage1_final | 0.002782 |
-| stage2_final | 0.0011075 |
-| supply_final | 0.0048103 |
-| stage1_settled | 1.2973e-06 |
-| stage2_settled | 1.1904e-06 |
-| supply_settled | 1.2767e-06 |
-| settle_us | 0.79732 |
-| idd_ma | 4.8103 |
+| vpw1_1us | 0.62694 |
+| vpw2_1us | 0.622 |
+| vpw1_1p5us | 0.61191 |
+| vpw2_1p5us | 0.60892 |
+| vpw1_end | 0.59386 |
+| vpw2_end | 0.58741 |
+| standby_current | -0.00033525 |
+| standby_ma | 0.33525 |
+| stage1_final | 0.002722 |
+| stage2_final | 0.0010992 |
+| supply_final | 0.004734 |
+| stage1_settled | 1.2969e-06 |
+| stage2_settled | 1.2654e-06 |
+| supply_settled | 1.2846e-06 |
+| settle_us | 0.79692 |
+| idd_ma | 4.734 |
 
 ## Wells at ss_cold_rclow
 
@@ -70,28 +72,28 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1 | 0.61006 |
-| vdnw1 | 0.61006 |
-| vpw2 | 0.60503 |
-| vdnw2 | 0.60503 |
-| stage1_ma | 2.9956 |
-| stage2_ma | 1.1074 |
-| s21_op_db | 17.289 |
-| slope_pw1 | 1.8694e-06 |
-| slope_pw2 | 7.6008e-07 |
-| s21_forced_op_db | 17.289 |
-| release | 1.2843e-06 |
-| vpw1_release | 0.63727 |
-| vdnw1_release | 0.63787 |
-| vpw2_release | 0.6291 |
-| vdnw2_release | 0.62941 |
-| release_us | 0.78425 |
-| gmin_shift_mv | 3.374e-08 |
-| gmin_ratio | 1.7103e-10 |
-| forcing_error_db | 4.7972e-05 |
-| s21_release_db | 17.239 |
-| s21_shift_db | 0.049486 |
-| preset_error_mv | 27.208 |
+| vpw1 | 0.59386 |
+| vdnw1 | 0.59386 |
+| vpw2 | 0.58741 |
+| vdnw2 | 0.58741 |
+| stage1_ma | 2.931 |
+| stage2_ma | 1.099 |
+| s21_op_db | 16.094 |
+| slope_pw1 | 1.0346e-06 |
+| slope_pw2 | 4.2817e-07 |
+| s21_forced_op_db | 16.094 |
+| release | 1.2673e-06 |
+| vpw1_release | 0.63383 |
+| vdnw1_release | 0.63425 |
+| vpw2_release | 0.62667 |
+| vdnw2_release | 0.62692 |
+| release_us | 0.76733 |
+| gmin_shift_mv | 1.7703e-07 |
+| gmin_ratio | 4.9046e-10 |
+| forcing_error_db | 6.2254e-05 |
+| s21_release_db | 16.003 |
+| s21_shift_db | 0.091043 |
+| preset_error_mv | 39.977 |
 
 ## Function at ss_cold_rclow
 
@@ -101,13 +103,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -8.7287e-09 |
-| output_sin_integral | 6.9169e-09 |
+| output_cos_integral | -6.6832e-09 |
+| output_sin_integral | 7.0799e-09 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 1.1685e-06 |
-| output_rms | 0.052568 |
-| gain_db | 17.413 |
+| output_mean | 9.7676e-07 |
+| output_rms | 0.045951 |
+| gain_db | 16.246 |
 
 ## Sparam at ff_hot_rchigh
 
@@ -115,9 +117,11 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 14.697 |
-| s11_max_db | -12.061 |
-| s21_db | 15.137 |
+| s21_min_db | 14.378 |
+| s11_max_db | -15.842 |
+| s21_db | 14.77 |
+| s22_max_db | -6.9011 |
+| s22_db | -8.0858 |
 
 ## Noise at ff_hot_rchigh
 
@@ -125,7 +129,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 3.6132 |
+| nf_db | 3.7715 |
 
 ## Supply at ff_hot_rchigh
 
@@ -133,9 +137,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -33.375 |
-| s21_db | 15.137 |
-| vdd_rejection_db | 48.512 |
+| supply_db | -52.945 |
+| s21_db | 14.77 |
+| vdd_rejection_db | 67.715 |
 
 ## Stability at ff_hot_rchigh
 
@@ -145,7 +149,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | mu_min | 1 |
 | mu_min_freq | 1e+07 |
-| mu_prime_min | 1.0023 |
+| mu_prime_min | 1.0022 |
 
 ## Startup at ff_hot_rchigh
 
@@ -153,22 +157,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.072496 |
-| vpw2_1us | 0.072371 |
-| vpw1_1p5us | 0.072314 |
-| vpw2_1p5us | 0.072061 |
-| vpw1_end | 0.065985 |
-| vpw2_end | 0.06553 |
-| standby_current | -0.00036442 |
-| standby_ma | 0.36442 |
-| stage1_final | 0.0030213 |
-| stage2_final | 0.0012021 |
-| supply_final | 0.0051365 |
-| stage1_settled | 1.9468e-06 |
-| stage2_settled | 1.5731e-06 |
-| supply_settled | 1.8853e-06 |
-| settle_us | 1.4468 |
-| idd_ma | 5.1365 |
+| vpw1_1us | 0.073333 |
+| vpw2_1us | 0.073217 |
+| vpw1_1p5us | 0.073135 |
+| vpw2_1p5us | 0.072812 |
+| vpw1_end | 0.065886 |
+| vpw2_end | 0.065136 |
+| standby_current | -0.00036433 |
+| standby_ma | 0.36433 |
+| stage1_final | 0.0029728 |
+| stage2_final | 0.0011949 |
+| supply_final | 0.0050756 |
+| stage1_settled | 1.9417e-06 |
+| stage2_settled | 1.703e-06 |
+| supply_settled | 1.8884e-06 |
+| settle_us | 1.4417 |
+| idd_ma | 5.0756 |
 
 ## Wells at ff_hot_rchigh
 
@@ -176,28 +180,28 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1 | 0.020232 |
-| vdnw1 | 0.020228 |
-| vpw2 | 0.01788 |
-| vdnw2 | 0.017877 |
-| stage1_ma | 3.1891 |
-| stage2_ma | 1.2023 |
-| s21_op_db | 15.137 |
-| slope_pw1 | 6.0355e-09 |
-| slope_pw2 | 3.7713e-09 |
-| s21_forced_op_db | 15.137 |
-| release | 2.0997e-06 |
-| vpw1_release | 0.071943 |
-| vdnw1_release | 0.071972 |
-| vpw2_release | 0.071565 |
-| vdnw2_release | 0.07161 |
-| release_us | 1.5997 |
-| gmin_shift_mv | 1.2634e-05 |
-| gmin_ratio | 3.4471e-08 |
-| forcing_error_db | 1.5022e-05 |
-| s21_release_db | 15.022 |
-| s21_shift_db | 0.11434 |
-| preset_error_mv | 53.685 |
+| vpw1 | 0.020281 |
+| vdnw1 | 0.020277 |
+| vpw2 | 0.017709 |
+| vdnw2 | 0.017707 |
+| stage1_ma | 3.1375 |
+| stage2_ma | 1.1951 |
+| s21_op_db | 14.77 |
+| slope_pw1 | 6.1987e-09 |
+| slope_pw2 | 3.9809e-09 |
+| s21_forced_op_db | 14.77 |
+| release | 2.0381e-06 |
+| vpw1_release | 0.072782 |
+| vdnw1_release | 0.0728 |
+| vpw2_release | 0.072393 |
+| vdnw2_release | 0.072421 |
+| release_us | 1.5381 |
+| gmin_shift_mv | 1.3265e-05 |
+| gmin_ratio | 5.2752e-08 |
+| forcing_error_db | 4.7975e-05 |
+| s21_release_db | 14.673 |
+| s21_shift_db | 0.097158 |
+| preset_error_mv | 54.684 |
 
 ## Function at ff_hot_rchigh
 
@@ -207,13 +211,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -8.5804e-09 |
-| output_sin_integral | -1.2298e-09 |
+| output_cos_integral | -8.291e-09 |
+| output_sin_integral | -4.994e-10 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 9.7406e-07 |
-| output_rms | 0.040908 |
-| gain_db | 15.237 |
+| output_mean | 9.2476e-07 |
+| output_rms | 0.03919 |
+| gain_db | 14.866 |
 
 ## Sparam at ss_room_rclow
 
@@ -221,9 +225,11 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 16.541 |
-| s11_max_db | -15.207 |
-| s21_db | 16.681 |
+| s21_min_db | 15.271 |
+| s11_max_db | -18.474 |
+| s21_db | 15.582 |
+| s22_max_db | -7.1014 |
+| s22_db | -8.8287 |
 
 ## Noise at ss_room_rclow
 
@@ -231,7 +237,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 3.2661 |
+| nf_db | 3.4604 |
 
 ## Supply at ss_room_rclow
 
@@ -239,9 +245,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -26.752 |
-| s21_db | 16.681 |
-| vdd_rejection_db | 43.433 |
+| supply_db | -46.594 |
+| s21_db | 15.582 |
+| vdd_rejection_db | 62.177 |
 
 ## Stability at ss_room_rclow
 
@@ -251,7 +257,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | mu_min | 1 |
 | mu_min_freq | 1e+07 |
-| mu_prime_min | 1.0023 |
+| mu_prime_min | 1.0022 |
 
 ## Startup at ss_room_rclow
 
@@ -259,22 +265,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.45112 |
-| vpw2_1us | 0.44321 |
-| vpw1_1p5us | 0.45743 |
-| vpw2_1p5us | 0.44904 |
-| vpw1_end | 0.45999 |
-| vpw2_end | 0.45296 |
-| standby_current | -0.00035913 |
-| standby_ma | 0.35913 |
-| stage1_final | 0.00287 |
-| stage2_final | 0.0011292 |
-| supply_final | 0.0049547 |
-| stage1_settled | 1.5538e-06 |
-| stage2_settled | 1.2509e-06 |
-| supply_settled | 1.49e-06 |
-| settle_us | 1.0538 |
-| idd_ma | 4.9547 |
+| vpw1_1us | 0.43242 |
+| vpw2_1us | 0.425 |
+| vpw1_1p5us | 0.4368 |
+| vpw2_1p5us | 0.42826 |
+| vpw1_end | 0.44047 |
+| vpw2_end | 0.4316 |
+| standby_current | -0.00035924 |
+| standby_ma | 0.35924 |
+| stage1_final | 0.0028256 |
+| stage2_final | 0.0011263 |
+| supply_final | 0.0049012 |
+| stage1_settled | 1.5244e-06 |
+| stage2_settled | 1.3271e-06 |
+| supply_settled | 1.4746e-06 |
+| settle_us | 1.0245 |
+| idd_ma | 4.9012 |
 
 ## Wells at ss_room_rclow
 
@@ -282,28 +288,28 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1 | 0.45999 |
-| vdnw1 | 0.45999 |
-| vpw2 | 0.45296 |
-| vdnw2 | 0.45296 |
-| stage1_ma | 3.0865 |
-| stage2_ma | 1.1298 |
-| s21_op_db | 16.681 |
-| slope_pw1 | 3.5279e-06 |
-| slope_pw2 | 1.3755e-06 |
-| s21_forced_op_db | 16.681 |
-| release | 1.313e-06 |
-| vpw1_release | 0.44843 |
-| vdnw1_release | 0.44802 |
-| vpw2_release | 0.44057 |
-| vdnw2_release | 0.44036 |
-| release_us | 0.813 |
-| gmin_shift_mv | 6.9295e-09 |
-| gmin_ratio | 9.4509e-11 |
-| forcing_error_db | 1.2216e-05 |
-| s21_release_db | 16.723 |
-| s21_shift_db | 0.042591 |
-| preset_error_mv | 12.393 |
+| vpw1 | 0.44047 |
+| vdnw1 | 0.44047 |
+| vpw2 | 0.4316 |
+| vdnw2 | 0.4316 |
+| stage1_ma | 3.0388 |
+| stage2_ma | 1.1264 |
+| s21_op_db | 15.582 |
+| slope_pw1 | 2.0353e-06 |
+| slope_pw2 | 8.0596e-07 |
+| s21_forced_op_db | 15.582 |
+| release | 1.2834e-06 |
+| vpw1_release | 0.42983 |
+| vdnw1_release | 0.42963 |
+| vpw2_release | 0.42237 |
+| vdnw2_release | 0.42225 |
+| release_us | 0.78336 |
+| gmin_shift_mv | 3.0303e-08 |
+| gmin_ratio | 2.6056e-10 |
+| forcing_error_db | 2.7401e-05 |
+| s21_release_db | 15.614 |
+| s21_shift_db | 0.032073 |
+| preset_error_mv | 10.64 |
 
 ## Function at ss_room_rclow
 
@@ -313,13 +319,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -8.1436e-09 |
-| output_sin_integral | 6.3539e-09 |
+| output_cos_integral | -6.2802e-09 |
+| output_sin_integral | 6.643e-09 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 1.0546e-06 |
-| output_rms | 0.048751 |
-| gain_db | 16.759 |
+| output_mean | 8.9899e-07 |
+| output_rms | 0.043144 |
+| gain_db | 15.699 |
 
 ## Sparam at ff_room_rchigh
 
@@ -327,9 +333,11 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 16.996 |
-| s11_max_db | -13.817 |
-| s21_db | 17.426 |
+| s21_min_db | 16.617 |
+| s11_max_db | -19.224 |
+| s21_db | 16.997 |
+| s22_max_db | -6.8325 |
+| s22_db | -7.9979 |
 
 ## Noise at ff_room_rchigh
 
@@ -337,7 +345,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 2.7571 |
+| nf_db | 2.8887 |
 
 ## Supply at ff_room_rchigh
 
@@ -345,9 +353,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -30.363 |
-| s21_db | 17.426 |
-| vdd_rejection_db | 47.789 |
+| supply_db | -49.775 |
+| s21_db | 16.997 |
+| vdd_rejection_db | 66.773 |
 
 ## Stability at ff_room_rchigh
 
@@ -365,22 +373,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.071111 |
-| vpw2_1us | 0.07101 |
-| vpw1_1p5us | 0.070667 |
-| vpw2_1p5us | 0.070254 |
-| vpw1_end | 0.070105 |
-| vpw2_end | 0.069672 |
-| standby_current | -0.00036694 |
-| standby_ma | 0.36694 |
-| stage1_final | 0.0030321 |
-| stage2_final | 0.0012124 |
-| supply_final | 0.0051663 |
-| stage1_settled | 1.9578e-06 |
-| stage2_settled | 1.6428e-06 |
-| supply_settled | 1.9264e-06 |
-| settle_us | 1.4578 |
-| idd_ma | 5.1663 |
+| vpw1_1us | 0.07223 |
+| vpw2_1us | 0.072149 |
+| vpw1_1p5us | 0.071451 |
+| vpw2_1p5us | 0.070754 |
+| vpw1_end | 0.071212 |
+| vpw2_end | 0.070807 |
+| standby_current | -0.00036686 |
+| standby_ma | 0.36686 |
+| stage1_final | 0.0029826 |
+| stage2_final | 0.001207 |
+| supply_final | 0.0051063 |
+| stage1_settled | 1.9493e-06 |
+| stage2_settled | 1.7608e-06 |
+| supply_settled | 1.9254e-06 |
+| settle_us | 1.4492 |
+| idd_ma | 5.1063 |
 
 ## Wells at ff_room_rchigh
 
@@ -388,28 +396,28 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1 | 0.03754 |
-| vdnw1 | 0.03754 |
-| vpw2 | 0.040517 |
-| vdnw2 | 0.040517 |
-| stage1_ma | 3.2032 |
-| stage2_ma | 1.2122 |
-| s21_op_db | 17.426 |
-| slope_pw1 | 1.669e-11 |
-| slope_pw2 | 1.0316e-11 |
-| s21_forced_op_db | 17.426 |
-| release | 1.9385e-06 |
-| vpw1_release | 0.070434 |
-| vdnw1_release | 0.070488 |
-| vpw2_release | 0.069845 |
-| vdnw2_release | 0.069927 |
-| release_us | 1.4385 |
-| gmin_shift_mv | 0.005796 |
-| gmin_ratio | 1.2601e-05 |
-| forcing_error_db | 2.2622e-05 |
-| s21_release_db | 17.361 |
-| s21_shift_db | 0.064903 |
-| preset_error_mv | 32.894 |
+| vpw1 | 0.037386 |
+| vdnw1 | 0.037386 |
+| vpw2 | 0.03944 |
+| vdnw2 | 0.03944 |
+| stage1_ma | 3.1507 |
+| stage2_ma | 1.2064 |
+| s21_op_db | 16.998 |
+| slope_pw1 | 1.7115e-11 |
+| slope_pw2 | 1.097e-11 |
+| s21_forced_op_db | 16.998 |
+| release | 1.888e-06 |
+| vpw1_release | 0.07153 |
+| vdnw1_release | 0.071553 |
+| vpw2_release | 0.070859 |
+| vdnw2_release | 0.070931 |
+| release_us | 1.388 |
+| gmin_shift_mv | 0.0060076 |
+| gmin_ratio | 1.9142e-05 |
+| forcing_error_db | 1.8175e-06 |
+| s21_release_db | 16.93 |
+| s21_shift_db | 0.06709 |
+| preset_error_mv | 34.144 |
 
 ## Function at ff_room_rchigh
 
@@ -419,13 +427,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -1.1261e-08 |
-| output_sin_integral | -8.2818e-10 |
+| output_cos_integral | -1.0743e-08 |
+| output_sin_integral | 1.2022e-10 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 1.2846e-06 |
-| output_rms | 0.053319 |
-| gain_db | 17.533 |
+| output_mean | 1.2079e-06 |
+| output_rms | 0.050714 |
+| gain_db | 17.101 |
 
 ## Sparam at ff_hot_1v98
 
@@ -433,9 +441,11 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| s21_min_db | 15.476 |
-| s11_max_db | -13.577 |
-| s21_db | 15.64 |
+| s21_min_db | 14.157 |
+| s11_max_db | -17.215 |
+| s21_db | 14.489 |
+| s22_max_db | -6.7326 |
+| s22_db | -8.3419 |
 
 ## Noise at ff_hot_1v98
 
@@ -443,7 +453,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| nf_db | 3.6595 |
+| nf_db | 3.8616 |
 
 ## Supply at ff_hot_1v98
 
@@ -451,9 +461,9 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| supply_db | -27.486 |
-| s21_db | 15.64 |
-| vdd_rejection_db | 43.126 |
+| supply_db | -47.379 |
+| s21_db | 14.489 |
+| vdd_rejection_db | 61.868 |
 
 ## Stability at ff_hot_1v98
 
@@ -471,22 +481,22 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1_1us | 0.072762 |
-| vpw2_1us | 0.0717 |
-| vpw1_1p5us | 0.072633 |
-| vpw2_1p5us | 0.072044 |
-| vpw1_end | 0.067139 |
-| vpw2_end | 0.066507 |
-| standby_current | -0.00037214 |
-| standby_ma | 0.37214 |
-| stage1_final | 0.0030718 |
-| stage2_final | 0.0012412 |
-| supply_final | 0.005296 |
-| stage1_settled | 1.5252e-06 |
-| stage2_settled | 1.2903e-06 |
-| supply_settled | 1.5535e-06 |
-| settle_us | 1.0535 |
-| idd_ma | 5.296 |
+| vpw1_1us | 0.073901 |
+| vpw2_1us | 0.072741 |
+| vpw1_1p5us | 0.073993 |
+| vpw2_1p5us | 0.073586 |
+| vpw1_end | 0.067481 |
+| vpw2_end | 0.066671 |
+| standby_current | -0.00037206 |
+| standby_ma | 0.37206 |
+| stage1_final | 0.0030275 |
+| stage2_final | 0.0012372 |
+| supply_final | 0.0052417 |
+| stage1_settled | 1.5249e-06 |
+| stage2_settled | 1.3549e-06 |
+| supply_settled | 1.5495e-06 |
+| settle_us | 1.0495 |
+| idd_ma | 5.2417 |
 
 ## Wells at ff_hot_1v98
 
@@ -494,28 +504,28 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 | Figure | Value |
 |---|---|
-| vpw1 | 0.020292 |
-| vdnw1 | 0.020289 |
-| vpw2 | 0.017891 |
-| vdnw2 | 0.01789 |
-| stage1_ma | 3.299 |
-| stage2_ma | 1.2418 |
-| s21_op_db | 15.64 |
-| slope_pw1 | 6.0242e-09 |
-| slope_pw2 | 3.7704e-09 |
-| s21_forced_op_db | 15.64 |
-| release | 1.415e-06 |
-| vpw1_release | 0.072698 |
-| vdnw1_release | 0.072727 |
-| vpw2_release | 0.071581 |
-| vdnw2_release | 0.071643 |
-| release_us | 0.915 |
-| gmin_shift_mv | 1.3156e-05 |
-| gmin_ratio | 3.4479e-08 |
-| forcing_error_db | 2.9035e-05 |
-| s21_release_db | 15.527 |
-| s21_shift_db | 0.11322 |
-| preset_error_mv | 53.69 |
+| vpw1 | 0.02035 |
+| vdnw1 | 0.020347 |
+| vpw2 | 0.01772 |
+| vdnw2 | 0.017718 |
+| stage1_ma | 3.2512 |
+| stage2_ma | 1.2367 |
+| s21_op_db | 14.489 |
+| slope_pw1 | 6.1853e-09 |
+| slope_pw2 | 3.9799e-09 |
+| s21_forced_op_db | 14.489 |
+| release | 1.3838e-06 |
+| vpw1_release | 0.073931 |
+| vdnw1_release | 0.073937 |
+| vpw2_release | 0.07284 |
+| vdnw2_release | 0.072866 |
+| release_us | 0.88378 |
+| gmin_shift_mv | 1.4248e-05 |
+| gmin_ratio | 5.2765e-08 |
+| forcing_error_db | 1.5891e-05 |
+| s21_release_db | 14.374 |
+| s21_shift_db | 0.11558 |
+| preset_error_mv | 55.12 |
 
 ## Function at ff_hot_1v98
 
@@ -525,13 +535,13 @@ The section "Against the limits" is written by hand and kept when the record is 
 |---|---|
 | source_cos_integral | -3.5611e-16 |
 | source_sin_integral | 3e-09 |
-| output_cos_integral | -6.6471e-09 |
-| output_sin_integral | 6.278e-09 |
+| output_cos_integral | -5.0194e-09 |
+| output_sin_integral | 6.3319e-09 |
 | source_mean | -1.2763e-08 |
 | source_rms | 0.014142 |
-| output_mean | 8.2187e-07 |
-| output_rms | 0.043131 |
-| gain_db | 15.7 |
+| output_mean | 7.3459e-07 |
+| output_rms | 0.038115 |
+| gain_db | 14.626 |
 
 ## Against the limits
 
@@ -549,25 +559,25 @@ The table below sets each figure beside the limit of its row in the specificatio
 
 | Row | Limit | ss_cold_rclow | ff_hot_rchigh | ss_room_rclow | ff_room_rchigh | ff_hot_1v98 |
 |---|---|---|---|---|---|---|
-| s21 (dB) | at least 10.5 | 17.16 | 14.70 | 16.54 | 17.00 | 15.48 |
-| s11 (dB) | at most -8 | -15.60 | -12.06 | -15.21 | -13.82 | -13.58 |
-| nf (dB) | at most 4.5 | 2.59 | 3.61 | 3.27 | 2.76 | 3.66 |
-| vdd_rejection (dB) | at least 25 | 43.1 | 48.5 | 43.4 | 47.8 | 43.1 |
-| stability | at least 1 | 1.00000059 | 1.00000097 | 1.00000059 | 1.00000097 | 1.00000059 |
-| bias_settling (us) | at most 5 | 0.80 | 1.45 | 1.05 | 1.46 | 1.05 |
-| supply_current (mA) | at most 6.5, tt only | 4.81 | 5.14 | 4.95 | 5.17 | 5.30 |
-| preset_gain_shift (dB) | at most 0.5 | 0.049 | 0.114 | 0.043 | 0.065 | 0.113 |
-| gmin_ratio | at most 0.1 | 1.7e-10 | 3.4e-8 | 9.5e-11 | 1.3e-5 | 3.4e-8 |
-| function (dB) | at least 10.5 | 17.41 | 15.24 | 16.76 | 17.53 | 15.70 |
-| gmin_rerun_shift (mV), own row | at most 1 | 3.4e-8 | 1.3e-5 | 6.9e-9 | 5.8e-3 | 1.3e-5 |
-| well_forcing (dB), own row | at most 0.05 | 4.8e-5 | 1.5e-5 | 1.2e-5 | 2.3e-5 | 2.9e-5 |
+| s21 (dB) | at least 10.5 | 15.80 | 14.38 | 15.27 | 16.62 | 14.16 |
+| s11 (dB) | at most -8 | -18.23 | -15.84 | -18.47 | -19.22 | -17.22 |
+| nf (dB) | at most 4.5 | 2.78 | 3.77 | 3.46 | 2.89 | 3.86 |
+| vdd_rejection (dB) | at least 25 | 61.8 | 67.7 | 62.2 | 66.8 | 61.9 |
+| stability | at least 1 | 1.0000013 | 1.0000022 | 1.0000013 | 1.0000021 | 1.0000013 |
+| bias_settling (us) | at most 5 | 0.80 | 1.44 | 1.02 | 1.45 | 1.05 |
+| supply_current (mA) | at most 6.5, tt only | 4.73 | 5.08 | 4.90 | 5.11 | 5.24 |
+| preset_gain_shift (dB) | at most 0.5 | 0.091 | 0.097 | 0.032 | 0.067 | 0.116 |
+| gmin_ratio | at most 0.1 | 4.9e-10 | 5.3e-8 | 2.6e-10 | 1.9e-5 | 5.3e-8 |
+| function (dB) | at least 10.5 | 16.25 | 14.87 | 15.70 | 17.10 | 14.63 |
+| gmin_rerun_shift (mV), own row | at most 1 | 1.8e-7 | 1.3e-5 | 3.0e-8 | 6.0e-3 | 1.4e-5 |
+| well_forcing (dB), own row | at most 0.05 | 6.2e-5 | 4.8e-5 | 2.7e-5 | 1.8e-6 | 1.6e-5 |
 
 Every bench ran at every crossing and printed all of its figures. Every row in the table is met at every crossing, and none is missed. The rows supply_current and function_typ judge the typical corner only, so their figures here are for information, and they are within those limits as well. The row s21_mismatch and the mismatch rows of the wells bench sample mismatch at tt and were not run here. The rows vpw1, vdnw1, vpw2 and vdnw2 have no limit, and their figures are in the wells tables.
 
 The smallest margins are these:
 
-- S11 is worst where the capacitors are high, at -12.1 dB for ff_hot_rchigh. That is 4.1 dB inside the row s11, and 0.8 dB worse than the worst of the locked corners (-13.3 dB at ff_hot, on the extracted core in `signoff run signoff/zinwa.toml`).
-- S21 is least at ff_hot_rchigh, 14.7 dB against 10.5 dB.
-- The noise figure is greatest at ff_hot_1v98, 3.66 dB against 4.5 dB.
-- The stability factor is least at 10 MHz at every crossing, where Cin blocks port 1 and mu tends to 1. It stays above 1 by 6e-7 to 1e-6, as at the locked corners, and mu_prime_min is at least 1.0022.
-- The enable timer is an RC of res_high_po and MIM, so its delay (release_us in the wells tables) follows the passives. It is 0.78 us at ss_cold_rclow and 1.60 us at ff_hot_rchigh, outside the worst-corner target of 0.7 to 1.4 us in the design's budgets at the slow end. Bias settling follows it, up to 1.46 us at ff_room_rchigh against the 5 us of the row bias_settling. At every crossing the preset stays within 54 mV of the .op well (preset_error_mv), and the S21 shift that the row preset_gain_shift judges is at most 0.11 dB.
+- S21 is least at ff_hot_1v98, 14.2 dB against 10.5 dB, and 0.6 dB under the worst of the locked corners (13.5 dB at ff_hot, on the extracted core in `signoff run signoff/zinwa.toml`).
+- S11 is worst where the capacitors are high, at -15.8 dB for ff_hot_rchigh, 7.8 dB inside the row s11.
+- The noise figure is greatest at ff_hot_1v98, 3.86 dB against 4.5 dB.
+- The stability factor is least at 10 MHz at every crossing, where Cin blocks port 1 and mu tends to 1. It stays above 1 by 1.3e-6 to 2.2e-6, as at the locked corners, and mu_prime_min is at least 1.0022.
+- The enable timer is an RC of res_high_po and MIM, so its delay (release_us in the wells tables) follows the passives. It is 0.77 us at ss_cold_rclow and 1.54 us at ff_hot_rchigh, outside the worst-corner target of 0.7 to 1.4 us in the design's budgets at the slow end. Bias settling follows it, up to 1.45 us at ff_room_rchigh against the 5 us of the row bias_settling. At every crossing the preset stays within 56 mV of the .op well (preset_error_mv), and the S21 shift that the row preset_gain_shift judges is at most 0.12 dB.

@@ -57,7 +57,7 @@ The ground pins moved Ls from 1 nH to 1.3 nH (a 0.8 nH coil and the 0.5 nH vss_i
 | ff_cold | -10.85 | 17.41 | 2.30 |
 | ff_hot | -8.48 | 13.85 | 4.02 |
 
-The intercept rose by 0.64 dB at ss_cold and at tt, for 0.54 dB less S21 at tt and 0.21 dB more noise figure at ff_hot. The row is still missed by 1.90 dB at ss_cold.
+The intercept rose by 0.64 dB at ss_cold and at tt, for 0.54 dB less S21 at tt and 0.21 dB more noise figure at ff_hot. The row is still missed by 1.90 dB at ss_cold. On the transistors (runs/two_tone.md, renewed on this design) the worse side gives -12.15 dBm at tt, -11.64 dBm at ss_hot and -8.99 dBm at ff_hot, so the model stays 0.7 to 0.9 dB under the transistors at tt and ss_hot and 0.5 dB over them at ff_hot.
 
 ## Result
 
