@@ -6,7 +6,7 @@ ZINWA supply kick
 * board supply feed
 Vsupply board 0 {vdd}
 Lfeed board feed 1n
-Rfeed feed vdd 0.5
+Rfeed feed pad 0.5
 
 * reference sink and enable
 Iref iref 0 50u
@@ -17,10 +17,13 @@ Ren enpin en 1k
 R1 rf_in 0 50
 R2 rf_out 0 50
 
-* 1 mA for 1 ns into the on-chip vdd
+* 1 mA for 1 ns into the on-chip rail behind the choke
+* The probe source names the rail vdd, for the measurement, and carries only
+* the kick.
+Vprobe vdd xdut.rail 0
 Ikick 0 vdd pulse(0 1m 10n 100p 100p 1n 1)
 
-Xdut rf_in rf_out en iref vdd 0 0 0 zinwa_lna
+Xdut rf_in rf_out en iref pad 0 0 0 zinwa_lna
 
 .control
 set num_threads=1

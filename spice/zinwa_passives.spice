@@ -19,7 +19,7 @@ Rbond_in bond_in vss_in 0.5
 * stage 1 tank, tuned to the rail
 Xld1 rail d1 zinwa_coil l=8n
 XCt1 d1 rail sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-* Rd1 about 142 ohm loads the tank to Q near 1, which sets 16.8 dB at tt
+* Rd1 about 142 ohm loads the tank to Q near 1, which sets 16.3 dB at tt
 * and lowers the drive into stage 2, whose expansion sets the intercept
 XRd1 d1 rail vss sky130_fd_pr__res_high_po W=5.73 L=1.5
 XCc c1 g2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31
