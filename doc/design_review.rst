@@ -5,7 +5,8 @@ The plan was reviewed before design work, and the first schematic landing
 was reviewed again. This table keeps each finding, its fix and the test or
 run that covers it. Unless a row says otherwise, every figure comes from the
 extracted core (the drawn zinwa_core with its fingers merged) in ``signoff
-run signoff/zinwa.toml``, over the five corners.
+run signoff/zinwa.toml`` of the landing that added the ground pins, over the
+five corners.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,7 @@ run signoff/zinwa.toml``, over the five corners.
      - Serious
      - A replica of stage 1 in its own tub, biased from iref at all times,
        drives both preset nodes through PMOS-input followers.
-     - wells bench: s21_shift_db 0.015 to 0.12 dB (limit 0.5). Forced-well
+     - wells bench: s21_shift_db 0.03 to 0.11 dB (limit 0.5). Forced-well
        sweeps at ss_cold and ff_cold in runs/forced_wells.md.
    * - R2
      - A drifting well moves the M1 drain and the stage current.
@@ -35,37 +36,38 @@ run signoff/zinwa.toml``, over the five corners.
      - Serious
      - Slope of the net current into each forced well, gmin of 1e-17 S in
        every run, and a rerun at 1e-18 S.
-     - wells bench: gmin_ratio at most 0.0010, gmin_shift_mv at most 0.24
+     - wells bench: gmin_ratio at most 0.0018, gmin_shift_mv at most 0.32
        (own row gmin_rerun_shift, limit 1 mV).
    * - R4
      - Too little supply decoupling for rejection and for the loop through
        both tanks.
      - Serious
-     - Tank capacitors return to vdd, 72 pF of undamped MIM decoupling.
-     - supply bench: vdd_rejection_db 43.8 dB worst (limit 25). kick bench:
-       decay_ratio 5.4e-5 worst (own row supply_kick, limit 0.01).
+     - Tank capacitors return to the supply rail, 65 pF of undamped MIM
+       decoupling (behind the choke of P2 since the ground pins).
+     - supply bench: vdd_rejection_db 61.7 dB worst (limit 25). kick bench,
+       1 mA into the rail: decay_ratio 1.3e-3 worst at ff_cold (own row
+       supply_kick, limit 0.01).
    * - R5
      - Gain falls more than planned between tt and the corners.
      - Serious
      - At most half of each tank in MIM, stage 1 tank loaded to Q below 2.
-     - sparam bench: S21 17.2 dB at tt, 15.6 dB worst at ff_hot. At the
-       crossings with the opposite cap corner, 15.3 dB at worst
+     - sparam bench: S21 16.1 dB at tt, 13.5 dB worst at ff_hot. At the
+       crossings with the opposite cap corner, 14.4 dB at worst
        (runs/crossings.md).
    * - R6
      - The noise bench counts the output termination.
      - Serious
      - Both port resistors are noiseless and the measurement adds a 290 K
        source.
-     - noise bench: nf_db 3.66 dB worst at ff_hot (limit 4.5). Tests on
+     - noise bench: nf_db 4.02 dB worst at ff_hot (limit 4.5). Tests on
        resistor networks whose noise factor their values set.
    * - m1
      - The conventional copy ties its wells to an ideal vss.
      - Minor
-     - Each copy has its own identical 0.5 ohm and 0.5 nH vss return, and
-       the tied copy's p-wells reach it through 200 ohm.
-     - conventional bench: isolation_gain_db 0.09 to 2.0 dB, short of the
-       6 dB stretch figure (listed in signoff/pending, attempts in
-       runs/tie_isolation.md).
+     - Both copies take the package's pins and bonds (P3), and the tied
+       copy's p-wells reach their stage's ground pads through 200 ohm.
+     - conventional bench: isolation_gain_db 7.2 to 15.9 dB, the 6 dB
+       stretch figure met (runs/tie_isolation.md).
    * - m2
      - The noise split added decibels.
      - Minor
@@ -80,36 +82,37 @@ run signoff/zinwa.toml``, over the five corners.
      - S21 25.0 to 28.4 dB, and an input intercept near -18.5 dBm.
      - Serious
      - Rd1 cut to about 170 ohm, then 142 ohm, stage 2 cut to 1.15 mA.
-     - sparam bench (above). Model bench at every corner (IIP3 -13.5 dBm at
-       tt, -14.5 dBm at ss_cold). Two-tone runs on the transistors: -13.2
-       dBm at tt, -12.6 dBm at ss_hot, -9.0 dBm at ff_hot (runs/two_tone.md).
+     - sparam bench (above). Model bench at every corner (IIP3 -12.9 dBm at
+       tt, -13.9 dBm at ss_cold). Two-tone runs on the transistors: -12.2
+       dBm at tt, -11.6 dBm at ss_hot, -9.0 dBm at ff_hot (runs/two_tone.md).
        The stretch limit of -12 dBm is missed (runs/iip3.md).
    * - L2
      - The preset node is undriven, so the wells drift for tens of
        microseconds after release at the hot corners.
      - Serious
      - The always-on replica and followers of R1.
-     - wells bench: released wells within 59 mV of the .op at every corner.
+     - wells bench: released wells within 59 mV of the .op at every corner
+       (58.7 mV at ff_cold).
        startup bench prints the wells at 1, 1.5 and 20 us after enable.
    * - L3
      - A source that forces a well grounds it at RF.
      - Serious
      - The wells bench forces each well through 1 H.
-     - Own row well_forcing: forced against free S21 at the .op, 2.8e-5 dB
+     - Own row well_forcing: forced against free S21 at the .op, 4.1e-5 dB
        worst (limit 0.05).
    * - L4
      - mu tends to 1 at 10 MHz, where Cin blocks port 1.
      - Minor
      - 1 - abs(S11)^2 is taken from the power delivered into the port,
        printed to ten digits with the frequency of the least mu.
-     - stability bench: mu_min 1.0000006 at 10 MHz worst, mu' at least 1.0013. Test case with a
-       blocked port that must not read below 1.
+     - stability bench: mu_min 1.0000013 at 10 MHz worst, mu' at least
+       1.0021. Test case with a blocked port that must not read below 1.
    * - L5
      - ff at 1.98 V and 85 C was never run.
      - Minor
      - No project corner, one crossing run.
-     - runs/crossings.md, crossing ff_hot_1v98: S21 16.2 dB, s21_shift_db
-       0.11 dB, settle_us 1.05 us, wells within 0.1 mV of ff_hot.
+     - runs/crossings.md, crossing ff_hot_1v98: S21 14.2 dB, s21_shift_db
+       0.12 dB, settle_us 1.05 us, wells within 0.1 mV of ff_hot.
 
 Cases from the second review
 ----------------------------
@@ -150,14 +153,15 @@ comes from the extracted core in ``signoff run signoff/zinwa.toml``.
      - About 20 fF between the drain and source wiring of M4 gives the
        output a negative resistance from 10 to 20 GHz (mu' -1.004 at tt).
      - Serious
-     - RC snubber from d2 to vdd at the top level, about 170 ohm and 0.1 pF.
-     - stability bench at every corner: mu' at least 1.0013.
+     - RC snubber from d2 to the supply rail at the top level, about
+       170 ohm and 0.1 pF.
+     - stability bench at every corner: mu' at least 1.0021.
    * - D2
      - About 0.3 pF of gate wiring on g1 detunes the match (S11 -9.5 dB at
        tt, -8.4 dB at ss_hot).
      - Serious
      - Gate coil 5.3 nH instead of 6.8 nH.
-     - sparam bench at every corner: S11 -13.2 dB worst.
+     - sparam bench at every corner: S11 -17.0 dB worst.
    * - D3
      - The free-well .op of the extracted fingers does not converge at
        ff_cold, and the benches that allow it fall back on a transient
@@ -173,7 +177,7 @@ comes from the extracted core in ``signoff run signoff/zinwa.toml``.
      - Serious
      - Well nets on the far side of the channel and on the first trunks,
        away from en and tm.
-     - wells bench at every corner: preset_gain_shift 0.115 dB at ff_cold,
+     - wells bench at every corner: preset_gain_shift 0.110 dB at ff_cold,
        runs/preset_replica.md.
    * - D5
      - Extraction adds Magic's p-well to deep n-well area capacitance
