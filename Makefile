@@ -87,7 +87,9 @@ records:
 	tclsh scripts/record.tcl --config runs/package.toml runs/package.md "Package bonds" \
 	    $(foreach corner,$(CORNERS),package@$(corner) $(addprefix package@$(corner)@,$(BONDS)))
 	tclsh scripts/record.tcl runs/two_tone.md "Two-tone intercept on the transistors" \
-	    twotone@tt twotone@ss_hot twotone@ff_hot
+	    twotone@tt twotone@ss_hot twotone@ss_cold twotone@ff_hot
+	tclsh scripts/record.tcl --config runs/package.toml runs/compression.md \
+	    "Compression on the transistors" compression@tt
 	tclsh scripts/record.tcl --config runs/crossings.toml runs/crossings.md \
 	    "Process, temperature and supply crossings" \
 	    $(foreach corner,$(CROSSINGS),$(addsuffix @$(corner),$(CROSSING_BENCHES)))

@@ -73,6 +73,25 @@ print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high
 alter v1 acmag=1
 alter iprobe acmag=0
 
+* Drive one tone of -12.5 dBm available at 2.44 GHz, near the transistors'
+* compression point at tt (runs/compression.md), for the quintic term.
+* measure_products prints its products too, but the two-tone run below
+* prints them again, later, and the fit reads the last value of each name.
+set big = 150m
+let big_drive_amplitude = $big
+print big_drive_amplitude
+alter @v1[sin] = [ 0 $big 2.44e9 0 ]
+save v(d1)
+tran 2p 300n 190n 2p
+let tone_output = v(d1)
+.endc
+
+.include measure_products.spice
+
+.control
+let big_tone = tone_low
+print big_tone
+
 * Drive two tones of -35 dBm available at 2.44 and 2.45 GHz, as the
 * transistor bench does, and keep the drive in a variable, which outlasts
 * the change of plot.

@@ -79,7 +79,7 @@ bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
      - 170 ohm, 7 um MIM
      - Output snubber, d2 to the rail
    * - Lchoke
-     - 4 nH
+     - 8 nH
      - Supply choke, vdd pad to the rail of the core and tanks
    * - Cdec
      - four 90 um MIM
@@ -131,7 +131,8 @@ Stretch rows gate nothing.
 .. include:: tables/rows.rst
 
 The stretch row iip3 is not met. Both stages expand, most at ss_cold, where
-the intercept is lowest (runs/iip3.md). The stretch row tie_isolation is met:
+the intercept is lowest, and stage 2 gives most of the third-order term
+(Intercept and compression, below, and runs/iip3.md). The stretch row tie_isolation is met:
 a copy with conventional well ties, its deep n-wells on the vdd pad, passes
 at least 7.2 dB more supply ripple to rf_out (ff_cold). With its deep n-wells
 on the filtered rail instead, it passes 0.6 to 1.9 dB more
@@ -149,10 +150,58 @@ on the filtered rail instead, it passes 0.6 to 1.9 dB more
 
    Noise figure over 2.3 to 2.6 GHz at every corner.
 
-The two-tone intercept of the transistors, from a transient with two tones of
--35 dBm at 2.44 and 2.45 GHz, is in runs/two_tone.md (``make records``). The
-crossings of process, temperature, supply and passives are in
+The crossings of process, temperature, supply and passives are in
 runs/crossings.md.
+
+Intercept and compression
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model gives IIP3 and the input 1 dB compression point (P1dB) at every
+corner (table in Model, below). The transistors give them from
+``make records``, outside the sign-off because their transients are long:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - IIP3, transistors (dBm)
+     - P1dB, transistors (dBm)
+     - Source
+   * - tt
+     - -12.15
+     - -12.55
+     - runs/two_tone.md, runs/compression.md
+   * - ss_hot
+     - -11.64
+     - not run
+     - runs/two_tone.md
+   * - ss_cold
+     - -13.94
+     - not run
+     - runs/two_tone.md
+   * - ff_cold
+     - not run
+     - not run
+     -
+   * - ff_hot
+     - -8.99
+     - not run
+     - runs/two_tone.md
+
+The transistors' IIP3 is the worse of the two third-order products of two
+tones of -35 dBm at 2.44 and 2.45 GHz. Their P1dB comes from one tone at
+2.44 GHz swept in available power: the gain rises from 16.3 dB at -40 dBm
+to 17.5 dB at -20 dBm, because both stages expand, and then falls through
+1 dB under its small-signal value at -12.55 dBm.
+
+Stage 2's common-source device M3 sets the intercept. The fitted cubic
+terms put about nine tenths of the third-order term in stage 2, which stage 1
+drives with about 11 dB of voltage gain, and most of M3's cubic term comes
+from its floating well, which follows the signal at RF through the junction
+capacitances of M3 and M4. A capacitor that holds the well at RF meets the
+stretch row, but it is an RF tie and takes the tie isolation under its limit,
+so it is not used (runs/iip3.md).
 
 The output match is centred between the cap corners. S22 at 2.44 GHz is
 -12.6 dB at tt and -7.8 dB at ss_hot, its worst corner, with ideal grounds
@@ -227,7 +276,7 @@ Model
 
 model/zinwa_lna.va holds one amplifier stage: a series input network
 (r_in, l_in, c_in), a transconductance on the input capacitor voltage with a
-cubic term (gm, gm3), a parallel output tank (r_out, l_out, c_out) and an
+cubic and a quintic term (gm, gm3, gm5), a parallel output tank (r_out, l_out, c_out) and an
 equivalent input noise voltage (vn) on the input capacitor. Its elements are
 noiseless apart from vn. model/zinwa_lna.spice cascades two stages and the
 output capacitor as the amplifier does (subcircuit zinwa_lna_model with ports
@@ -259,16 +308,26 @@ of the extracted core at that corner:
   2.45 GHz (11.25 mV of source EMF per tone for stage 1, 40 mV per tone at
   the interstage capacitor for stage 2). The worse third-order product sets
   its size, and the tone against the small-signal gain its sign.
+- The quintic term comes from one tone at 2.44 GHz near the transistors'
+  compression point at tt (150 mV of source EMF, -12.5 dBm available, for
+  stage 1, and 530 mV at the interstage capacitor for stage 2, about what
+  stage 1 gives there for -12.5 dBm). It takes up the part of the tone's
+  change of gain that the cubic term does not give.
 
 The model's IIP3 comes from a transient of the cascade with two tones of
 -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse
 product. The model has no memory in its nonlinearity, so it gives equal
 products on both sides, where the transistors' products differ by 3 to 10 dB.
-Fitted to the worse product, it lies within 0.9 dB of the transistors' worse
-side at tt, ss_hot and ff_hot: -12.89 against -12.15 dBm at tt, -12.52 against
--11.64 dBm at ss_hot and -8.48 against -8.99 dBm at ff_hot (runs/two_tone.md). The specification's stretch
-limit of -12 dBm is missed at tt, ss_hot and ss_cold, and runs/iip3.md
-records three attempts at it. Stage 2 sets most of the intercept.
+Fitted to the worse product, it lies within 0.8 dB of the transistors' worse
+side: -12.76 against -12.15 dBm at tt, -12.38 against -11.64 dBm at ss_hot,
+-13.74 against -13.94 dBm at ss_cold and -8.36 against -8.99 dBm at ff_hot
+(runs/two_tone.md). The specification's stretch limit of -12 dBm is missed at
+tt, ss_hot and ss_cold, and runs/iip3.md records six attempts at it.
+
+The model's P1dB comes from a sweep of one tone at 2.44 GHz from -40 to
+0 dBm available, interpolated between the two steps around a gain 1 dB under
+that at -40 dBm. At tt it is -12.50 dBm, against -12.55 dBm on the
+transistors (runs/compression.md).
 
 .. include:: tables/model.rst
 

@@ -82,10 +82,11 @@ five corners.
      - S21 25.0 to 28.4 dB, and an input intercept near -18.5 dBm.
      - Serious
      - Rd1 cut to about 170 ohm, then 142 ohm, stage 2 cut to 1.15 mA.
-     - sparam bench (above). Model bench at every corner (IIP3 -12.9 dBm at
-       tt, -13.9 dBm at ss_cold). Two-tone runs on the transistors: -12.2
-       dBm at tt, -11.6 dBm at ss_hot, -9.0 dBm at ff_hot (runs/two_tone.md).
-       The stretch limit of -12 dBm is missed (runs/iip3.md).
+     - sparam bench (above). Model bench at every corner (IIP3 -12.8 dBm at
+       tt, -13.7 dBm at ss_cold). Two-tone runs on the transistors: -12.2
+       dBm at tt, -11.6 dBm at ss_hot, -13.9 dBm at ss_cold, -9.0 dBm at
+       ff_hot (runs/two_tone.md). The stretch limit of -12 dBm is missed
+       (runs/iip3.md, six attempts).
    * - L2
      - The preset node is undriven, so the wells drift for tens of
        microseconds after release at the hot corners.

@@ -182,7 +182,7 @@ stage 1 drove it with 12 dB of voltage gain. Rd1 went from 5.73 um by 1.8 um
 (about 170 ohm) to 1.5 um (about 142 ohm), for 0.8 dB less S21 and 0.15 dB
 more noise figure at ff_hot, and the transistors' intercept at tt rose from
 -13.85 to -13.18 dBm (runs/two_tone.md). The row is still missed, and
-runs/iip3.md records three attempts.
+runs/iip3.md records the attempts.
 
 Single-tone fit overstated the intercept
 ----------------------------------------
@@ -247,3 +247,33 @@ move the tank by about 3 to 4%, so no pair of Ct2 and Cout keeps S22 under
 16.5 um, with S22 at 2.44 GHz of -12.5 dB at tt and -7.8 dB at ss_hot. A
 resistor across the tank to halve the loaded Q would cost about 3 dB of S21,
 and the package S21 row at ff_hot (12.9 dB against 10.5 dB) would not hold.
+
+Stage 2's floating well raises its third-order products
+-------------------------------------------------------
+
+More stage 2 current did not lower stage 2's cubic term, although a DC
+sweep of M3 alone puts its zero between 1.4 and 2.0 mA. In the amplifier's
+stage 2 block bench the worse product stayed at -45 dBc at ss_cold from 1.15
+to 1.84 mA, where a copy of stage 2 with its well on a fixed potential fell
+to -62 dBc near 1.4 mA. The floating p-well follows the signal through the
+junction capacitances of M3 and M4, and its body effect adds a cubic term
+that no bias current cancels. Tying the well at DC did not help, and holding
+it at RF did: four 30 um MIM units from pw2 to vss (about 7 pF) met the
+stretch intercept at every corner (-11.95 dBm at ss_hot, model). But the
+same capacitor shunts the supply path into the well of a copy with
+conventional ties, and the stretch row tie_isolation fell from 7.24 to
+0.86 dB at ff_cold (one unit: 2.44 dB). A well held at RF is an RF tie, so
+the bypass is not kept and the intercept row stays open (runs/iip3.md,
+attempts 4 and 5).
+
+A well bypass drawn in the core's capacitor row cost noise and input match
+-------------------------------------------------------------------------
+
+The bypass of the note above was first drawn as four MIM units in the core's
+capacitor row, with pw2 on a track of the channel that also carries g1 and
+s1. On the extracted core the noise figure at ff_hot rose from 4.04 to 4.30
+dB, S21 at tt fell by 0.55 dB, and S11 in the package over the vss_in bond
+tolerance rose from -10.2 to -8.3 dB at ss_cold, its worst corner, against
+the same four units as a lumped part. The coupling of the pw2 track to the input nets is the likely
+cause, but it was not isolated. A capacitor on a floating well belongs beside
+its tub, away from the input nets, and the core is drawn as before.

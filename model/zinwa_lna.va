@@ -15,8 +15,10 @@ module zinwa_stage(in, out);
     parameter real c_in = 1e-12 from (0:inf);
 
     // transconductance on the input capacitor voltage, with its cubic term
+    // and a quintic term for compression
     parameter real gm = 0.01 from [0:inf);
     parameter real gm3 = 0;
+    parameter real gm5 = 0;
 
     // tuned output load, a parallel r_out, l_out and c_out to ground
     parameter real r_out = 1e3 from (0:inf);
@@ -34,7 +36,7 @@ module zinwa_stage(in, out);
         I(y) <+ c_in * ddt(V(y));
         vc = V(y);
 
-        I(out) <+ gm * vc + gm3 * vc * vc * vc;
+        I(out) <+ gm * vc + gm3 * vc * vc * vc + gm5 * vc * vc * vc * vc * vc;
         I(out) <+ white_noise(gm * gm * vn * vn, "input");
 
         I(out) <+ V(out) / r_out + c_out * ddt(V(out));

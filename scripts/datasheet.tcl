@@ -662,15 +662,15 @@ write_file doc/tables/package.rst $text
 
 # Collect the model against the transistors at every corner
 set model_rows {}
-set columns {s21_db model_s21_db s21_error_db nf_db model_nf_db iip3_dbm}
+set columns {s21_db model_s21_db s21_error_db nf_db model_nf_db iip3_dbm p1db_dbm}
 foreach corner $corner_names {
     set printed [printed [file join $spec model $corner command.log] $columns]
     lappend model_rows [concat $corner [lmap name $columns {format %.2f [dict get $printed $name]}]]
 }
 set text $generated
 append text [list_table "Model against the extracted core at 2.44 GHz, [dict get $run command], [dict get $run date]" \
-    "12 14 14 14 14 14 14" \
-    {Corner "S21, transistors (dB)" "S21, model (dB)" "Difference, magnitude (dB)" "NF, transistors (dB)" "NF, model (dB)" "IIP3, model (dBm)"} \
+    "12 14 14 14 14 14 14 14" \
+    {Corner "S21, transistors (dB)" "S21, model (dB)" "Difference, magnitude (dB)" "NF, transistors (dB)" "NF, model (dB)" "IIP3, model (dBm)" "P1dB, model (dBm)"} \
     $model_rows]
 write_file doc/tables/model.rst $text
 

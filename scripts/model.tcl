@@ -53,7 +53,8 @@ foreach prefix {zin yd yin} {
         lappend complex_names($prefix) ${prefix}_re$suffix ${prefix}_im$suffix
     }
 }
-set tone_names {transfer drive_amplitude product_low tone_low tone_high product_high}
+set tone_names {transfer drive_amplitude product_low tone_low tone_high product_high
+    big_drive_amplitude big_tone}
 
 # Fit stage 2 from its block bench
 set log [simulate gain "ZINWA model block, stage 2" \
@@ -74,8 +75,9 @@ set cards [file join $run zinwa_lna_fit.spice]
 model::cards $cards $input $gain $corner
 set log [simulate cascade "ZINWA model cascade" \
     [list [file join $root model zinwa_lna.spice] $cards [file join $root benches model_cascade.spice]]]
-set model_values [model::figures $log {nf_db s21_low_db s21_db s21_high_db iip3_dbm gain_db}]
+set model_values [model::figures $log {nf_db s21_low_db s21_db s21_high_db iip3_dbm gain_db p1db_dbm}]
 puts "model: IIP3 from two tones of -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse product"
+puts "model: P1dB from a sweep of one tone at 2.44 GHz, available input power"
 
 # Compare the model with the transistors
 set errors {}
@@ -91,10 +93,13 @@ set figures [list \
     model_nf_db [dict get $model_values nf_db] \
     iip3_dbm [dict get $model_values iip3_dbm] \
     iip3_gain_db [dict get $model_values gain_db] \
+    p1db_dbm [dict get $model_values p1db_dbm] \
     stage1_gm_ms [expr {1e3 * [dict get $input gm]}] \
     stage2_gm_ms [expr {1e3 * [dict get $gain gm]}] \
     stage1_gm3 [dict get $input gm3] \
-    stage2_gm3 [dict get $gain gm3]]
+    stage2_gm3 [dict get $gain gm3] \
+    stage1_gm5 [dict get $input gm5] \
+    stage2_gm5 [dict get $gain gm5]]
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]
 }

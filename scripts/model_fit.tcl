@@ -152,7 +152,23 @@ proc model::cubic {gm values control} {
     expr {$sign * $ratio * $gm / ($amplitude * $amplitude * (0.75 - 2.25 * $sign * $ratio))}
 }
 
-# Transconductance, cubic term and input noise of a stage whose output
+# Quintic coefficient from one tone of control amplitude A, large enough to
+# compress the stage. A memoryless i = gm v + gm3 v^3 + gm5 v^5 gives the
+# tone gm A + 3/4 gm3 A^3 + 5/8 gm5 A^5, against gm A at small signal.
+proc model::quintic {gm gm3 values control} {
+    set drive [dict get $values big_drive_amplitude]
+    set amplitude [expr {$drive * $control}]
+    if {$amplitude <= 0} {
+        error "model fit: the single tone has no amplitude"
+    }
+    if {[dict get $values big_tone] <= 0} {
+        error "model fit: the block gives no big_tone"
+    }
+    set ratio [expr {[dict get $values big_tone] / ($drive * [dict get $values transfer])}]
+    expr {($gm * ($ratio - 1) - 0.75 * $gm3 * $amplitude ** 2) / (0.625 * $amplitude ** 4)}
+}
+
+# Transconductance, cubic and quintic terms and input noise of a stage whose output
 # node sees the admittance total at 2.44 GHz, from the bench's transfer to
 # that node and its noise density there
 proc model::transconductance {values input total source noise} {
@@ -160,8 +176,9 @@ proc model::transconductance {values input total source noise} {
     set control [control_gain $input [lindex $frequencies 1] $source]
     set gm [expr {[dict get $values transfer] * [cabs $total] / $control}]
     set gm3 [cubic $gm $values $control]
+    set gm5 [quintic $gm $gm3 $values $control]
     set vn [expr {[dict get $values $noise] * [cabs $total] / $gm}]
-    dict create gm $gm gm3 $gm3 vn $vn
+    dict create gm $gm gm3 $gm3 gm5 $gm5 vn $vn
 }
 
 # Stage 2 from its block bench, driven at c1 and seen at d2
@@ -218,8 +235,8 @@ proc model::cards {path input gain corner} {
         set out [dict get $stage load]
         puts $channel [format ".model %s zinwa_stage r_in=%.6g l_in=%.6g c_in=%.6g" \
             $name [dict get $in r] [dict get $in l] [dict get $in c]]
-        puts $channel [format "+ gm=%.6g gm3=%.6g vn=%.6g" \
-            [dict get $stage gm] [dict get $stage gm3] [dict get $stage vn]]
+        puts $channel [format "+ gm=%.6g gm3=%.6g gm5=%.6g vn=%.6g" \
+            [dict get $stage gm] [dict get $stage gm3] [dict get $stage gm5] [dict get $stage vn]]
         puts $channel [format "+ r_out=%.6g l_out=%.6g c_out=%.6g" \
             [dict get $out r] [dict get $out l] [dict get $out c]]
     }

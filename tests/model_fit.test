@@ -57,6 +57,18 @@ proc twoTones {name drive transfer gm gm3 amplitude} {
     dict set values product_high [expr {$product / 2}]
 }
 
+# One tone of drive amplitude through a memoryless stage with cubic and
+# quintic terms gives gm A + 3/4 gm3 A^3 + 5/8 gm5 A^5 at the control
+# amplitude A, scaled to the bench's output as the two tones are.
+proc oneTone {name drive transfer gm gm3 gm5 control} {
+    upvar 1 $name values
+    set amplitude [expr {$drive * $control}]
+    set scale [expr {$drive * $transfer / $gm}]
+    dict set values big_drive_amplitude $drive
+    dict set values big_tone [expr {$scale * ($gm + 0.75 * $gm3 * $amplitude ** 2
+        + 0.625 * $gm5 * $amplitude ** 4)}]
+}
+
 # Stage 2 with a known input, load, output capacitor, gm, cubic term and
 # noise, as its block bench would print it. Each tone of 40 mV at c1
 # reaches the input capacitor as amplitude * control. The fit holds each
@@ -64,7 +76,7 @@ proc twoTones {name drive transfer gm gm3 amplitude} {
 # and gm is referred to the fitted input capacitor, so the parts and gm come
 # back within 0.1 to 2%.
 set frequencies {2.40e9 2.44e9 2.48e9}
-set stage2 {r 8.0 l 0.5e-9 c 0.26e-12 gm 0.012 gm3 0.04 vn 1.6e-9 load_r 500.0 load_l 4e-9 load_c 0.6e-12 cout 0.59e-12}
+set stage2 {r 8.0 l 0.5e-9 c 0.26e-12 gm 0.012 gm3 0.04 gm5 -2.0 vn 1.6e-9 load_r 500.0 load_l 4e-9 load_c 0.6e-12 cout 0.59e-12}
 proc stage2Values {} {
     global stage2 frequencies pi
     dict with stage2 {}
@@ -89,6 +101,7 @@ proc stage2Values {} {
     dict set values transfer $transfer
     dict set values drive_amplitude 0.04
     twoTones values 0.04 $transfer $gm $gm3 $amplitude
+    oneTone values 0.15 $transfer $gm $gm3 $gm5 $control
     dict set values noise_d2 [expr {$vn * $gm / $total}]
     return $values
 }
@@ -112,6 +125,23 @@ test model_fit-1.2 {stage 2 gm, cubic term and noise come back} -body {
         [relative [dict get $fit vn] [dict get $stage2 vn] 1e-3]
 } -result {ok ok ok}
 
+test model_fit-1.5 {stage 2 quintic term comes back} -body {
+    relative [dict get [model::fit_gain [stage2Values]] gm5] [dict get $stage2 gm5] 1e-3
+} -result ok
+
+test model_fit-1.6 {a single tone above the small-signal gain gives a positive quintic term} -body {
+    set values [stage2Values]
+    dict set values big_tone [expr {1.2 * [dict get $values transfer] * 0.15}]
+    expr {[dict get [model::fit_gain $values] gm5] > 0}
+} -result 1
+
+test model_fit-1.7 {a block with no single tone} -body {
+    set values [stage2Values]
+    dict set values big_tone 0
+    catch {model::fit_gain $values} message
+    string match "*no big_tone*" $message
+} -result 1
+
 test model_fit-1.3 {compressed tones give a negative cubic term} -body {
     set values [stage2Values]
     dict set values tone_low [expr {0.99 * [dict get $values transfer] * 0.04}]
@@ -128,7 +158,7 @@ test model_fit-1.4 {worse product above the tones} -body {
 
 # Stage 1 behind the 50 ohm source, with the admittance of stage 2's input
 # on d1 beside its own load
-set stage1 {r 34.0 l 5.4e-9 c 0.81e-12 gm 0.031 gm3 -0.05 vn 0.77e-9 load_r 140.0 load_l 8.1e-9 load_c 0.31e-12}
+set stage1 {r 34.0 l 5.4e-9 c 0.81e-12 gm 0.031 gm3 -0.05 gm5 -1.5 vn 0.77e-9 load_r 140.0 load_l 8.1e-9 load_c 0.31e-12}
 proc stage1Values {} {
     global stage1 stage2 frequencies pi
     dict with stage1 {}
@@ -151,6 +181,7 @@ proc stage1Values {} {
     dict set values transfer $transfer
     dict set values drive_amplitude 11.25e-3
     twoTones values 11.25e-3 $transfer $gm $gm3 $amplitude
+    oneTone values 112.5e-3 $transfer $gm $gm3 $gm5 $control
     dict set values noise_d1 [expr {$vn * $gm / $total}]
     return $values
 }
@@ -164,11 +195,11 @@ test model_fit-2.1 {stage 1 comes back with stage 2 taken out of its load} -body
     foreach {key name} {r load_r l load_l c load_c} {
         lappend result [relative [dict get $fit load $key] [dict get $stage1 $name] 2e-2]
     }
-    foreach key {gm gm3 vn} {
+    foreach key {gm gm3 gm5 vn} {
         lappend result [relative [dict get $fit $key] [dict get $stage1 $key] 1e-2]
     }
     set result
-} -result {ok ok ok ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok ok ok}
 
 # A stage of gm 40 mS and gm3 -5.333 A/V^3 has its intercept where the
 # control amplitude is sqrt(4/3 * gm / |gm3|) = 0.1 V. Its input is matched

@@ -42,14 +42,14 @@ The three grounds join only on the board. A shared ground bond closes a loop thr
 
 ## Results
 
-`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and the three planted circuit faults are caught. At tt the gain is 16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -10.3 dB across the vss_in bond's tolerance, S21 is at least 12.8 dB and the supply rejection at least 48.3 dB. The stretch row tie_isolation is met (7.2 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.9 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
+`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and the three planted circuit faults are caught. At tt the gain is 16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -10.3 dB across the vss_in bond's tolerance, S21 is at least 12.8 dB and the supply rejection at least 48.3 dB. The stretch row tie_isolation is met (7.2 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.7 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md): stage 2's floating well sets most of its cubic term, and holding that well at RF meets the row but costs the tie isolation. The model also gives the input 1 dB compression point at every corner, -12.5 dBm at tt, where the transistors give -12.55 dBm (runs/compression.md). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
 
 | Document | Contents |
 |---|---|
 | [Datasheet](doc/datasheet.rst) | Pins, parts outside the core, bias and enable, every row with its typical and worst figure, well potentials, plots, package and grounds, and the Verilog-A model |
 | [Design review](doc/design_review.rst) | Failing cases found in the plan and on the drawn core, with their fixes and the runs that cover them |
 | [Design failures](doc/failures.rst) | Each failure met during design, with its cause and fix |
-| runs/ | Records too long for every landing: crossings, forced-well sweeps, package bond sweeps, two-tone intercept, preset replica, supply isolation attempts |
+| runs/ | Records too long for every landing: crossings, forced-well sweeps, package bond sweeps, two-tone intercept, compression, preset replica, supply isolation and intercept attempts |
 
 signoff's own table (spec/table.md) marks the rows "on the schematic", because zinwa_welldiodes, which has no layout of its own, is simulated from its netlist. zinwa_core is the extracted netlist in every run, and each run folder's cells.spice names it as extracted by the project.
 
@@ -84,7 +84,7 @@ make            # the drawn core, its extraction, the model and the typical-corn
 make test       # measurement tests, signoff run on every configuration, open items
 make datasheet  # signoff run, then the datasheet's plots, tables and model cards
 make model      # compile model/zinwa_lna.va into build/model
-make records    # forced-well sweeps, package bond sweeps, two-tone intercept and the corner crossings, into runs/
+make records    # forced-well sweeps, package bond sweeps, two-tone intercept, compression and the corner crossings, into runs/
 make picture    # redraw doc/figures/zinwa_core_layout.png after a layout change
 make welldiodes # copy the drawn well junctions into spice/ after a layout change
 ```
