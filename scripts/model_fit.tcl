@@ -168,9 +168,9 @@ proc model::quintic {gm gm3 values control} {
     expr {($gm * ($ratio - 1) - 0.75 * $gm3 * $amplitude ** 2) / (0.625 * $amplitude ** 4)}
 }
 
-# Transconductance, cubic and quintic terms and input noise of a stage whose output
-# node sees the admittance total at 2.44 GHz, from the bench's transfer to
-# that node and its noise density there
+# Transconductance, cubic and quintic terms and input noise of a stage whose
+# output node sees the admittance total at 2.44 GHz, from the bench's
+# transfer to that node and its noise density there
 proc model::transconductance {values input total source noise} {
     variable frequencies
     set control [control_gain $input [lindex $frequencies 1] $source]
