@@ -132,11 +132,11 @@ Stretch rows gate nothing.
 
 The stretch row iip3 is not met. Both stages expand, most at ss_cold, where
 the intercept is lowest, and stage 2 gives most of the third-order term
-(Intercept and compression, below, and runs/iip3.md). The stretch row tie_isolation is met:
-a copy with conventional well ties, its deep n-wells on the vdd pad, passes
-at least 7.2 dB more supply ripple to rf_out (ff_cold). With its deep n-wells
-on the filtered rail instead, it passes 0.6 to 1.9 dB more
-(runs/tie_isolation.md).
+(Intercept and compression, below, and runs/iip3.md). The stretch row
+tie_isolation is met: a copy with conventional well ties, its deep n-wells
+on the vdd pad, passes at least 7.2 dB more supply ripple to rf_out
+(ff_cold). With its deep n-wells on the filtered rail instead, it passes 0.6
+to 1.9 dB more (runs/tie_isolation.md).
 
 .. figure:: figures/zinwa_s21.png
 
@@ -152,6 +152,11 @@ on the filtered rail instead, it passes 0.6 to 1.9 dB more
 
 The crossings of process, temperature, supply and passives are in
 runs/crossings.md.
+
+The output match is centred between the cap corners. S22 at 2.44 GHz is
+-12.6 dB at tt and -7.8 dB at ss_hot, its worst corner, with ideal grounds
+(table in Package and grounds, below). The output coil's Q holds the loaded
+Q of the match near 6, so the MIM corners move it by more than its width.
 
 Intercept and compression
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -202,11 +207,6 @@ from its floating well, which follows the signal at RF through the junction
 capacitances of M3 and M4. A capacitor that holds the well at RF meets the
 stretch row, but it is an RF tie and takes the tie isolation under its limit,
 so it is not used (runs/iip3.md).
-
-The output match is centred between the cap corners. S22 at 2.44 GHz is
--12.6 dB at tt and -7.8 dB at ss_hot, its worst corner, with ideal grounds
-(table below). The output coil's Q holds the loaded Q of the match near 6,
-so the MIM corners move it by more than its width.
 
 Package and grounds
 -------------------
