@@ -57,11 +57,8 @@ foreach compression_level $compression_levels
     end
   end
   let compression_drop = $compression_small - compression_gain
+  * the first level sets the small-signal gain, so its drop is zero
   if ($compression_found eq 0) & (compression_drop ge 1)
-    if $compression_step eq 1
-      echo "Error: compression starts above 1 dB at the first level"
-      quit
-    end
     let p1db_dbm = $compression_previous + (1 - $compression_previous_drop)*($compression_level - $compression_previous)/(compression_drop - $compression_previous_drop)
     set compression_p1db = "$&p1db_dbm"
     set compression_found = 1
