@@ -20,7 +20,7 @@ Vcomp e1 0 dc 0 sin(0 0 2.44e9 0)
 R1 e1 rf_in 50
 R2 rf_out 0 50
 
-Xdut rf_in rf_out en iref vdd 0 0 0 zinwa_lna
+Xdut rf_in rf_out en 0 iref vdd 0 0 0 zinwa_lna
 
 .control
 set num_threads=1

@@ -37,8 +37,8 @@ Rconv1 conv_e1 conv_in 50
 Vconv2 conv_e2 0 dc 0 ac 0
 Rconv2 conv_e2 conv_out 50
 
-Xdut rf_in rf_out en iref vdd 0 vss vss_dec zinwa_lna
-Xconv conv_in conv_out conv_en conv_iref conv_vdd 0 conv_vss conv_dec zinwa_lna
+Xdut rf_in rf_out en 0 iref vdd 0 vss vss_dec zinwa_lna
+Xconv conv_in conv_out conv_en 0 conv_iref conv_vdd 0 conv_vss conv_dec zinwa_lna
 
 * p-well taps to each stage's ground pad, 200 ohm each as an estimate
 * Stage 1 returns through the vss_in pad, between Ls and its bond.

@@ -23,7 +23,7 @@ R2 rf_out 0 50
 Vprobe vdd xdut.rail 0
 Ikick 0 vdd pulse(0 1m 10n 100p 100p 1n 1)
 
-Xdut rf_in rf_out en iref pad 0 0 0 zinwa_lna
+Xdut rf_in rf_out en 0 iref pad 0 0 0 zinwa_lna
 
 .control
 set num_threads=1

@@ -2,7 +2,12 @@
 
 .control
 * set the enable edge and the final reading
-let enable_time = 0.5u
+* A bench whose edge is not at 0.5 us sets settle_start to it in seconds.
+if $?settle_start
+  let enable_time = $settle_start
+else
+  let enable_time = 0.5u
+end
 let final_time = enable_time + 20u
 
 * name the bias currents, supply current positive into the board

@@ -24,7 +24,7 @@ R1 rf_in 0 50 noisy=0
 R2 rf_out 0 50 noisy=0
 Iprobe 0 d2 dc 0 ac 0
 
-Xdut rf_in rf_out c1 d1 d2 en iref vdd 0 0 0 zinwa_stages
+Xdut rf_in rf_out c1 d1 d2 en 0 iref vdd 0 0 0 zinwa_stages
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ R1 e2 rf_in 50 noisy=0
 R2 rf_out 0 50 noisy=0
 Iprobe 0 d1 dc 0 ac 0
 
-Xdut rf_in rf_out d1 d1 d2 en iref vdd 0 0 0 zinwa_stages
+Xdut rf_in rf_out d1 d1 d2 en 0 iref vdd 0 0 0 zinwa_stages
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ R1 e1 rf_in 50
 V2 e2 0 dc 0 ac 0
 R2 e2 rf_out 50
 
-Xdut rf_in rf_out en iref vdd 0 vss vss_dec zinwa_lna
+Xdut rf_in rf_out en 0 iref vdd 0 vss vss_dec zinwa_lna
 
 .control
 set num_threads=1

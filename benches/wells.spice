@@ -19,7 +19,7 @@ V1 e1 0 dc 0 ac 1
 R1 e1 rf_in 50
 R2 rf_out 0 50
 
-Xdut rf_in rf_out en iref vdd 0 0 0 zinwa_lna
+Xdut rf_in rf_out en 0 iref vdd 0 0 0 zinwa_lna
 
 .include well_forcing.spice
 

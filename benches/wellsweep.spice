@@ -17,7 +17,7 @@ Ren enpin en 1k
 R1 rf_in 0 50
 R2 rf_out 0 50
 
-Xdut rf_in rf_out en iref vdd 0 0 0 zinwa_lna
+Xdut rf_in rf_out en 0 iref vdd 0 0 0 zinwa_lna
 
 .include well_forcing.spice
 

@@ -344,3 +344,56 @@ Operating notes
 - The output needs its snubber (Rsn, Csn). Without it the drawn core's
   drain-to-source capacitance of M4 gives the output a negative resistance
   between 10 and 20 GHz.
+
+Modes
+-----
+
+The pins select four modes. The stages run when en is high, bypass is low and
+the bias-good detector sees the mirror current. In bypass a series switch joins
+rf_in to rf_out, and shunt switches from g1 to s1 and from d2 to the rail
+detune the amplifier's own networks. The switches close only once both
+cascode gates are low, and they move over tens of nanoseconds either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - en
+     - bypass
+     - iref
+     - Supply current at tt
+     - Signal path
+   * - Amplify
+     - 1
+     - 0
+     - on
+     - 4.94 mA
+     - both stages
+   * - Bypass
+     - 1
+     - 1
+     - on
+     - 0.36 mA
+     - S21 -2.8 dB, S11 -18.7 dB, IIP3 +19.2 dBm
+   * - Standby
+     - 0
+     - x
+     - on
+     - 0.36 mA
+     - none, wells preset
+   * - Sleep
+     - 0
+     - x
+     - off
+     - 1.4 nA
+     - none
+
+These figures come from ``signoff sim`` on the schematic at tt (bypass, mode
+and sleep benches). After the return from bypass the bias currents settle in
+1.1 us and S21 is within 0.014 dB of its .op figure. After iref returns,
+bias-good rises about 57 us later at tt (31 to 72 us over the corners), and the
+replica well comes within 0.1 V of its final potential in 0.85 us at tt and
+35 us at ff_hot. At ff_cold the replica well does not settle within that time,
+so the wells are released about 180 mV from their .op potential there. The
+corner figures are in the sign-off run, and the open items are listed in
+signoff/pending.

@@ -550,7 +550,7 @@ foreach r [list $width $right1 $right2 $x] { set right [expr {max($right, $r)}] 
 # The floating wells take the first trunks, with the supplies between them and
 # the enable nets, whose edges would otherwise kick the wells through the wiring.
 spine [expr {$right + 1200}] {pw1 dnw1 pw2 dnw2 pwq dnwq vss vdd} \
-    {g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq} {preset vpre1 vpre2}
+    {g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq cas1 cas2} {preset vpre1 vpre2}
 
 # check and write
 select top cell

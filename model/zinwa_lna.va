@@ -43,3 +43,43 @@ module zinwa_stage(in, out);
         V(output_coil) <+ l_out * ddt(I(output_coil));
     end
 endmodule
+
+// Bypass path as a pi of three branches, each a resistor in series with an
+// inductor or a capacitor, as the fit finds its reactance
+module zinwa_bypass(a, b);
+    inout a, b;
+    electrical a, b, xs, xa, xb;
+
+    parameter real r_series = 1 from (0:inf);
+    parameter real l_series = 0 from [0:inf);
+    parameter real c_series = 0 from [0:inf);
+    parameter real r_a = 1 from (0:inf);
+    parameter real l_a = 0 from [0:inf);
+    parameter real c_a = 0 from [0:inf);
+    parameter real r_b = 1 from (0:inf);
+    parameter real l_b = 0 from [0:inf);
+    parameter real c_b = 0 from [0:inf);
+
+    analog begin
+        // series branch from a to b
+        I(a, xs) <+ V(a, xs) / r_series;
+        if (c_series > 0)
+            I(xs, b) <+ c_series * ddt(V(xs, b));
+        else
+            V(xs, b) <+ l_series * ddt(I(xs, b));
+
+        // shunt branch at a
+        I(a, xa) <+ V(a, xa) / r_a;
+        if (c_a > 0)
+            I(xa) <+ c_a * ddt(V(xa));
+        else
+            V(xa) <+ l_a * ddt(I(xa));
+
+        // shunt branch at b
+        I(b, xb) <+ V(b, xb) / r_b;
+        if (c_b > 0)
+            I(xb) <+ c_b * ddt(V(xb));
+        else
+            V(xb) <+ l_b * ddt(I(xb));
+    end
+endmodule

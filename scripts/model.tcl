@@ -79,12 +79,42 @@ set model_values [model::figures $log {nf_db s21_low_db s21_db s21_high_db iip3_
 puts "model: IIP3 from two tones of -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse product"
 puts "model: P1dB from a sweep of one tone at 2.44 GHz, available input power"
 
+# Fit the bypass path from its block bench and run its card between the ports
+set log [simulate bypass "ZINWA model block, bypass path" \
+    [concat $circuit [list [file join $root benches model_bypass.spice]]]]
+set bypass_names {}
+foreach name {y11 y12 y21 y22} {
+    foreach suffix {_low "" _high} {
+        lappend bypass_names bypass_${name}_re$suffix bypass_${name}_im$suffix
+    }
+}
+set bypass_values [model::figures $log $bypass_names]
+set bypass [model::fit_bypass $bypass_values]
+set bypass_cards [file join $run zinwa_bypass_fit.spice]
+model::bypass_cards $bypass_cards $bypass $corner
+set log [simulate bypass_cascade "ZINWA model bypass path" \
+    [list $bypass_cards [file join $root benches model_bypass_cascade.spice]]]
+set bypass_model [model::figures $log {model_bypass_s21_low_db model_bypass_s21_db model_bypass_s21_high_db}]
+
 # Compare the model with the transistors
 set errors {}
 foreach name {s21_low_db s21_db s21_high_db} {
     lappend errors [expr {[dict get $model_values $name] - [dict get $input_values $name]}]
 }
+set bypass_errors {}
+set bypass_transistors {}
+foreach suffix {_low "" _high} index {0 1 2} {
+    foreach name {y11 y12 y21 y22} {
+        set $name [lindex [model::samples $bypass_values bypass_$name] $index]
+    }
+    set transistors [model::s21_db $y11 $y12 $y21 $y22]
+    lappend bypass_transistors $transistors
+    lappend bypass_errors [expr {[dict get $bypass_model model_bypass_s21${suffix}_db] - $transistors}]
+}
 set figures [list \
+    bypass_s21_db [lindex $bypass_transistors 1] \
+    model_bypass_s21_db [dict get $bypass_model model_bypass_s21_db] \
+    bypass_error_db [model::worst $bypass_errors] \
     s21_db [dict get $input_values s21_db] \
     model_s21_db [dict get $model_values s21_db] \
     s21_error_db [model::worst [lrange $errors 1 1]] \

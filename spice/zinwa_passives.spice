@@ -28,7 +28,7 @@ XCc c1 g2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 * Ct2 and Cout centre S22 between the cap corners. The coil's Q sets the
 * loaded Q of the match near 6, so S22 stays under -10 dB at tt only.
 Xld2 rail d2 zinwa_coil l=4n
-XCt2 d2 rail sky130_fd_pr__cap_mim_m3_1 W=14.5 L=14.5
+XCt2 d2 rail sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5
 XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 W=16.5 L=16.5
 * output snubber, lossy above 10 GHz where the drawn drain to source
 * capacitance of M4 gives the output a negative resistance

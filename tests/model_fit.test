@@ -281,4 +281,50 @@ test model_fit-5.7 {good block log} -body {
     dict get [model::figures [file join $cases good.log] {yd_re yd_im}] yd_im
 } -result 8.0510353574e-04
 
+# A pi of a 6 ohm series resistor with 0.1 nH, 40 ohm with 6 nH at port a and
+# 40 ohm with 0.75 pF at port b, as Y-parameters at the three frequencies
+proc bypassValues {ra} {
+    set values [dict create]
+    set samples [dict create]
+    foreach f $::model::frequencies {
+        set series [invert [seriesZ 6 0.1e-9 1e12 $f]]
+        set a [invert [seriesZ $ra 6e-9 1e12 $f]]
+        set b [invert [seriesZ 40 1e-18 0.75e-12 $f]]
+        set mutual [list [expr {-[lindex $series 0]}] [expr {-[lindex $series 1]}]]
+        dict lappend samples y11 [list [expr {[lindex $a 0] + [lindex $series 0]}] \
+            [expr {[lindex $a 1] + [lindex $series 1]}]]
+        dict lappend samples y22 [list [expr {[lindex $b 0] + [lindex $series 0]}] \
+            [expr {[lindex $b 1] + [lindex $series 1]}]]
+        dict lappend samples y12 $mutual
+        dict lappend samples y21 $mutual
+    }
+    foreach name {y11 y12 y21 y22} {
+        set values [sampled $values bypass_$name [dict get $samples $name]]
+    }
+    return $values
+}
+
+test model_fit-6.1 {bypass series branch} -body {
+    set fit [model::fit_bypass [bypassValues 40]]
+    list [relative [dict get $fit series r] 6 1e-6] [relative [dict get $fit series l] 0.1e-9 1e-3]
+} -result {ok ok}
+
+test model_fit-6.2 {bypass shunt branches, inductive at a and capacitive at b} -body {
+    set fit [model::fit_bypass [bypassValues 40]]
+    list [relative [dict get $fit a l] 6e-9 1e-3] [dict get $fit a c] \
+        [relative [dict get $fit b c] 0.75e-12 1e-3] [dict get $fit b l]
+} -result {ok 0 ok 0}
+
+test model_fit-6.3 {S21 of a series resistor between 50 ohm ports} -body {
+    near [model::s21_db {0.1 0} {-0.1 0} {-0.1 0} {0.1 0}] [expr {20 * log10(100.0 / 110)}] 1e-9
+} -result ok
+
+test model_fit-6.4 {bypass branch with a negative resistance} -body {
+    model::fit_bypass [bypassValues -40]
+} -returnCodes error -match glob -result "*no positive resistance*"
+
+test model_fit-6.5 {bypass log without y22} -body {
+    model::figures [file join $cases good.log] {bypass_y22_re}
+} -returnCodes error -match glob -result "*has no bypass_y22_re*"
+
 cleanupTests

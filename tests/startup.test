@@ -25,6 +25,10 @@ test startup-1.2 {slowest column last, with a negative stage current} -body {
     near [deckFigure [case slowest_last] settle_us] [settling 1.2] 1e-3
 } -result ok
 
+test startup-1.4 {edge that the deck sets, counted from that edge} -body {
+    near [deckFigure [case late_edge] settle_us] [settling 1.0] 1e-3
+} -result ok
+
 test startup-1.3 {supply current in mA, positive into the board} -body {
     near [deckFigure [case slowest_first] idd_ma] 5.0 1e-4
 } -result ok

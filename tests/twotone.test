@@ -30,6 +30,15 @@ foreach {number file} {2.1 low_spur.cir 2.2 high_spur.cir} {
     } -result ok
 }
 
+# The same stage at ten times the drive, where the bench names its level
+set strong [expr {10 * $amplitude}]
+set strongTone [expr {10 * $strong - 2.25e4 * pow($strong, 3)}]
+set strongProduct [expr {0.75e4 * pow($strong, 3)}]
+test twotone-1.3 {intercept at a drive level that the deck sets} -body {
+    near [deckFigure [file join $cases level.cir] iip3_dbm] \
+        [expr {-15 + ([dbm $strongTone] - [dbm $strongProduct]) / 2}] 0.05
+} -result ok
+
 test twotone-3.1 {run that stops inside the window} -body {
     deckRefuses [file join $cases short_run.cir] iip3_dbm
 } -result ok

@@ -1,0 +1,93 @@
+* ZINWA mode decode and bias-good
+
+.subckt zinwa_mode rf_in rf_out g1 s1 d2 en bypass iref cas1 cas2 enint vdd vss
+
+* sense the mirror current against a weak pull-down
+* One mirror unit (6.25 uA) holds ok high. The pull-down is two long devices
+* in series, which sink about 1 to 3 uA over the corners, so ok falls within
+* tens of nanoseconds once iref stops. Each device stops at L=18, because the
+* kit's slow models give no operating point at L=20 with no drain voltage, and
+* a single L=18 device nearly matches the mirror unit at ff_cold.
+XMgp ok iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgn1 ok vdd gs vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMgn2 gs vdd vss vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMop okb ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMon okb ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* wake-up delay
+* A trickle of tens of nanoamperes from the mirror charges a MOS capacitor,
+* and okb empties it at once, so bias-good falls with the mirror current and
+* rises 31 to 72 us after iref returns. The delay covers the replica wake-up
+* at ff_hot, the slowest corner, where a shorter one leaves a well near 100 mV
+* from its .op at release.
+XMbc1 bc iref vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMbc2 bd iref bc vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMbr bd okb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCbd vss bd vss vss sky130_fd_pr__nfet_01v8 L=4 W=120 nf=60 ad=17.4 as=17.4 pd=154.8 ps=154.8
+
+* bias-good buffer
+XMb1p bdb bd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb1n bdb bd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMb2p bg bdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb2n bg bdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* bypass inverter
+XMip bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin bypassb bypass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* internal enable = en and not bypass and bias-good
+XMe1p enintb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe2p enintb bypassb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe3p enintb bg vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe1n enintb en e1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMe2n e1 bypassb e2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMe3n e2 bg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMeop enint enintb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMeon enint enintb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bypass mode = en and bypass
+XMm1p bypb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMm2p bypb bypass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMm1n bypb en m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMm2n m1 bypass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMmop byp bypb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMmon byp bypb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* both cascode gates low
+* The narrow series p-channel pair sets a low threshold, so casl rises only
+* once the cascodes are off.
+XMl1p l1 cas1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMl2p casl cas2 l1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMl1n casl cas1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMl2n casl cas2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcp casn casl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcn casn casl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* switch on = bypass mode and both cascodes low
+XMs1p swb byp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2p swb casl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs1n swb casl s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2n s1 byp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold swb against the byp edge
+XCsw vss swb vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switch gate drives
+* Weak drivers move the switch gates over tens of nanoseconds either way, so
+* the ports see no fast charge step. Once the cascodes are up, a strong device
+* holds each gate at RF ground, which keeps the off switches from coupling
+* rf_out back to rf_in.
+XMwp sw swb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMwn sw swb vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMwh sw casn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad=1.8 as=3.5 pd=14.6 ps=17.2
+XMvp swp sw vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMvn swp sw vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMvh swp casl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* series switch, about 6 ohm on
+XMbp rf_out sw rf_in vss sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=15 ad=21.75 as=21.75 pd=83.7 ps=83.7
+* input shunt, g1 to s1, so that M1 sees no drive and the input network detunes
+XMsg g1 sw s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=33.5 ps=33.5
+* output shunt, d2 to the rail, leaves Cout as the load on rf_out
+XMsd d2 swp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=50 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+.ends zinwa_mode

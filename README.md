@@ -32,6 +32,7 @@ The replica's own well settles as slowly as the amplifier's wells do, which take
 | rf_in | input | 50 ohm RF input, AC coupled on chip |
 | rf_out | output | 50 ohm RF output, AC coupled on chip |
 | en | input | 1.8 V CMOS enable, high to amplify |
+| bypass | input | 1.8 V CMOS, high to bypass while en is high |
 | iref | input | Sinks a 50 uA reference current to vss |
 | vdd | supply | 1.62 to 1.98 V, through the on-chip choke to the rail of the core and tanks |
 | vss_in | ground | Return of the degeneration coil Ls alone; its bond of 0.5 nH is half of Ls |
@@ -63,8 +64,9 @@ layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators
 
 | Cell | Ports | Contents |
 |---|---|---|
-| zinwa_lna | rf_in rf_out en iref vdd vss_in vss vss_dec | Top level: the core, its well diodes and the passives |
-| zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq | The drawn core |
+| zinwa_lna | rf_in rf_out en bypass iref vdd vss_in vss vss_dec | Top level: the core, its well diodes, the mode cell and the passives |
+| zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq cas1 cas2 | The drawn core (en is the internal enable) |
+| zinwa_mode | rf_in rf_out g1 s1 d2 en bypass iref cas1 cas2 enint vdd vss | Mode decode, bias-good detector and bypass switches (schematic, not drawn yet) |
 | zinwa_input | g s d cas pw vss | Inductively degenerated cascode M1, M2 |
 | zinwa_gain | g d cas pw vss | Tuned-load cascode M3, M4 |
 | zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
