@@ -59,6 +59,6 @@ if burst_measured
   echo "burst_fall_dbm = $&burst_fall_dbm"
   echo "burst_dbm = $&burst_dbm"
 else
-  echo "Error: the bursts need burst_rise, burst_fall, and v(burst_in) and v(burst_out) from each edge to 100 ns after it"
+  echo "Error: the bursts need burst_rise, burst_fall, and v(burst_in) and v(burst_out) from each edge to the end of its window"
 end
 .endc
