@@ -64,7 +64,7 @@ bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
      - Value
      - Place
    * - Cin, Lg, Ls
-     - 54 um MIM, 5.3 nH, 0.8 nH
+     - 54 um MIM, 5.35 nH, 0.8 nH
      - Input match, rf_in to g1, and s1 to the vss_in pad
    * - Ld1, Ct1, Rd1
      - 8 nH, 10 um MIM, 142 ohm
@@ -353,6 +353,7 @@ the bias-good detector sees the mirror current. In bypass a series switch joins
 rf_in to rf_out, and shunt switches from g1 to s1 and from d2 to the rail
 detune the amplifier's own networks. The switches close only once both
 cascode gates are low, and they move over tens of nanoseconds either way.
+Drive bypass only while en is high; with en low it changes nothing.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +375,8 @@ cascode gates are low, and they move over tens of nanoseconds either way.
      - 1
      - on
      - 0.36 mA
-     - S21 -2.8 dB, S11 -18.7 dB, IIP3 +19.2 dBm
+     - S21 -3.6 dB at tt and -4.95 dB worst, S11 -16.6 dB worst, IIP3
+       +14.8 dBm worst
    * - Standby
      - 0
      - x
@@ -385,15 +387,14 @@ cascode gates are low, and they move over tens of nanoseconds either way.
      - 0
      - x
      - off
-     - 1.4 nA
+     - 1.1 nA
      - none
 
-These figures come from ``signoff sim`` on the schematic at tt (bypass, mode
-and sleep benches). After the return from bypass the bias currents settle in
-1.1 us and S21 is within 0.014 dB of its .op figure. After iref returns,
-bias-good rises about 57 us later at tt (31 to 72 us over the corners), and the
-replica well comes within 0.1 V of its final potential in 0.85 us at tt and
-35 us at ff_hot. At ff_cold the replica well does not settle within that time,
-so the wells are released about 180 mV from their .op potential there. The
-corner figures are in the sign-off run, and the open items are listed in
-signoff/pending.
+These figures come from ``signoff sim signoff/zinwa.toml`` on the extracted
+core, with the mode cell (not drawn yet) from its schematic. A bypass edge
+sends no burst above -57 dBm above 1 GHz to either port. After the return to
+amplify the bias currents settle within 1.5 us and S21 is within 0.105 dB of
+its .op figure. Bias-good does not yet wait for the replica after iref
+returns, so after sleep or an iref dropout the wells are released up to
+239 mV from their .op (ff_hot). Keep en low for 50 us after iref returns until
+this is mended. The open items are listed in signoff/pending.

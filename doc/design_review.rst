@@ -294,9 +294,9 @@ Modes
 -----
 
 These findings came from the review of the plan for the bypass gain step,
-standby and sleep. The figures come from ``signoff sim`` on the schematic at
-tt unless a row says otherwise; the corners run in the sign-off of the landing
-that added the modes.
+standby and sleep. Every figure here comes from ``signoff sim
+signoff/zinwa.toml`` on the extracted core, with the mode cell simulated from
+its schematic, over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -314,33 +314,33 @@ that added the modes.
      - Shunt switches from g1 to s1 and from d2 to the rail close with the
        series switch. The input network then looks inductive and Cout
        capacitive, and the two nearly cancel across the ports.
-     - bypass bench at every corner: S21 -2.8 dB, S11 -18.7 dB, IIP3
-       +19.2 dBm at tt (rows bypass_s21, bypass_s11, bypass_iip3), and
-       bypass_current 0.36 mA. Fault tests/faults/bypass_ungated.patch.
+     - bypass bench: S21 -4.95 dB worst (ss_hot), S11 -16.6 dB worst, IIP3
+       +14.8 dBm worst, 0.36 mA at tt (rows bypass_s21, bypass_s11,
+       bypass_iip3, bypass_current). Fault tests/faults/bypass_ungated.patch.
    * - N2
      - The bypass switch closes before cas1 and cas2 fall, and the amplifier
        with its output tied to its input sends a burst out of rf_in.
      - Serious
      - The switch gates follow bypass mode and a detector of both cascode
-       gates low, through weak drivers over tens of nanoseconds. The decode
-       stack takes byp at its foot, so the byp edge does not kick the gates.
-     - mode bench: burst_dbm -40.9 dBm at tt over 1.5 us windows (row
-       mode_burst, limit -40, listed in signoff/pending).
+       gates low, through weak drivers over tens of nanoseconds.
+     - mode bench: burst above 1 GHz -57.4 dBm worst (ff_cold) over 1.5 us
+       windows after each edge (row mode_burst, limit -40).
    * - N5
      - An iref dropout with en high skips the preset, and en rising with
        iref after sleep starts on an unsettled replica.
      - Serious
-     - Bias-good falls about 0.1 us after the mirror current stops and rises
-       about 30 to 70 us after it returns. It gates the internal enable.
-     - sleep bench: preset error 8 mV at tt and 78 mV at ff_hot after both
-       releases, 179 mV at ff_cold (rows wake_up and wake_preset_error,
-       listed in signoff/pending).
+     - Bias-good falls about 0.1 us after the mirror current stops and
+       gates the internal enable. The delay that should hold it low for one
+       wake-up time after iref returns is not built (doc/failures.rst).
+     - sleep bench: preset error 63 mV at tt and up to 239 mV at ff_hot after
+       the releases, refused at ff_cold (rows wake_up and wake_preset_error,
+       open in signoff/pending).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
        en did (D4).
      - Minor
-     - The mode cell sits outside the drawn core, and the core's en port is
-       the internal enable on the existing en wiring.
-     - mode bench: return_error_mv 7.7 mV and return_shift_db 0.014 dB at tt
-       after the return from bypass (row mode_shift). The mode cell is not
-       drawn yet, so its wiring is not covered (signoff/pending).
+     - The mode cell sits outside the drawn core, and the core's en port
+       carries the internal enable on the wiring that en had.
+     - mode bench: after the return from bypass the wells are within 52 mV
+       of their .op 100 ns after release and S21 within 0.105 dB (row
+       mode_shift). The mode cell is not drawn, so its wiring is not covered.

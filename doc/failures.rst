@@ -277,3 +277,35 @@ tolerance rose from -10.2 to -8.3 dB at ss_cold, its worst corner, against
 the same four units as a lumped part. The coupling of the pw2 track to the input nets is the likely
 cause, but it was not isolated. A capacitor on a floating well belongs beside
 its tub, away from the input nets, and the core is drawn as before.
+
+A slow wake-up node broke the free-well operating point at ff_cold
+-----------------------------------------------------------------
+
+The first bias-good detector charged a MOS capacitor from a trickle of tens
+of nanoamperes off the mirror, so that bias-good rose 31 to 72 us after iref
+returned. With it, the .op of the extracted core with free wells failed at
+ff_cold in the wells bench, and the model's block benches needed a fallback
+to converge. Removing the trickle, the capacitor or the reset device alone
+did not help. Only taking the delay out did, and so did holding its reset
+gate at a fixed level. The delay node sets the internal enable through a
+chain of gain, so the solver must move the whole amplifier on the current of
+a node that it barely drives. Bias-good now follows the mirror current
+directly, and the wake-up delay is an open item.
+
+Stacked gates and the bypass switches moved the cold fast operating point
+-------------------------------------------------------------------------
+
+Gates whose series devices are both off in amplify mode left nodes held by
+leakage alone, which at ff_cold is comparable with gmin. The stage 2 block
+bench of the model then reported failed dynamic gmin steps. The cascode
+detector and the switch decode are now ratioed gates with parallel inputs,
+and the block benches allow more iterations for each gmin step.
+
+The bypass switches cost the amplify input match
+------------------------------------------------
+
+The off series switch and the g1 shunt add capacitance to rf_in and g1, and
+S11 in amplify rose by up to 1.6 dB at tt on the extracted core. Smaller
+switches (50 um series, 20 um shunt) and a gate coil of 5.35 nH instead of
+5.3 nH bring every corner back within 1 dB of its figure before the modes,
+at a cost of about 1 dB of bypass S21 (-4.95 dB at ss_hot).

@@ -11,23 +11,10 @@
 XMgp ok iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMgn1 ok vdd gs vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMgn2 gs vdd vss vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMop okb ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMon okb ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* wake-up delay
-* A trickle of tens of nanoamperes from the mirror charges a MOS capacitor,
-* and okb empties it at once, so bias-good falls with the mirror current and
-* rises 31 to 72 us after iref returns. The delay covers the replica wake-up
-* at ff_hot, the slowest corner, where a shorter one leaves a well near 100 mV
-* from its .op at release.
-XMbc1 bc iref vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMbc2 bd iref bc vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMbr bd okb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCbd vss bd vss vss sky130_fd_pr__nfet_01v8 L=4 W=120 nf=60 ad=17.4 as=17.4 pd=154.8 ps=154.8
-
-* bias-good buffer
-XMb1p bdb bd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb1n bdb bd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* bias-good, buffered
+XMb1p bdb ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb1n bdb ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMb2p bg bdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2n bg bdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
@@ -45,31 +32,32 @@ XMe3n e2 bg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.44 as=0.44 pd
 XMeop enint enintb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMeon enint enintb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bypass mode = en and bypass
+* bypass mode, bypb = not (en and bypass)
 XMm1p bypb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMm2p bypb bypass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMm1n bypb en m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMm2n m1 bypass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMmop byp bypb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMmon byp bypb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * both cascode gates low
-* The narrow series p-channel pair sets a low threshold, so casl rises only
-* once the cascodes are off.
-XMl1p l1 cas1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMl2p casl cas2 l1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* Ratioed gates with a weak load and parallel inputs have no stacked node,
+* so no node floats between two off devices in amplify mode, where it would
+* slow the operating point of the free wells at the cold fast corner. The
+* casl load draws about 1 uA in amplify mode. The swn load is on in bypass
+* mode alone, so it draws nothing in standby and sleep.
+XMl1p casl vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMl1n casl cas1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMl2n casl cas2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcp casn casl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcn casn casl vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* switch on = bypass mode and both cascodes low
-XMs1p swb byp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs2p swb casl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs1n swb casl s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs2n s1 byp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch on = bypass mode and both cascodes low, swn = not (bypb or casn)
+XMs1p swn bypb vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMs1n swn bypb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs2n swn casn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs3p swb swn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs3n swb swn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* hold swb against the byp edge
+* hold swb against coupled edges
 XCsw vss swb vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch gate drives
@@ -84,10 +72,11 @@ XMvp swp sw vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1
 XMvn swp sw vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMvh swp casl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* series switch, about 6 ohm on
-XMbp rf_out sw rf_in vss sky130_fd_pr__nfet_01v8 L=0.15 W=75 nf=15 ad=21.75 as=21.75 pd=83.7 ps=83.7
+* series switch, about 9 ohm on, small enough that its off capacitance keeps
+* the amplify match within 1 dB
+XMbp rf_out sw rf_in vss sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 * input shunt, g1 to s1, so that M1 sees no drive and the input network detunes
-XMsg g1 sw s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad=8.7 as=8.7 pd=33.5 ps=33.5
+XMsg g1 sw s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=22.3 ps=22.3
 * output shunt, d2 to the rail, leaves Cout as the load on rf_out
 XMsd d2 swp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=50 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
 .ends zinwa_mode

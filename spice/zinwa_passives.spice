@@ -9,7 +9,7 @@
 
 * input match
 XCin rf_in a sky130_fd_pr__cap_mim_m3_1 W=54 L=54
-Xlg a g1 zinwa_coil l=5.3n
+Xlg a g1 zinwa_coil l=5.35n
 * Ls is 1.3 nH in all: a 0.8 nH coil and the 0.5 nH bond of vss_in, with
 * its 0.5 ohm loss
 Xls s1 ls zinwa_coil l=0.8n

@@ -43,7 +43,7 @@ The three grounds join only on the board. A shared ground bond closes a loop thr
 
 ## Results
 
-`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and the three planted circuit faults are caught. At tt the gain is 16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -10.3 dB across the vss_in bond's tolerance, S21 is at least 12.8 dB and the supply rejection at least 48.3 dB. The stretch row tie_isolation is met (7.2 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.7 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md): stage 2's floating well sets most of its cubic term, and holding that well at RF meets the row but costs the tie isolation. The model also gives the input 1 dB compression point at every corner, -12.5 dBm at tt, where the transistors give -12.55 dBm (runs/compression.md). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
+`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and the three planted circuit faults are caught. At tt the gain is 16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -10.3 dB across the vss_in bond's tolerance, S21 is at least 12.8 dB and the supply rejection at least 48.3 dB. The stretch row tie_isolation is met (7.2 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.7 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md): stage 2's floating well sets most of its cubic term, and holding that well at RF meets the row but costs the tie isolation. The model also gives the input 1 dB compression point at every corner, -12.5 dBm at tt, where the transistors give -12.55 dBm (runs/compression.md). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.95 dB worst, IIP3 +14.8 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt. The mode cell is not drawn yet, and bias-good does not yet wait for the replica after iref returns, so the wake-up rows are open in signoff/pending. `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
 
 | Document | Contents |
 |---|---|
