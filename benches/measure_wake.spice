@@ -49,14 +49,27 @@ let sleep_to = $wake_start - 1e-7
 let sleep_average = 1e30
 meas tran sleep_average avg sleep_current from=$&sleep_from to=$&sleep_to
 
-* find the last entry into the 0.1 V band before the dropout and after it
+* find the last entry into the 0.1 V band before the dropout and after it;
+* a well that never leaves the band is settled from the start
 let band = abs(v(xdut.pwq) - $pwq_final) - 0.1
+let wake_out = 1e30
+let rewake_out = 1e30
+meas tran wake_out max band from=$wake_start to=$drop_start
+meas tran rewake_out max band from=$drop_end to=$run_end
 let wake_settled = -1
 let rewake_settled = -1
+if wake_out gt 0
+  meas tran wake_settled when band=0 cross=last from=$wake_start to=$drop_start
+else
+  let wake_settled = $wake_start
+end
+if rewake_out gt 0
+  meas tran rewake_settled when band=0 cross=last from=$drop_end to=$run_end
+else
+  let rewake_settled = $drop_end
+end
 let band_drop = 1e30
 let band_end = 1e30
-meas tran wake_settled when band=0 cross=last from=$wake_start to=$drop_start
-meas tran rewake_settled when band=0 cross=last from=$drop_end to=$run_end
 meas tran band_drop find band at=$drop_start
 meas tran band_end find band at=$run_end
 
@@ -93,14 +106,14 @@ else
   echo "Error: sleep_ua needs the transient and the supply current before wake"
 end
 
-let wake_valid = run_valid & (wake_settled gt $wake_start) & (band_drop le 0)
+let wake_valid = run_valid & (wake_settled ge $wake_start) & (band_drop le 0)
 if wake_valid
   let wake_us = 1e6 * (wake_settled - $wake_start)
   print wake_us
 else
   echo "Error: wake_us needs pwq to enter its 0.1 V band before the dropout and stay there"
 end
-let rewake_valid = run_valid & (rewake_settled gt $drop_end) & (band_end le 0)
+let rewake_valid = run_valid & (rewake_settled ge $drop_end) & (band_end le 0)
 if rewake_valid
   let rewake_us = 1e6 * (rewake_settled - $drop_end)
   print rewake_us

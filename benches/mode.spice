@@ -44,6 +44,10 @@ set burst_window = 1.5u
 .control
 save i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) i(vsupply) v(xdut.pw1) v(xdut.pw2) v(xdut.xcore.preset) v(xdut.xmode.sw)
 tran 2n 23.5u 0 20n
+* curves for the datasheet's mode plot
+set wr_singlescale
+set wr_vecnames
+wrdata mode.dat i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) v(xdut.xmode.sw) v(xdut.pw1) v(xdut.pw2)
 set settle_start = 3u
 set return_time = 3u
 .endc

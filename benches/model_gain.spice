@@ -7,11 +7,6 @@
 .include model_stages.spice
 .include welldiodes_rs.spice
 
-* The model fit refuses a log in which dynamic gmin stepping fails, which it
-* does at ff_cold with the bypass switches in place unless each step may take
-* more iterations.
-.option itl1=1000
-
 * board supply feed
 Vsupply board 0 {vdd}
 Lfeed board feed 1n

@@ -8,8 +8,9 @@ Vsupply board 0 {vdd}
 Lfeed board feed 1n
 Rfeed feed vdd 0.5
 
-* wake at 10 us, dropout from 200 us to 1.2 ms
-.param wake=10u drop=200u back=1200u
+* wake at 10 us, dropout from 300 us to 1.3 ms, each after the bias-good delay
+* (up to about 155 us) and the enable timer
+.param wake=10u drop=300u back=1300u
 
 * reference sink and enable
 * Ihold and Vhold put the final .op in amplify mode, and the measurement sets
@@ -38,9 +39,9 @@ option gmin=1e-14
 
 * set the source times and the run
 set wake_start = 10e-6
-set drop_start = 200e-6
-set drop_end = 1200e-6
-set run_end = 1380e-6
+set drop_start = 300e-6
+set drop_end = 1300e-6
+set run_end = 1550e-6
 set max_step = 1e-6
 .endc
 

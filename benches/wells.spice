@@ -23,6 +23,12 @@ Xdut rf_in rf_out en 0 iref vdd 0 0 0 zinwa_lna
 
 .include well_forcing.spice
 
+* Each point of the forced-well sweeps moves one well by 2 mV, and at ff_cold
+* the free wells around it need more than the default 50 Newton steps to
+* follow, so every point fell back on gmin stepping and one found no
+* operating point. The tolerances are the default ones.
+.option itl2=200
+
 .control
 set num_threads=1
 * Each well pair carries 21 junctions: M1 or M3, M2 or M4, Mc, Mr, Mb and the

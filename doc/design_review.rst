@@ -329,18 +329,21 @@ its schematic, over the five corners.
      - An iref dropout with en high skips the preset, and en rising with
        iref after sleep starts on an unsettled replica.
      - Serious
-     - Bias-good falls about 0.1 us after the mirror current stops and
-       gates the internal enable. The delay that should hold it low for one
-       wake-up time after iref returns is not built (doc/failures.rst).
-     - sleep bench: preset error 63 mV at tt and up to 239 mV at ff_hot after
-       the releases, refused at ff_cold (rows wake_up and wake_preset_error,
-       open in signoff/pending).
+     - Bias-good falls 0.14 to 0.22 us after the mirror current stops and
+       rises 91 to 125 us after it returns, once a trickle has emptied a
+       delay capacitor; it gates the internal enable. A 0.6 pF capacitor on
+       the replica well keeps the wake edge from throwing the well out of its
+       band at the fast corners (runs/wake.md).
+     - sleep bench on the extracted core (``signoff run
+       signoff/zinwa.toml``): wake-up 69.2 us worst (ss_cold), preset error
+       91.7 mV worst (ff_hot) after both releases, sleep current 0.10 uA
+       worst (rows sleep_current, wake_up and wake_preset_error).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
        en did (D4).
      - Minor
      - The mode cell sits outside the drawn core, and the core's en port
        carries the internal enable on the wiring that en had.
-     - mode bench: after the return from bypass the wells are within 52 mV
-       of their .op 100 ns after release and S21 within 0.105 dB (row
+     - mode bench: after the return from bypass the wells are within 49 mV
+       of their .op 100 ns after release and S21 within 0.099 dB (row
        mode_shift). The mode cell is not drawn, so its wiring is not covered.

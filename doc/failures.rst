@@ -289,8 +289,32 @@ to converge. Removing the trickle, the capacitor or the reset device alone
 did not help. Only taking the delay out did, and so did holding its reset
 gate at a fixed level. The delay node sets the internal enable through a
 chain of gain, so the solver must move the whole amplifier on the current of
-a node that it barely drives. Bias-good now follows the mirror current
-directly, and the wake-up delay is an open item.
+a node that it barely drives. Bias-good then followed the mirror current
+directly, and the wake-up delay was taken up again below.
+
+A delay node that a trickle pulls up broke the forced-well sweeps
+-----------------------------------------------------------------
+
+The second delay charged an 8 pF capacitor up from two long PMOS off the
+mirror, with a latch to vdd. The sleep rows held at every corner, but the
+forced-well sweeps of the wells bench found no operating point at ff_cold,
+even though the same devices with bias-good taken from the mirror sense
+converged. gmin pulls every node towards vss, and a node that only a trickle
+pulls up flips the internal enable, and with it the whole amplifier, late in
+the gmin steps. The delay now runs the other way: a trickle sink empties the
+capacitor, and the delay node rests at vss in amplify mode, where gmin also
+pulls it (runs/wake.md).
+
+The wake edge threw the replica well out of its band
+----------------------------------------------------
+
+When iref returns, the depletion charge of the replica's gates lifts its
+small tub by about 0.33 V within 0.1 us. At ff_cold, where the well relaxes
+over about 1 ms, it stayed 0.19 V above its .op for the whole run, and the
+wake-up time was refused. A 0.6 pF MIM capacitor from the replica well to vss
+cuts the step to under 0.1 V at the fast corners; at tt and ss_cold, where
+the step had carried the well towards its final potential, the bias-good
+delay now gives it the time to charge.
 
 Stacked gates and the bypass switches moved the cold fast operating point
 -------------------------------------------------------------------------
@@ -298,8 +322,40 @@ Stacked gates and the bypass switches moved the cold fast operating point
 Gates whose series devices are both off in amplify mode left nodes held by
 leakage alone, which at ff_cold is comparable with gmin. The stage 2 block
 bench of the model then reported failed dynamic gmin steps. The cascode
-detector and the switch decode are now ratioed gates with parallel inputs,
-and the block benches allow more iterations for each gmin step.
+detector and the switch decode are now ratioed gates with parallel inputs.
+
+A wider core lengthened the input tracks
+----------------------------------------
+
+The replica well's capacitor first went at the end of the MIM row, which made
+the core 22 um wider and moved the trunks on the right with it. Every track
+that runs to them grew, g1 gained about 10 fF to its neighbours, and S11 in
+amplify rose by 0.4 dB at tt, past its limit of 1 dB from the figure before
+the modes at tt, ss_hot and ss_cold. The capacitor now ends the resistor row,
+on the pwq track that Rfq already has, and the core keeps its width.
+
+The forced-well sweeps ran out of Newton steps at ff_cold
+---------------------------------------------------------
+
+With the capacitor moved, the DC circuit was the same, but one point of the
+forced pw2 sweep of the wells bench found no operating point at ff_cold.
+Every point had fallen back on gmin stepping, because the default limit of 50
+Newton steps for a sweep point is too few for the free wells to follow a
+2 mV step. The wells bench allows 200 steps; the tolerances are unchanged.
+
+The model fit refused operating points that gmin stepping had found
+-------------------------------------------------------------------
+
+The model fit voided a block log on any line that said "failed", and ngspice
+writes "Dynamic gmin stepping failed" when it falls back to true gmin
+stepping, which then completes. At ff_cold the faulted copy of the stage 2
+tank in the fault check hit this, so the fault was never judged, and more
+iterations for each gmin step in the block benches only moved the problem.
+The two ways agree: at ff_cold the wells of the normal and faulted circuits
+came out within 0.1 mV whether dynamic or true gmin stepping finished. The
+fit now voids a log only when a failed stepping is not followed by a
+completed one before the next figure, and the benches run with the default
+iterations.
 
 The bypass switches cost the amplify input match
 ------------------------------------------------

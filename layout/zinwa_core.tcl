@@ -527,8 +527,13 @@ for {set i 0} {$i < $segments} {incr i} {
     set x [expr {$bx2 + 500}]
     set top3 [expr {max($top3, $by2)}]
 }
+# The replica well's capacitor ends the resistor row, on the pwq track that
+# Rfq already has, so that the core grows no wider and no input track longer.
+lassign [mim 3 Cq $x $y3 17 pwq vss] bx2 edge
+set x [expr {$bx2 + 500}]
+set top3 [expr {max($top3, $edge)}]
 set base [expr {$top3 + 600}]
-set ceiling [channel 3 $base {en tm ga1 g1 ga2 g2 pw1 dnw1 pw2 dnw2 pwq dnwq}]
+set ceiling [channel 3 $base {en tm ga1 g1 ga2 g2 pw1 dnw1 pw2 dnw2 pwq dnwq vss}]
 
 # MIM capacitors
 set y4 [expr {$ceiling + 800}]

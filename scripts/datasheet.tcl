@@ -35,6 +35,10 @@ set colours {#000000 #c0392b #2e6fc0 #16a0a0 #e08a1e}
 # The enable edge and the last reading must match benches/startup.spice
 set enable_time 0.5e-6
 set final_time 20.5e-6
+# The bypass edges and the end of the run must match benches/mode.spice
+set bypass_on 1e-6
+set bypass_off 3e-6
+set mode_end 23.5e-6
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -490,6 +494,21 @@ foreach t $time one $stage1 two $stage2 supply $supply_ma pw1 $well1 pw2 $well2 
     lappend startup_block [list [expr {1e6 * $t}] [expr {1e3 * $one}] [expr {1e3 * $two}] $supply $pw1 $pw2]
 }
 
+# Read the bypass round trip at tt
+set run [run_of mode]
+puts "datasheet: reading mode from [dict get $run spec]"
+set folder [file join [dict get $run spec] mode tt]
+set path [file join $folder mode.dat]
+lassign [read_curves $path {time i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) \
+    v(xdut.xmode.sw) v(xdut.pw1) v(xdut.pw2)}] time stage1 stage2 gate well1 well2
+check_span $path $time 0 $mode_end
+set mode_settle_us [value_of [dict get $run values] [dict get $run values_path] mode_settling tt]
+set mode_note [footnote $run [list [netlist_of $folder]]]
+set mode_block {}
+foreach t $time one $stage1 two $stage2 sw $gate pw1 $well1 pw2 $well2 {
+    lappend mode_block [list [expr {1e6 * $t}] [expr {1e3 * $one}] [expr {1e3 * $two}] $sw $pw1 $pw2]
+}
+
 file mkdir $work $figure_folder doc/tables
 
 # Draw S21 and S11 with their limits across the band
@@ -535,6 +554,25 @@ append body "set ylabel \"Well potential (V)\"\n"
 append body "plot \$startup using 1:5 with lines lw 1.5 lc rgb \"#2e6fc0\" title \"pw1\", \\\n"
 append body "    \$startup using 1:6 with lines lw 1.5 lc rgb \"#c0392b\" title \"pw2\", \\\n    $edge_keys\n"
 draw zinwa_startup_wells "Well potentials from enable at tt" $startup_note $body
+
+# Draw the bypass round trip: stage currents, the series switch gate and the wells
+set returned [expr {1e6 * $bypass_off + $mode_settle_us}]
+# The plot shows the first 8 us, where the edges and the settling lie
+set body "set xrange \[0:8\]\nset xlabel \"Time (us)\"\n"
+append body "set offsets 0, 0, graph 0.05, graph 0.05\nset key below center horizontal maxcols 3 samplen 2 font \",8\"\n"
+append body "set ylabel \"Stage current (mA)\"\nset y2label \"Potential (V)\"\nset y2tics\nset ytics nomirror\n"
+append body "set arrow 1 from [expr {1e6 * $bypass_on}], graph 0 to [expr {1e6 * $bypass_on}], graph 1 nohead dt 2 lc rgb \"#808080\"\n"
+append body "set arrow 2 from [expr {1e6 * $bypass_off}], graph 0 to [expr {1e6 * $bypass_off}], graph 1 nohead dt 2 lc rgb \"#808080\"\n"
+append body "set arrow 3 from $returned, graph 0 to $returned, graph 1 nohead dt 3 lc rgb \"#808080\"\n"
+append body [datablock mode $mode_block]
+append body "plot \$mode using 1:2 with lines lw 1.5 lc rgb \"#2e6fc0\" title \"stage 1 (Ld1)\", \\\n"
+append body "    \$mode using 1:3 with lines lw 1.5 lc rgb \"#c0392b\" title \"stage 2 (Ld2)\", \\\n"
+append body "    \$mode using 1:4 axes x1y2 with lines lw 1.5 lc rgb \"#000000\" title \"series switch gate\", \\\n"
+append body "    \$mode using 1:5 axes x1y2 with lines lw 1.5 lc rgb \"#16a0a0\" title \"pw1\", \\\n"
+append body "    \$mode using 1:6 axes x1y2 with lines lw 1.5 lc rgb \"#e08a1e\" title \"pw2\", \\\n"
+append body [format {    keyentry with lines dt 2 lc rgb "#808080" title "bypass rises at %.0f us and falls at %.0f us", keyentry with lines dt 3 lc rgb "#808080" title "bias within 2%%, %.2f us after the return"} [expr {1e6 * $bypass_on}] [expr {1e6 * $bypass_off}] $mode_settle_us]
+append body "\n"
+draw zinwa_mode "Bypass round trip at tt" $mode_note $body
 
 # Draw the core from its Magic build, framed with the build it came from
 set gds build/layout/zinwa_core.gds

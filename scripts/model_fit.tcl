@@ -41,7 +41,11 @@ proc model::omega {frequency} {
 
 # Read the "name = value" lines of an ngspice log. A line that starts with
 # "Error", and a failed measure or operating point, void the log, and every
-# name in required must hold a number.
+# name in required must hold a number. When one kind of gmin or source
+# stepping fails, ngspice goes on to the next kind; an operating point that a
+# later stepping completes meets the same tolerances as one found directly,
+# so a failed stepping voids the log only when no completed stepping follows
+# it before the next figure or the end of the log.
 proc model::figures {log required} {
     if {![file readable $log]} {
         error "model fit: no log $log"
@@ -51,14 +55,29 @@ proc model::figures {log required} {
     close $channel
 
     set values [dict create]
+    set stepping ""
     foreach line [split $text \n] {
         set line [string trim $line]
+        if {[string match -nocase "*stepping failed*" $line]} {
+            set stepping $line
+            continue
+        }
+        if {[string match -nocase "*stepping completed*" $line]} {
+            set stepping ""
+            continue
+        }
         if {[string match -nocase "error*" $line] || [string match -nocase "*failed*" $line]} {
             error "model fit: [file tail $log] says $line"
         }
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
+            if {$stepping ne ""} {
+                error "model fit: [file tail $log] says $stepping"
+            }
             dict set values $name $value
         }
+    }
+    if {$stepping ne ""} {
+        error "model fit: [file tail $log] says $stepping"
     }
 
     foreach name $required {

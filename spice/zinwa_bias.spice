@@ -105,6 +105,10 @@ XMq1 xq gq vss pwq sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15
 XMq2 vdd casq xq pwq sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.2
 * Rfloat again, 30 kohm
 XRfq pwq dnwq vss sky130_fd_pr__res_high_po W=0.35 L=32.3
+* about 0.6 pF on the replica well, four times its tub, so that the depletion
+* charge of the replica's gates, which moves the well by about 0.3 V when iref
+* returns from sleep, moves it by under 0.1 V
+XCq pwq vss sky130_fd_pr__cap_mim_m3_1 W=17 L=17
 
 * preset followers, one for each well
 * PMOS inputs work with the replica well near 0 V at the hot fast corner, and

@@ -12,11 +12,27 @@ XMgp ok iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.5
 XMgn1 ok vdd gs vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMgn2 gs vdd vss vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* bias-good, buffered
-XMb1p bdb ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb1n bdb ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMb2p bg bdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb2n bg bdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* wake-up delay
+* A trickle sink discharges a MOS capacitor, so bias-good rises about 90 to
+* 125 us after iref returns, later than the replica well settles at every
+* corner. The delay node falls to vss when it expires, the way that gmin pulls
+* it, so the operating point of the free wells sees a node held at vss and not
+* one that a trickle must hold up. When iref stops, ok falls and the reset
+* device fills the capacitor, so that bias-good falls within about 0.2 us.
+* The trickle's gate bias is a 1.5 uA unit into a diode, 2 um for 1 um, so
+* that the 15 um trickle sinks about 20 nA and stops with iref.
+XMnbp nb iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnbn nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdt dn nb vss vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* about 8 pF, inverted over the whole ramp from vdd to the inverter's threshold
+XCd vss dn vss vss sky130_fd_pr__nfet_01v8 L=10 W=100 nf=4 ad=7.25 as=14.5 pd=54 ps=108
+XMdr dn ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak latch, holds dn at vss once bias-good is high, and gives way to the reset
+XMdl dn bg vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* bias-good
+XMb2p bg dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb2n bg dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * bypass inverter
 XMip bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -281,6 +281,18 @@ test model_fit-5.7 {good block log} -body {
     dict get [model::figures [file join $cases good.log] {yd_re yd_im}] yd_im
 } -result 8.0510353574e-04
 
+test model_fit-5.8 {operating point that true gmin stepping completes} -body {
+    dict get [model::figures [file join $cases stepped.log] {yd_re yd_im}] yd_re
+} -result 5.4093356534e-03
+
+test model_fit-5.9 {figures after every stepping failed} -body {
+    model::figures [file join $cases unstepped.log] {yd_re yd_im}
+} -returnCodes error -match glob -result {*says Warning: Source stepping failed}
+
+test model_fit-5.10 {failed stepping that nothing completes at the end of the log} -body {
+    model::figures [file join $cases stepped_last.log] {yd_re yd_im}
+} -returnCodes error -match glob -result {*says Warning: Dynamic gmin stepping failed}
+
 # A pi of a 6 ohm series resistor with 0.1 nH, 40 ohm with 6 nH at port a and
 # 40 ohm with 0.75 pF at port b, as Y-parameters at the three frequencies
 proc bypassValues {ra} {

@@ -35,6 +35,12 @@ test wake-1.4 {bias-good delays from iref on and the fall from iref off} -body {
     lappend results [near [deckFigure [case first_worse] bg_fall_ns] 50.5 0.1]
 } -result {ok ok ok}
 
+test wake-1.5 {a well that never leaves its band wakes at once} -body {
+    set results {}
+    lappend results [near [deckFigure [case in_band] wake_us] 0 1e-6]
+    lappend results [near [deckFigure [case in_band] rewake_us] 0 1e-6]
+} -result {ok ok}
+
 # Each case has one release with the larger error, in pw1 or in pw2 and
 # above or below the .op, so that a lost sign or a swapped release moves it.
 foreach {number name first second worst} {

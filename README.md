@@ -43,14 +43,14 @@ The three grounds join only on the board. A shared ground bond closes a loop thr
 
 ## Results
 
-`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.11 dB of S21, and the three planted circuit faults are caught. At tt the gain is 16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -10.3 dB across the vss_in bond's tolerance, S21 is at least 12.8 dB and the supply rejection at least 48.3 dB. The stretch row tie_isolation is met (7.2 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.7 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md): stage 2's floating well sets most of its cubic term, and holding that well at RF meets the row but costs the tie isolation. The model also gives the input 1 dB compression point at every corner, -12.5 dBm at tt, where the transistors give -12.55 dBm (runs/compression.md). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.95 dB worst, IIP3 +14.8 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt. The mode cell is not drawn yet, and bias-good does not yet wait for the replica after iref returns, so the wake-up rows are open in signoff/pending. `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
+`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core, with the well diodes and the mode cell from their schematics: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.072 dB of S21, and the four planted circuit faults are caught. At tt the gain is 16.2 dB and the noise figure 3.35 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -9.70 dB across the vss_in bond's tolerance, S21 is at least 12.2 dB and the supply rejection at least 48.0 dB. The stretch row tie_isolation is met (8.6 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.7 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md): stage 2's floating well sets most of its cubic term, and holding that well at RF meets the row but costs the tie isolation. The model also gives the input 1 dB compression point at every corner, -12.5 dBm at tt, where the transistors give -12.55 dBm (runs/compression.md). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.95 dB worst, IIP3 +14.8 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 91 to 125 us, by which time the replica well is within 0.1 V of its potential (69 us worst), and the wells are released within 92 mV of their .op (runs/wake.md). The mode cell is not drawn yet, and the record of every order of the mode edges is not written; both are open in signoff/pending. `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
 
 | Document | Contents |
 |---|---|
 | [Datasheet](doc/datasheet.rst) | Pins, parts outside the core, bias and enable, every row with its typical and worst figure, well potentials, plots, package and grounds, and the Verilog-A model |
 | [Design review](doc/design_review.rst) | Failing cases found in the plan and on the drawn core, with their fixes and the runs that cover them |
 | [Design failures](doc/failures.rst) | Each failure met during design, with its cause and fix |
-| runs/ | Records too long for every landing: crossings, forced-well sweeps, package bond sweeps, two-tone intercept, compression, preset replica, supply isolation and intercept attempts |
+| runs/ | Records too long for every landing: crossings, forced-well sweeps, package bond sweeps, two-tone intercept, compression, preset replica, supply isolation, intercept attempts and wake-up attempts |
 
 signoff's own table (spec/table.md) marks the rows "on the schematic", because zinwa_welldiodes, which has no layout of its own, is simulated from its netlist. zinwa_core is the extracted netlist in every run, and each run folder's cells.spice names it as extracted by the project.
 
@@ -58,7 +58,7 @@ signoff's own table (spec/table.md) marks the rows "on the schematic", because z
 
 ![Drawn core](doc/figures/zinwa_core_layout.png)
 
-layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (55 devices once the fingers are merged, about 285 by 171 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors, with a dummy finger at each end of its diffusion. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) and the MIM capacitors. Every net runs on a metal2 track in the channel above its row, nets that span rows join on metal3 trunks on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
+layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (55 devices once the fingers are merged, about 285 by 171 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors, with a dummy finger at each end of its diffusion. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) with the replica well's capacitor at the end of their row, and the MIM capacitors. Every net runs on a metal2 track in the channel above its row, nets that span rows join on metal3 trunks on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
 
 ## Cells
 
@@ -66,7 +66,7 @@ layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators
 |---|---|---|
 | zinwa_lna | rf_in rf_out en bypass iref vdd vss_in vss vss_dec | Top level: the core, its well diodes, the mode cell and the passives |
 | zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq cas1 cas2 | The drawn core (en is the internal enable) |
-| zinwa_mode | rf_in rf_out g1 s1 d2 en bypass iref cas1 cas2 enint vdd vss | Mode decode, bias-good detector and bypass switches (schematic, not drawn yet) |
+| zinwa_mode | rf_in rf_out g1 s1 d2 en bypass iref cas1 cas2 enint vdd vss | Mode decode, bias-good detector with its wake-up delay, and bypass switches (schematic, not drawn yet) |
 | zinwa_input | g s d cas pw vss | Inductively degenerated cascode M1, M2 |
 | zinwa_gain | g d cas pw vss | Tuned-load cascode M3, M4 |
 | zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |

@@ -1,0 +1,87 @@
+# Wake-up and preset attempts
+
+The sleep bench (benches/sleep.spice) holds iref off with en low, raises iref and en together at 10 us, and then stops iref for 1 ms with en high. It prints the sleep current, the wake-up time (iref on to the replica well pwq within 0.1 V of its potential in the final .op) and the preset error (the farther of pw1 and pw2 from its .op potential 100 ns after each release of the wells). The rows are sleep_current (at most 1 uA), wake_up (at most 150 us) and wake_preset_error (at most 100 mV) at every corner. Every figure below comes from the sleep bench on the extracted core with the mode cell from its schematic. Attempts 1 and 2 and the delay study changed a scratch copy of the extracted netlist, with ideal capacitors and an ideal delay; attempts 3 and 4 ran from the sources with `signoff sim signoff/zinwa.toml sleep --corner C --samples 0`. The earlier runs had the dropout from 200 us; attempts 3 and 4 start it at 300 us, after the bias-good delay.
+
+## Before: bias-good follows the mirror current
+
+Bias-good rose about 0.1 us after iref returned, so the wells were released about 1.2 us after the wake edge.
+
+| Corner | Wake-up (us) | Preset error (mV) |
+|---|---|---|
+| tt | 0.096 | 62.7 |
+| ss_hot | 7.95 | 123.3 |
+| ss_cold | 7.67 | 168.6 |
+| ff_cold | refused | 263.9 |
+| ff_hot | 37.9 | 239.1 |
+
+When iref returns, the replica's gates rise from about 0.2 V to about 0.7 V and their depletion charge lifts the replica well by about 0.33 V within 0.1 us, at every corner. Its tub is small (about 0.15 pF), so the step is large. At ff_cold the well goes from 0.16 V in sleep to 0.49 V, against 0.26 V in the .op, and then relaxes with a time constant near 1 ms: it is still 0.19 V high at 200 us, and the wake-up time is refused. At tt and ss_cold the final potential lies above the sleep potential, and the same step carries the well most of the way.
+
+## Attempt 1: a capacitor on the replica well alone
+
+An ideal capacitor from pwq to vss, with bias-good as before. The measurement then refused a well that never left its band, which is marked "in band".
+
+| Corner | 300 fF: wake-up (us) | 300 fF: preset error (mV) | 600 fF: wake-up (us) | 600 fF: preset error (mV) |
+|---|---|---|---|---|
+| tt | 13.5 | 253 | 30.5 | 306.9 |
+| ss_hot | in band | 44.8 | in band | 19.2 |
+| ss_cold | 52.3 | 308.9 | 99.9 | 355.7 |
+| ff_cold | 0.070 | 75.4 | 0.071 | 25.1 |
+| ff_hot | 62.6 | 151 | 0.107 | 103.3 |
+
+With 600 fF the wake-up row holds at every corner once a well that stays in its band counts as awake, but the preset error grows at tt and ss_cold: the wells are still released 1.2 us after the wake edge, and the replica no longer gets there on the step. Not kept alone.
+
+## Attempt 2: cancelling the step from iref
+
+An ideal capacitor from iref, which falls by about 1 V when the mirror current returns, to pwq, to take back the depletion charge.
+
+| Corner | 30 fF: wake-up (us) | 30 fF: preset error (mV) | 60 fF: wake-up (us) | 60 fF: preset error (mV) |
+|---|---|---|---|---|
+| tt | 6.0 | 231 | 15.1 | 353.6 |
+| ss_hot | 0.42 | 64.1 | 0.085 | 37.2 |
+| ss_cold | 29.8 | 316.7 | 55.6 | 444 |
+| ff_cold | 0.083 | 64.7 | refused | 109.4 |
+| ff_hot | 37.5 | 178.3 | 0.074 | 92.6 |
+
+60 fF with 300 fF to vss as well gave 32.5, 0.082, 103.9 us, refused and refused. The step that hurts at the fast corners helps at tt and ss_cold, where the well must rise, so cancelling it trades one corner for another. Not kept.
+
+## Study: how long bias-good must wait
+
+With 600 fF on the replica well, bias-good was replaced by an ideal delay (a behavioural RC of 20, 50 or 100 us, reset at once when the mirror current stops).
+
+| Corner | 20 us (mV) | 50 us (mV) | 100 us (mV) |
+|---|---|---|---|
+| tt | 122.9 | 16.2 | 16.2 |
+| ss_hot | 16.9 | 13.7 | 9.2 |
+| ss_cold | 280 | 157.2 | 22.8 |
+| ff_cold | 25.0 | 25.0 | 25.1 |
+| ff_hot | 99.5 | 94.6 | 88.0 |
+
+The preset error is the farther release of the two. The delay must exceed about 75 us at ss_cold, where the replica charges slowest. At ff_hot about 80 mV remain at any delay, because the preset followers stop about 70 mV above a replica near 0 V.
+
+## Attempt 3: a trickle that charges a delay node up
+
+A 0.6 pF MIM capacitor on the replica well (drawn), and in the mode cell two 15 um PMOS in series off the mirror (about 25 nA) charging an 8 pF PMOS capacitor, with a latch to vdd once the inverter trips and a reset device to vss when the mirror current stops. Bias-good followed the delay node.
+
+| Corner | Wake-up (us) | Preset error (mV) | Bias-good delay (us) |
+|---|---|---|---|
+| tt | 21.9 | 14.1 | 134.0 |
+| ss_hot | 0 | 7.4 | 153.7 |
+| ss_cold | 69.7 | 25.4 | 76.9 |
+| ff_cold | 0.071 | 36.1 | 124.8 |
+| ff_hot | 1.65 | 89.2 | 130.3 |
+
+The sleep rows held at every corner, but the forced-well sweeps of the wells bench found no operating point at ff_cold: dynamic gmin, true gmin and source stepping all failed. The same devices with bias-good taken from the mirror sense converged, so the failure came from the internal enable hanging on a node that only the trickle pulls up, while gmin pulls every node down. Not kept.
+
+## Attempt 4: a trickle that discharges a delay node (kept)
+
+The 0.6 pF MIM capacitor on the replica well stays, moved to the end of the resistor row so that the core keeps its width (doc/failures.rst). In the mode cell a 1.5 uA mirror unit into a diode biases a 15 um NMOS trickle of about 20 nA, which empties an 8 pF NMOS capacitor. A PMOS on the mirror sense fills it when iref stops, so that bias-good falls within 0.22 us, and a weak latch holds it at vss once bias-good is high. In amplify mode the delay node sits at vss, where gmin also pulls it.
+
+| Corner | Sleep current (uA) | Wake-up (us) | Preset error (mV) | Bias-good delay (us) | Bias-good fall (ns) |
+|---|---|---|---|---|---|
+| tt | 0.0011 | 21.8 | 15.9 | 114.6 | 168 |
+| ss_hot | 0.0034 | 0 | 12.0 | 124.8 | 218 |
+| ss_cold | 0.0000044 | 69.2 | 22.8 | 108.5 | 214 |
+| ff_cold | 0.00028 | 0.071 | 31.6 | 102.4 | 135 |
+| ff_hot | 0.101 | 0.14 | 91.7 | 91.0 | 179 |
+
+These come from `signoff run signoff/zinwa.toml` (build/signoff/zinwa/spec/values.csv and the sleep logs). Every sleep row is met at every corner. The wells bench runs all its sweeps at every corner once each sweep point may take 200 Newton steps (doc/failures.rst), with the rerun at gmin 1e-18 moving the wells by 0.29 mV at ff_cold. ff_hot keeps the least margin, 8.3 mV, from the follower floor above.
