@@ -42,7 +42,7 @@ Xconv conv_in conv_out conv_en 0 conv_iref conv_vdd 0 conv_vss conv_dec zinwa_ln
 
 * p-well taps to each stage's ground pad, 200 ohm each as an estimate
 * Stage 1 returns through the vss_in pad, between Ls and its bond.
-Rtap1 xconv.pw1 xconv.xpassives.ls 200
+Rtap1 xconv.pw1 xconv.pad_in 200
 Rtap2 xconv.pw2 conv_vss 200
 
 * deep n-wells on the copy's vdd pad
@@ -69,13 +69,13 @@ op
 alter @vsupply[acmag] = 0
 alter @v1[acmag] = 1
 alter @vconv1[acmag] = 1
-ac dec 50 10meg 20g
+ac dec 200 10meg 20g
 set forward = $curplot
 alter @v1[acmag] = 0
 alter @vconv1[acmag] = 0
 alter @v2[acmag] = 1
 alter @vconv2[acmag] = 1
-ac dec 50 10meg 20g
+ac dec 200 10meg 20g
 set reverse = $curplot
 set stability = $curplot
 .endc

@@ -3,8 +3,14 @@
 * The bench runs port 1 over 2.3 to 2.6 GHz three times, with the part at
 * its nominal value (plot forward_band), at its low end (short_bond) and at
 * its high end (long_bond). V1 drives e1 behind 50 ohm to rf_in, and V2 at
-* e2 is quiet.
+* e2 is quiet. A bench that runs the tolerance more than once sets
+* tolerance_prefix, which heads the names that it prints.
 .control
+if $?tolerance_prefix
+else
+  set tolerance_prefix = ""
+end
+
 * refuse a run that is not named, or named twice
 let named = 0
 if $?forward_band
@@ -46,10 +52,10 @@ let inband = (hertz ge 2.40e9*(1 - 1e-9)) & (hertz le 2.48e9*(1 + 1e-9))
 let outside = 1 - inband
 let valid = named & same_sweep & drive & quiet & (mean(inband)*length(inband) ge 2)
 if valid
-  let s11_short_db = vecmax(short_s11*inband - 1000*outside)
-  let s11_long_db = vecmax(long_s11*inband - 1000*outside)
-  let s11_bond_max_db = vecmax(worst*inband - 1000*outside)
-  print s11_short_db s11_long_db s11_bond_max_db
+  let {$tolerance_prefix}s11_short_db = vecmax(short_s11*inband - 1000*outside)
+  let {$tolerance_prefix}s11_long_db = vecmax(long_s11*inband - 1000*outside)
+  let {$tolerance_prefix}s11_bond_max_db = vecmax(worst*inband - 1000*outside)
+  print {$tolerance_prefix}s11_short_db {$tolerance_prefix}s11_long_db {$tolerance_prefix}s11_bond_max_db
 else
   echo "Error: the tolerance needs three port 1 runs on one sweep over the band"
 end

@@ -26,11 +26,13 @@ set num_threads=1
 save e1 e2 rf_in rf_out v1#branch v2#branch
 
 * Run two AC sweeps, not sp, because the port currents give 1 - |S11|^2 without cancellation.
-ac dec 50 10meg 20g
+* 200 points a decade resolve a dip of about 2% in frequency, as a resonance
+* of the input's returns across the vss_in bond once made near 11.5 GHz.
+ac dec 200 10meg 20g
 set forward = $curplot
 alter @v1[acmag]=0
 alter @v2[acmag]=1
-ac dec 50 10meg 20g
+ac dec 200 10meg 20g
 set reverse = $curplot
 .endc
 

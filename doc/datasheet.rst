@@ -7,12 +7,12 @@ own whose p-well is joined to its deep n-well by a res_high_po resistor and
 tied to neither rail. Supply ripple therefore does not reach the transistor
 bodies through the deep n-well junction, which suits a receiver that shares
 its supply with a digital baseband. At the typical corner the gain is
-16.3 dB and the noise figure 3.31 dB at 2.44 GHz, from 4.9 mA at 1.8 V.
+14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA at 1.8 V.
 
 Every figure below comes from ``signoff run signoff/zinwa.toml`` on the
-extracted core (the drawn zinwa_core, extracted with its parallel fingers
-merged, and zinwa_welldiodes sized from the drawn tubs), unless its source
-says model. The tables and plots name the run that made them, and
+extracted core and mode cell (the drawn zinwa_core, extracted with its
+parallel fingers merged, the drawn zinwa_mode as signoff extracts it, and
+zinwa_welldiodes sized from the drawn tubs), unless its source says model. The tables and plots name the run that made them, and
 ``make datasheet`` renews them.
 
 Pins
@@ -42,7 +42,8 @@ Pins
      - 1.62 to 1.98 V, fed through at most 1 nH and 0.5 ohm from the board
    * - vss_in
      - ground
-     - Return of the degeneration coil Ls alone
+     - Return of the degeneration coil Ls and of stage 1's cascode gate
+       decoupling
    * - vss
      - ground
      - Core, stage 2 and bias
@@ -64,17 +65,17 @@ bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
      - Value
      - Place
    * - Cin, Lg, Ls
-     - 54 um MIM, 5.35 nH, 0.8 nH
+     - 54 um MIM, 5.5 nH, 1.1 nH
      - Input match, rf_in to g1, and s1 to the vss_in pad
    * - Ld1, Ct1, Rd1
-     - 8 nH, 10 um MIM, 142 ohm
+     - 8 nH, 10 um MIM, 200 ohm
      - Stage 1 tank, d1 to the rail
    * - Cc
      - 31 um MIM
      - d1 to g2
-   * - Ld2, Ct2, Cout
-     - 4 nH, 14.5 um MIM, 16.5 um MIM
-     - Stage 2 tank, d2 to the rail, and d2 to rf_out
+   * - Ld2, Ct2, Rsh, Cout
+     - 6 nH, 5 um MIM, 580 ohm, 17 um MIM
+     - Stage 2 tank and its load, d2 to the rail, and d2 to rf_out
    * - Rsn, Csn
      - 170 ohm, 7 um MIM
      - Output snubber, d2 to the rail
@@ -118,6 +119,18 @@ opens (the preset) and its settled potential from the operating point.
 
 .. include:: tables/wells.rst
 
+M1 and M3 have their sources at ground, so each well's potential is their
+body-source forward bias. The kit states its nfet_01v8 models for a forward
+body bias up to +0.3 V (SKY130 device details, 1.8V NMOS FET). The wells
+stay under it at ss_hot, ff_cold and ff_hot, but stand 0.14 V over it at tt
+(0.44 V) and 0.29 V over it at ss_cold (0.59 V) in the sign-off run, so the
+figures at those corners rest on the models beyond their stated range. The
+well sweep bounds what that range means for the gain: with both wells forced
+from 0.3 to 0.6 V, S21 on the extracted core falls from 17.22 to 16.38 dB at
+ss_cold and from 15.51 to 14.88 dB at ff_cold (runs/forced_wells.md, made on
+commit 2782b63), so a well held at the edge of the stated range would change
+S21 by under 0.9 dB.
+
 Performance
 -----------
 
@@ -133,10 +146,14 @@ Stretch rows gate nothing.
 The stretch row iip3 is not met. Both stages expand, most at ss_cold, where
 the intercept is lowest, and stage 2 gives most of the third-order term
 (Intercept and compression, below, and runs/iip3.md). The stretch row
-tie_isolation is met: a copy with conventional well ties, its deep n-wells
-on the vdd pad, passes at least 7.2 dB more supply ripple to rf_out
-(ff_cold). With its deep n-wells on the filtered rail instead, it passes 0.6
-to 1.9 dB more (runs/tie_isolation.md).
+tie_isolation is not met: a copy with conventional well ties, its deep
+n-wells on the vdd pad, passes 6.9 to 13.0 dB more supply ripple to rf_out
+than ZINWA at tt, ss_hot, ss_cold and ff_hot, but 3.1 dB less at ff_cold,
+against the specification's 6 dB (sign-off run, extracted core). The row was
+met (7.2 dB at ff_cold) before the RF pads, the output match and the stage 1
+cascode return on vss_in, and it stands open in signoff/pending. With its deep
+n-wells on the filtered rail instead, the conventional copy passed 0.6 to
+1.9 dB more on that earlier design (runs/tie_isolation.md).
 
 .. figure:: figures/zinwa_s21.png
 
@@ -153,10 +170,11 @@ to 1.9 dB more (runs/tie_isolation.md).
 The crossings of process, temperature, supply and passives are in
 runs/crossings.md.
 
-The output match is centred between the cap corners. S22 at 2.44 GHz is
--12.6 dB at tt and -7.8 dB at ss_hot, its worst corner, with ideal grounds
-(table in Package and grounds, below). The output coil's Q holds the loaded
-Q of the match near 6, so the MIM corners move it by more than its width.
+The output match is a 6 nH coil with a small Ct2, loaded by Rsh to a Q of
+about 3, so that the MIM corners, which move its capacitance by about 13%,
+keep S22 in the band. It is centred on the 0.7 nH RF bond and pad of the
+package, where S22 is at most -10 dB at every corner (table in Package and
+grounds, below, with the die's own S22 beside it).
 
 Intercept and compression
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -174,15 +192,15 @@ corner (table in Model, below). The transistors give them from
      - P1dB, transistors (dBm)
      - Source
    * - tt
-     - -12.15
-     - -12.55
+     - -12.29
+     - -13.83
      - runs/two_tone.md, runs/compression.md
    * - ss_hot
-     - -11.64
+     - -12.08
      - not run
      - runs/two_tone.md
    * - ss_cold
-     - -13.94
+     - -14.23
      - not run
      - runs/two_tone.md
    * - ff_cold
@@ -190,15 +208,15 @@ corner (table in Model, below). The transistors give them from
      - not run
      -
    * - ff_hot
-     - -8.99
+     - -9.08
      - not run
      - runs/two_tone.md
 
 The transistors' IIP3 is the worse of the two third-order products of two
 tones of -35 dBm at 2.44 and 2.45 GHz. Their P1dB comes from one tone at
-2.44 GHz swept in available power: the gain rises from 16.3 dB at -40 dBm
-to 17.5 dB at -20 dBm, because both stages expand, and then falls through
-1 dB under its small-signal value at -12.55 dBm.
+2.44 GHz swept in available power: the gain rises from 15.0 dB at -40 dBm
+to 16.1 dB at -20 dBm, because both stages expand, and then falls through
+1 dB under its small-signal value at -13.83 dBm.
 
 Stage 2's common-source device M3 sets the intercept. The fitted cubic
 terms put about nine tenths of the third-order term in stage 2, which stage 1
@@ -221,17 +239,22 @@ The amplifier has three ground pins, which you join only on the board.
      - Carries
      - Bond
    * - vss_in
-     - The degeneration coil alone, no supply or bias current
-     - 0.5 nH and 0.5 ohm, counted in Ls. The match holds S11 under -10.3 dB
-       for 0.3 to 0.7 nH.
+     - The degeneration coil and stage 1's cascode gate decoupling, no supply
+       or bias current
+     - 0.5 nH and 0.5 ohm, counted in Ls, with a tolerance of 0.2 nH either
+       way
    * - vss
-     - Stage 2, the bias and the core
-     - At most 1 nH, or 0.75 nH for S11 under -8 dB across the vss_in
-       tolerance
+     - Stage 2, the bias, the core, and the rf_in pad's ESD
+     - At most 0.5 nH for every package row; at 0.75 nH S21 falls to
+       10.28 dB at ff_hot and S11 over the tolerances to -8.35 dB at ss_cold
    * - vss_dec
-     - The supply decoupling
-     - At most 5 nH for stability and match, and as short as you can for the
-       supply rejection
+     - The supply decoupling, and the rf_out pad's ESD
+     - At most 1 nH for every package row; at 2 nH S22 rises to -8.3 dB at
+       ff_cold, and stability and S11 hold up to 5 nH
+   * - rf_in, rf_out
+     - The RF ports, each with up to 0.15 pF of pad and ESD capacitance on
+       the chip side of its bond
+     - 0.4 to 1.0 nH, 0.7 nH nominal
    * - vdd
      - The supply, through an 8 nH choke on its way to the rail of the core,
        tanks and decoupling
@@ -242,13 +265,29 @@ bond of 0.5 nH the amplifier was potentially unstable at every corner (mu
 about -0.98), and the decoupling's ripple current lifted the input stage's
 ground, which cut the supply rejection to about 16 dB.
 
+Return the rf_out pad's ESD to vss_dec and the rf_in pad's to vss. With the
+rf_out pad on vss its current flows in the bond that stage 2's source
+shares, and the amplifier oscillates near 5 GHz behind an inductive load.
+With the rf_in pad on vss_dec a long decoupling bond makes it potentially
+unstable near 2.2 GHz.
+
 Every row of the specification is judged with the three ground pins on an
-ideal ground, and the vss_in bond is part of Ls there too. The package bench
-(benches/package.spice) puts 1 nH and 0.5 ohm on vdd and 0.5 nH and 0.5 ohm on
-vss and on vss_dec, with the ports, the reference sink and the enable driver
-on the board ground, and it moves the vss_in bond by 0.2 nH either way. The
-largest vss and vss_dec bonds come from sweeps of that bench in
-runs/package.md. Its figures at every corner:
+ideal ground, and the vss_in bond is part of Ls there too. The package
+benches (benches/package.spice and benches/package_bypass.spice, on the board
+of benches/board.spice) bond every pin: 1 nH and 0.5 ohm on vdd, 0.5 nH and
+0.5 ohm on vss and on vss_dec, and 0.7 nH and 0.3 ohm on rf_in and rf_out
+with 0.15 pF of pad on the chip side of each, returned as above. They hold mu
+of at least 1 from 10 MHz to 20 GHz with RF bonds of 0.4, 0.7 and 1.0 nH, in
+amplify and in bypass, and S11 over the vss_in and RF bond tolerances
+together. The amplifier is then unconditionally stable at its board ports, so
+any passive source and load keeps it stable, and a kick into a lossless 0.5
+to 2 nH coil or 0.2 to 2 pF capacitor on rf_out decays (runs/real_board.md).
+The largest vss and vss_dec bonds come from sweeps of that bench in
+runs/package.md (made on commit 2782b63), each bond swept with the others at
+0.5 nH. The earlier datasheet allowed a 1 nH vss bond and a 5 nH vss_dec
+bond; with the RF bonds and pads, and the S22 row, they no longer hold every
+package row, and both stand open in signoff/pending. Its figures at every
+corner:
 
 .. include:: tables/package.rst
 
@@ -267,9 +306,20 @@ dnw2, pwq and dnwq take the well junctions. ``signoff run
 signoff/zinwa_core.toml`` passes DRC and LVS on it, with each well a net of
 its own.
 
+The mode cell is drawn by layout/zinwa_mode.tcl with the same procedures,
+about 85 by 116 um. The three RF switches, their gate drivers and the output
+bleed run along its top edge, so that rf_in, rf_out, g1, s1 and d2 leave on
+short tracks right above their devices. Below them are the mode gates and the
+bias-good detector with its 8 pF delay capacitor. ``signoff run
+signoff/zinwa_mode.toml`` passes DRC and LVS on it and holds the bypass S21
+of the extracted cell at -6 dB or more at tt, ss_hot and ff_hot. Place it
+beside the core with the RF nets short, because its g1, s1 and rf_in wiring
+adds to the input match.
+
 .. figure:: figures/zinwa_core.png
 
-   The drawn core.
+   The drawn core and mode cell, side by side as a floorplan. The wiring
+   between them is not drawn.
 
 Model
 -----
@@ -318,16 +368,19 @@ The model's IIP3 comes from a transient of the cascade with two tones of
 -35 dBm at 2.44 and 2.45 GHz, extrapolated from -35 dBm on the worse
 product. The model has no memory in its nonlinearity, so it gives equal
 products on both sides, where the transistors' products differ by 3 to 10 dB.
-Fitted to the worse product, it lies within 0.8 dB of the transistors' worse
-side: -12.76 against -12.15 dBm at tt, -12.38 against -11.64 dBm at ss_hot,
--13.74 against -13.94 dBm at ss_cold and -8.36 against -8.99 dBm at ff_hot
-(runs/two_tone.md). The specification's stretch limit of -12 dBm is missed at
-tt, ss_hot and ss_cold, and runs/iip3.md records six attempts at it.
+Fitted to the worse product, it lies within 0.9 dB of the transistors' worse
+side at tt, ss_hot and ss_cold: -13.14 against -12.29 dBm at tt, -12.90
+against -12.08 dBm at ss_hot and -14.12 against -14.23 dBm at ss_cold. At
+ff_hot it gives -6.20 against -9.08 dBm, 2.9 dB optimistic (runs/two_tone.md,
+made on commit 2782b63; model from the sign-off run of da53e1e). The
+specification's stretch limit of -12 dBm is missed at tt, ss_hot and ss_cold,
+and runs/iip3.md records six attempts at it.
 
 The model's P1dB comes from a sweep of one tone at 2.44 GHz from -40 to
 0 dBm available, interpolated between the two steps around a gain 1 dB under
-that at -40 dBm. At tt it is -12.50 dBm, against -12.55 dBm on the
-transistors (runs/compression.md).
+that at -40 dBm. At tt it is -13.17 dBm. The transistors give -13.83 dBm at
+tt (runs/compression.md, made on commit 2782b63), so the model is 0.66 dB
+high there; its block benches do not carry the mode cell's loading.
 
 .. include:: tables/model.rst
 
@@ -368,17 +421,17 @@ Drive bypass only while en is high; with en low it changes nothing.
      - 1
      - 0
      - on
-     - 4.94 mA
-     - both stages: S21 16.1 dB at tt and 13.1 dB worst, S11 -16.5 dB worst,
-       NF 3.35 dB at tt and 4.07 dB worst, IIP3 -12.2 dBm at tt and
-       -13.7 dBm worst (model)
+     - 4.89 mA
+     - both stages: S21 14.8 dB at tt and 12.4 dB worst, S11 -18.5 dB worst,
+       NF 3.41 dB at tt and 4.08 dB worst, IIP3 -13.1 dBm at tt and
+       -14.1 dBm worst (model)
    * - Bypass
      - 1
      - 1
      - on
      - 0.36 mA
-     - S21 -3.6 dB at tt and -4.95 dB worst, S11 -16.6 dB worst, IIP3
-       +14.8 dBm worst; NF not measured
+     - S21 -3.6 dB at tt and -4.86 dB worst, S11 -17.7 dB worst, IIP3
+       +14.9 dBm worst; NF not measured
    * - Standby
      - 0
      - x
@@ -393,9 +446,9 @@ Drive bypass only while en is high; with en low it changes nothing.
      - none
 
 These figures come from ``signoff run signoff/zinwa.toml`` on the extracted
-core, with the mode cell (not drawn yet) from its schematic. A bypass edge
-sends no burst above -57.4 dBm above 1 GHz to either port. After the return to
-amplify the bias currents settle within 1.52 us and S21 is within 0.099 dB of
+core and mode cell. A bypass edge
+sends no burst above -59.6 dBm above 1 GHz to either port. After the return to
+amplify the bias currents settle within 1.49 us and S21 is within 0.10 dB of
 its .op figure.
 
 .. figure:: figures/zinwa_mode.png
@@ -405,8 +458,8 @@ its .op figure.
    return the stages start within about 0.5 us and settle within 2% by the
    dotted line.
 
-Bias-good falls within 0.22 us of the mirror current stopping and rises
-91 to 125 us after it returns, by which time the replica well is within
+Bias-good falls within 0.32 us of the mirror current stopping and rises
+92 to 127 us after it returns, by which time the replica well is within
 0.1 V of its potential. en may rise together with iref: the stages wait for
 bias-good, and the enable timer then releases the wells about 1 us after
 they start. The same holds after an iref dropout with en high.
@@ -421,35 +474,80 @@ they start. The same holds after an iref dropout with en high.
      - Bias-good delay
    * - tt
      - 1.1 nA
-     - 21.8 us
-     - 15.9 mV
-     - 114.6 us
+     - 21.7 us
+     - 15.4 mV
+     - 116.1 us
    * - ss_hot
      - 3.4 nA
      - 0 (stays in band)
-     - 12.0 mV
-     - 124.8 us
+     - 10.4 mV
+     - 126.9 us
    * - ss_cold
      - 4.4 pA
-     - 69.2 us
-     - 22.8 mV
-     - 108.5 us
+     - 69.0 us
+     - 25.1 mV
+     - 110.5 us
    * - ff_cold
      - 0.28 nA
      - 0.07 us
-     - 31.6 mV
-     - 102.4 us
+     - 33.0 mV
+     - 103.9 us
    * - ff_hot
      - 0.10 uA
-     - 0.14 us
-     - 91.7 mV
-     - 91.0 us
+     - 4.3 us
+     - 92.4 mV
+     - 92.4 us
 
 The wake-up is the time from iref on to the replica well within 0.1 V of its
 final potential; at ss_hot the wake edge leaves it inside that band. The
 preset error is the farther p-well from its .op potential 100 ns after the
 release, the worse of the release after sleep and the one after a 1 ms
 dropout. The bias-good delay is read on the release after sleep. These come
-from the sleep bench on the extracted core with the mode cell from its
-schematic (runs/wake.md keeps the attempts that led here). The edge orders
-are not recorded yet; the open items are listed in signoff/pending.
+from the sleep bench on the extracted core and mode cell (runs/wake.md keeps
+the attempts that led here, made with the mode cell from its schematic).
+
+You can drive the three pins in any order. runs/modes.md (``make records``)
+toggles them one edge at a time in the orders below at tt, ss_cold and
+ff_hot, and reads the mode after every edge, 30 us after it or 170 us after
+iref rises. Every state reached is the one that the pins select, at every
+corner, and the largest burst above 1 GHz at either port within 100 ns of an
+edge is -67.9 dBm (tt). Where the stages start, the bias currents settle
+within 2% in 1.53 us or less after the internal enable rises. Mode codes
+are A amplify, B bypass, S standby and Z sleep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges in order
+     - Modes from the start, after each edge
+   * - en, bypass, iref rise, then bypass falls
+     - Z Z Z B A
+   * - en, iref, bypass rise, then bypass falls
+     - Z Z A B A
+   * - bypass, en, iref rise, then bypass falls
+     - Z Z Z B A
+   * - bypass, iref, en rise, then bypass falls
+     - Z Z S B A
+   * - iref, en, bypass rise, then bypass falls
+     - Z S A B A
+   * - iref, bypass, en rise, then bypass falls
+     - Z S S B A
+   * - en, bypass, iref fall
+     - B S S Z
+   * - en, iref, bypass fall
+     - B S Z Z
+   * - bypass, en, iref fall
+     - B A S Z
+   * - bypass, iref, en fall
+     - B A Z Z
+   * - iref, en, bypass fall
+     - B Z Z Z
+   * - iref, bypass, en fall
+     - B Z Z Z
+   * - en, iref rise
+     - Z Z A
+   * - iref, en rise
+     - Z S A
+
+These come from the modes bench on the extracted core and mode cell, on the
+commit that runs/modes.md names.

@@ -294,9 +294,9 @@ Modes
 -----
 
 These findings came from the review of the plan for the bypass gain step,
-standby and sleep. Every figure here comes from ``signoff sim
-signoff/zinwa.toml`` on the extracted core, with the mode cell simulated from
-its schematic, over the five corners.
+standby and sleep. Every figure here comes from ``signoff run
+signoff/zinwa.toml`` on the extracted core and the extracted mode cell, over
+the five corners, unless it names runs/modes.md.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,8 @@ its schematic, over the five corners.
      - Shunt switches from g1 to s1 and from d2 to the rail close with the
        series switch. The input network then looks inductive and Cout
        capacitive, and the two nearly cancel across the ports.
-     - bypass bench: S21 -4.95 dB worst (ss_hot), S11 -16.6 dB worst, IIP3
-       +14.8 dBm worst, 0.36 mA at tt (rows bypass_s21, bypass_s11,
+     - bypass bench: S21 -4.97 dB worst (ss_hot), S11 -16.6 dB worst, IIP3
+       +14.7 dBm worst, 0.36 mA at tt (rows bypass_s21, bypass_s11,
        bypass_iip3, bypass_current). Fault tests/faults/bypass_ungated.patch.
    * - N2
      - The bypass switch closes before cas1 and cas2 fall, and the amplifier
@@ -323,20 +323,22 @@ its schematic, over the five corners.
      - Serious
      - The switch gates follow bypass mode and a detector of both cascode
        gates low, through weak drivers over tens of nanoseconds.
-     - mode bench: burst above 1 GHz -57.4 dBm worst (ff_cold) over 1.5 us
-       windows after each edge (row mode_burst, limit -40).
+     - mode bench: burst above 1 GHz -58.6 dBm worst (ff_cold) over 1.5 us
+       windows after each edge (row mode_burst, limit -40). runs/modes.md:
+       every order of the three pins' edges at tt, ss_cold and ff_hot, no
+       burst above -67.9 dBm and every state the selected one.
    * - N5
      - An iref dropout with en high skips the preset, and en rising with
        iref after sleep starts on an unsettled replica.
      - Serious
-     - Bias-good falls 0.14 to 0.22 us after the mirror current stops and
-       rises 91 to 125 us after it returns, once a trickle has emptied a
+     - Bias-good falls 0.17 to 0.31 us after the mirror current stops and
+       rises 93 to 127 us after it returns, once a trickle has emptied a
        delay capacitor; it gates the internal enable. A 0.6 pF capacitor on
        the replica well keeps the wake edge from throwing the well out of its
        band at the fast corners (runs/wake.md).
      - sleep bench on the extracted core (``signoff run
        signoff/zinwa.toml``): wake-up 69.2 us worst (ss_cold), preset error
-       91.7 mV worst (ff_hot) after both releases, sleep current 0.10 uA
+       91.3 mV worst (ff_hot) after both releases, sleep current 0.10 uA
        worst (rows sleep_current, wake_up and wake_preset_error).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
@@ -345,5 +347,68 @@ its schematic, over the five corners.
      - The mode cell sits outside the drawn core, and the core's en port
        carries the internal enable on the wiring that en had.
      - mode bench: after the return from bypass the wells are within 49 mV
-       of their .op 100 ns after release and S21 within 0.099 dB (row
-       mode_shift). The mode cell is not drawn, so its wiring is not covered.
+       of their .op 100 ns after release and S21 within 0.10 dB (row
+       mode_shift), with the mode cell drawn and its wiring extracted. The
+       mode cell carries no well net.
+
+On a real board
+---------------
+
+These findings came from a review of the amplifier with its modes on a board
+that bonds rf_in and rf_out too. Every figure here comes from ``signoff run
+signoff/zinwa.toml`` on the extracted core and mode cell, over the five
+corners, unless it names a record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With 0.7 nH, 0.3 ohm RF bonds and 0.15 pF pads on vss, mu fell to
+       0.94 at 5.5 GHz (ff_cold) and a lossless 1.4 nH load on rf_out
+       oscillated.
+     - Serious
+     - The cause was the rf_out pad's return, not the cascode decoupling: on
+       vss, the pad current flows in the bond that stage 2's source shares.
+       The rf_out pad's ESD returns to vss_dec and the rf_in pad's to vss.
+     - package and package_bypass benches with RF bonds of 0.4, 0.7 and
+       1.0 nH: mu at least 1.013 in amplify and 1.015 in bypass (rows
+       package_stability and package_stability_bypass). runs/real_board.md:
+       after a kick into a 1.4 nH load, the ring 40 ns later is under 2e-8
+       of its first peak at tt, ff_hot and ff_cold, and every lossless load
+       tried at tt decays.
+   * - R4
+     - The wells settle up to 0.59 V above vss, beyond the +0.3 V of forward
+       body bias to which the kit states its nfet_01v8 models valid.
+     - Minor
+     - Stated in the datasheet's wells table, and bounded by S21 with the
+       wells forced at 0.3 and 0.6 V.
+     - wellsweep bench (runs/forced_wells.md): S21 at 2.44 GHz moves 0.84 dB
+       between wells forced at 0.3 and 0.6 V at ss_cold and 0.63 dB at
+       ff_cold.
+   * - V1
+     - The output match was 88% MIM with a loaded Q near 6, so the cap
+       corners moved it by more than the band and S22 in the package was
+       -5.6 dB at ff_cold.
+     - Serious
+     - A 6 nH coil with a 5 um Ct2 and a 580 ohm shunt load (Rsh) halves the
+       loaded Q, and a longer Rd1 gives stage 1 the gain that stage 2 gives
+       up.
+     - package bench: S22 at most -12.6 dB behind the 0.7 nH bond and pad at
+       every corner (row package_s22, limit -10 dB).
+   * - V3
+     - Cc1 and Mb1 returned to vss, so stage 2's current in the vss bond
+       became M2's gate drive.
+     - Serious
+     - Cc1 and Mb1 return to the vss_in pad through a new core port, and a
+       10 um Cc1h to vss, behind a 440 ohm Rh that damps its loop across the
+       vss_in and vss bonds, holds cas1 above the band. Returned to vss_in alone,
+       cas1 left mu at 0.94 near 14 GHz at ss_hot.
+     - package bench over the vss_in and RF bond tolerances together: S11 at
+       most -10.19 dB (row package_s11, limit -8 dB). runs/package.md: the
+       vss bond may reach 0.5 nH with every package figure held (at 0.75 nH
+       S21 is 10.28 dB at ff_hot).

@@ -365,3 +365,116 @@ S11 in amplify rose by up to 1.6 dB at tt on the extracted core. Smaller
 switches (50 um series, 20 um shunt) and a gate coil of 5.35 nH instead of
 5.3 nH bring every corner back within 1 dB of its figure before the modes,
 at a cost of about 1 dB of bypass S21 (-4.95 dB at ss_hot).
+
+The drawn series switch took mu under 1
+---------------------------------------
+
+With the mode cell drawn and extracted, mu fell to 0.998 near 0.21 GHz at
+ff_hot (mu' 0.977 down to 10 MHz) in the stability and package benches,
+where the schematic mode cell gave 1.0006. The source and drain bars of the
+50 um series switch cross each other's fingers and couple rf_out to rf_in by
+8.4 fF, about four times the feedthrough of the schematic device. Below
+1 GHz Cout blocks the output port, so the output is nearly lossless there
+(|S22| 0.9993 at 0.21 GHz, where the supply choke and the decoupling
+resonate), and that small feedthrough is enough. A 5 kohm res_high_po bleed
+from rf_out to vss in the mode cell loads the output below the band and
+costs about 0.03 dB of S21 at tt. mu is now at least 1.012 at every corner in
+both benches (``signoff sim signoff/zinwa.toml stability package`` on the
+extracted core and mode cell).
+
+The bypass switches closed in sleep
+-----------------------------------
+
+The edge-order record showed that with en and bypass high and iref off, a
+state whose pins select sleep, the series switch closed and joined rf_in to
+rf_out, because the switches were decoded from en and bypass alone. The
+mirror sense ok now enters the same gate, so the switches open within tens
+of nanoseconds of iref stopping and close again as soon as it returns,
+without the wake-up delay. Every order of runs/modes.md now passes through
+the selected mode after each edge at tt, ss_cold and ff_hot.
+
+Standby had no operating point at ss_cold
+-----------------------------------------
+
+With the mirror sense added in the middle of the bypass gate's n-channel
+stack, en and bypass low left both inner nodes floating together between two
+off devices. At ss_cold the wells bench's start-up transient, which begins in
+standby, found no operating point (gmin stepping and source stepping both
+failed), and four of its rows gave no value. The mirror sense now sits at the
+foot of the stack and en at its head: in amplify mode one inner node is tied
+to the gate's output and the other to vss, and in standby only one node
+floats, as in the two-input gate before it. ``signoff sim signoff/zinwa.toml
+wells --corner ss_cold`` then meets every row.
+
+The rf_out pad's return made the amplifier oscillate
+----------------------------------------------------
+
+With the RF pins bonded (0.7 nH, 0.3 ohm) and 0.15 pF of pad and ESD
+capacitance from each pad to vss, mu fell under 1 between 4.2 and 5.8 GHz at
+every corner and a lossless 1.4 nH load on rf_out oscillated near 5.3 GHz.
+Returning Cc1 and Mb1 to the vss_in pad, or damping Cc1 and Cc2 with 17 ohm,
+left mu under 1. Moving the rf_out pad's return to vss_dec alone made every
+corner stable, because its current had flowed in the vss bond that stage 2's
+source shares. The rf_in pad's return then stays on vss: on vss_dec its
+current flows in the decoupling bond, and a 5 nH decoupling bond took mu
+down to 0.67 near 2.2 GHz at ss_cold. The package bench now bonds both RF
+pins with these returns, and the datasheet states them.
+
+The output match moved by more than the band
+--------------------------------------------
+
+Behind the RF bond and pad, S22 was -7.0 dB at ff_cold and -9.0 dB at ss_hot,
+because 88% of d2's tuning was MIM and the coil's Q held the match's loaded
+Q near 6. A shunt load on d2 alone met S22 but took the package S21 at ff_hot
+under 10.5 dB. A 6 nH coil now needs only a 5 um Ct2 beside Cout, a 580 ohm
+res_high_po (Rsh) halves the loaded Q, and Rd1 went from 1.5 um to 2.25 um
+long to move about 2 dB of gain from stage 2 to stage 1. The longer Rd1 cost
+about 0.6 dB of S11 in the package through M1's gate-drain capacitance, so
+Ls went from 0.8 to 1.1 nH and Lg from 5.35 to 5.5 nH, which centre the input
+on the bonds.
+
+The vss bond moved the input match
+----------------------------------
+
+With the RF pads, a 1 nH vss bond took S11 over -8 dB at the nominal bonds
+(-7.0 dB at ff_cold), because Cc1 and Mb1 returned to vss and stage 2's
+current in that bond became M2's gate drive. They now return to the vss_in
+pad through a new core port. On that return alone, the vss_in bond left M2
+with an inductive gate and mu fell to 0.94 near 14 GHz at ss_hot, so a 10 um
+Cc1h from cas1 to vss now holds the gate above the band. The vss bond may
+reach 0.75 nH with S11 under -8 dB over both bond tolerances, but at 1 nH mu
+falls to 0.85 near 4.2 GHz at ss_cold, so the datasheet's 1 nH is withdrawn
+(runs/package.md, runs/real_board.md).
+
+The cascode gate's two returns resonated across the ground bonds
+----------------------------------------------------------------
+
+With Cc1 on the vss_in pad and Cc1h on vss, the two capacitors in series sit
+across the 0.5 nH vss_in bond (and the vss bond, where there is one) and
+resonate with it near 11 GHz. Above that resonance the pad_in node, which
+M1's source returns to, turns capacitive, and a capacitive source gives M1's
+gate a negative resistance. On the die bench, whose grounds have no RF bonds,
+mu fell to 0.80 at ff_cold on the sign-off sweep and to 0.59 on a 10 MHz grid,
+and in the conventional-tie bench, with the vss bond in the loop, to 0.76,
+while the package bench, whose RF bonds and pads load the input, stayed above
+1. A larger Cc1h moved the resonance down and deepened it (mu under 0 at
+20 um). A resistor in series with Cc1h damps the loop, but only from about
+200 to 600 ohm with the vss bond in it: the 0.35 um res_high_po's least value,
+about 1.5 kohm, held the die bench and not the conventional-tie bench, and
+drawn in the resistor row its tracks ran beside cas1 and the replica well,
+whose kick took the preset error at ff_hot to 120 mV. Rh is now a 1.41 um
+wide res_high_po of about 440 ohm at the end of the capacitor row: mu on a
+10 MHz grid from 4 to 16 GHz is 1.17 or more at every corner in the die and
+conventional-tie benches, and Cc1h still holds the gate at 14 GHz. At 50
+points a decade the stability sweeps saw the dip at ff_cold alone, so the die
+and package benches now sweep 200 points a decade (1.2% steps).
+
+The forced-well sweep lost its second well at ff_cold
+-----------------------------------------------------
+
+With Rh in place, the record of the forced-well sweeps found no operating
+point past 0 V in the second well's sweep at ff_cold, where each point fell
+back on gmin stepping and then source stepping. The wells bench had met the
+same limit before. The well sweep bench now allows 200 Newton steps a point
+as the wells bench does, with the default tolerances, and the sweep runs to
+0.7 V.

@@ -574,19 +574,21 @@ append body [format {    keyentry with lines dt 2 lc rgb "#808080" title "bypass
 append body "\n"
 draw zinwa_mode "Bypass round trip at tt" $mode_note $body
 
-# Draw the core from its Magic build, framed with the build it came from
+# Draw the core and the mode cell from their Magic builds, framed with the build they came from
 set gds build/layout/zinwa_core.gds
-if {![file isfile $gds]} {
-    fail "$gds is missing, so the core has not been drawn (make layout)"
+foreach drawn [list $gds build/mode/zinwa_mode.gds] {
+    if {![file isfile $drawn]} {
+        fail "$drawn is missing, so the cell has not been drawn (make layout)"
+    }
 }
 set picture [file join $work zinwa_core_layout.png]
-if {[catch {exec tclsh scripts/layout_png.tcl build/layout $picture} message]} {
+if {[catch {exec tclsh scripts/layout_png.tcl $picture build/layout/zinwa_core build/mode/zinwa_mode} message]} {
     fail "scripts/layout_png.tcl failed: $message"
 }
 set body "unset border\nunset tics\nunset key\nunset grid\nset size ratio -1\n"
 append body "plot \"$picture\" binary filetype=png with rgbimage\n"
-draw zinwa_core "Drawn core, about 285 by 171 um" \
-    "layout/zinwa_core.tcl in Magic (make layout), [clock format [file mtime $gds] -format %Y-%m-%d -gmt 1]" $body
+draw zinwa_core "Drawn core and mode cell" \
+    "layout/zinwa_core.tcl and zinwa_mode.tcl in Magic (make layout), [clock format [file mtime $gds] -format %Y-%m-%d -gmt 1]" $body
 
 # The rows, wells and model tables need every row of one whole run
 if {$sim} {
@@ -663,6 +665,16 @@ foreach well {pw1 dnw1 pw2 dnw2} {
     }
     lappend well_rows $row
 }
+# Compare the settled p-wells with the forward body bias to which the kit
+# states its nfet_01v8 models valid
+set row [list "Margin of the higher p-well to +0.3 V (V)"]
+foreach corner $corner_names {
+    set printed [printed [file join $spec wells $corner run.log] {vpw1 vpw2}]
+    set margin [lindex [worst_figure {name forward_body_bias max 0.3} \
+        [list pw1 [dict get $printed vpw1] pw2 [dict get $printed vpw2]]] 0]
+    lappend row [format %+.3f $margin]
+}
+lappend well_rows $row
 set text $generated
 append text [list_table "Well potentials in V at release / from .op, [dict get $run command], [dict get $run date]" \
     "12 [lrepeat [llength $corner_names] 17]" [concat Well $corner_names] $well_rows]
@@ -670,11 +682,12 @@ append text [list_table "Well potentials in V at release / from .op, [dict get $
 write_file doc/tables/wells.rst $text
 
 # Collect the package figures and the output match at every corner
-set package_names {mu_min k_min_band s11_max_db s11_bond_max_db s21_min_db s22_max_db rejection_db}
+set package_names {mu_board_min k_min_band s11_max_db s11_board_max_db s21_min_db s22_max_db rejection_db}
 set package_titles {
-    "mu, least over 0.01 to 20 GHz" "K, least over 2.3 to 2.6 GHz" "S11, greatest in band (dB)"
-    "S11, greatest in band with the vss_in bond 0.2 nH either way (dB)" "S21, least in band (dB)"
-    "S22, greatest in band (dB)" "Supply rejection at 2.44 GHz (dB)"}
+    "mu, least over 0.01 to 20 GHz and RF bonds of 0.4, 0.7 and 1.0 nH" "K, least over 2.3 to 2.6 GHz"
+    "S11, greatest in band (dB)"
+    "S11, greatest in band over the vss_in bond 0.2 nH either way and the three RF bonds (dB)"
+    "S21, least in band (dB)" "S22, greatest in band (dB)" "Supply rejection at 2.44 GHz (dB)"}
 set package_rows {}
 foreach title $package_titles name $package_names {
     set row [list $title]
@@ -685,6 +698,12 @@ foreach title $package_titles name $package_names {
     }
     lappend package_rows $row
 }
+set row [list "mu in bypass, least over 0.01 to 20 GHz and the three RF bonds"]
+foreach corner $corner_names {
+    set printed [printed [file join $spec package_bypass $corner run.log] {bypass_mu_board_min}]
+    lappend row [format %.6f [dict get $printed bypass_mu_board_min]]
+}
+lappend package_rows $row
 foreach {title name} {"S22 at 2.44 GHz, ideal grounds (dB)" s22_db "S22, greatest in band, ideal grounds (dB)" s22_max_db} {
     set row [list $title]
     foreach corner $corner_names {

@@ -1,12 +1,14 @@
-# Picture of the drawn core
+# Picture of the drawn cells
 #
-# tclsh scripts/layout_png.tcl LAYOUT_DIR OUTPUT.png
+# tclsh scripts/layout_png.tcl OUTPUT.png LAYOUT_DIR/CELL ?LAYOUT_DIR/CELL ...?
 # Magic's own PNM plot needs a display for its colours, so the .mag files are
-# drawn here, layer by layer, from the bottom up.
+# drawn here, layer by layer, from the bottom up. The cells stand side by side
+# in the order given, bottom edges aligned, as a floorplan and not a routing.
 
-lassign $argv folder output
-if {$output eq ""} {
-    puts stderr "usage: tclsh scripts/layout_png.tcl LAYOUT_DIR OUTPUT.png"
+set usage "usage: tclsh scripts/layout_png.tcl OUTPUT.png LAYOUT_DIR/CELL ?LAYOUT_DIR/CELL ...?"
+set cells [lassign $argv output]
+if {$output eq "" || ![llength $cells] || [file extension $output] ne ".png"} {
+    puts stderr $usage
     exit 1
 }
 set width 1200
@@ -69,9 +71,35 @@ proc flatten {def transform} {
             [expr {$d * $q + $e * $t}] [expr {$d * $r + $e * $w + $f}]]
     }
 }
-set shapes [dict create]
-flatten zinwa_core {1 0 0 0 1 0}
-puts "layout_png: read [dict size $shapes] layers of zinwa_core"
+# Place each cell right of the one before, 20 um apart
+proc extent {shapes} {
+    set xs {}
+    set ys {}
+    dict for {layer list} $shapes {
+        foreach r $list { lappend xs [lindex $r 0] [lindex $r 2]; lappend ys [lindex $r 1] [lindex $r 3] }
+    }
+    list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+set placed [dict create]
+set left 0
+foreach path $cells {
+    set folder [file dirname $path]
+    set cell [file tail $path]
+    set shapes [dict create]
+    flatten $cell {1 0 0 0 1 0}
+    lassign [extent $shapes] x1 y1 x2 y2
+    dict for {layer list} $shapes {
+        foreach r $list {
+            lassign $r u1 v1 u2 v2
+            dict lappend placed $layer [list [expr {$u1 - $x1 + $left}] [expr {$v1 - $y1}] \
+                [expr {$u2 - $x1 + $left}] [expr {$v2 - $y1}]]
+        }
+    }
+    puts "layout_png: read [dict size $shapes] layers of $cell, [expr {($x2 - $x1) / 200.0}] by [expr {($y2 - $y1) / 200.0}] um"
+    set left [expr {$left + $x2 - $x1 + 4000}]
+}
+set shapes $placed
 
 # Scale the bounding box to the picture
 set xs {}

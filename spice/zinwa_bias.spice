@@ -1,6 +1,6 @@
 * ZINWA bias, enable and well preset
 
-.subckt zinwa_bias iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2
+.subckt zinwa_bias iref en vdd vss vss_in g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2
 
 * enable inverter
 XMinp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,7 +38,8 @@ XMr1_dummy_right vss vss vss pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55
 XMc1_dummy_left xr1 xr1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 XMc1_dummy_right xr1 xr1 xr1 pw1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 * long narrow diode puts cas1 about 0.3 V above Vgs(M2), the M1 drain margin
-XMb1 cas1 cas1 vss pw1 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* It returns to the vss_in pad with Cc1, as M1 does (see below).
+XMb1 cas1 cas1 vss_in pw1 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * stage 2 references in pw2
 XMc2 ga2 cas2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.48 as=3.1 pd=15.9 ps=21.2
@@ -63,7 +64,19 @@ XCf1 ga1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCf2 ga2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * cascode gate decoupling, 33 ohm at 2.44 GHz
-XCc1 cas1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* Cc1 returns to the vss_in pad, the ground of M1's source, so that stage 2's
+* current in the vss bond does not become M2's gate drive. Returned to vss, a
+* 1 nH vss bond took S11 in the package over -8 dB. Cc1h holds cas1 to vss
+* above the band, where the vss_in bond alone left M2 with an inductive gate
+* and mu under 1 near 14 GHz at the slow corners. Rh, about 440 ohm, damps
+* the loop of Cc1 and Cc1h across the vss_in and vss bonds: undamped, it
+* resonates near 11 GHz, where the pad_in node turns capacitive behind M1's
+* source, and mu fell to 0.6 at ff_cold. 200 to 600 ohm damp it at every
+* corner; the 0.35 um resistor's least value, about 1.5 kohm, did not with
+* the vss bond in the loop.
+XCc1 cas1 vss_in sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XRh cas1 cash vss sky130_fd_pr__res_high_po W=1.41 L=0.7
+XCc1h cash vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCc2 cas2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * enable timer, 360 kohm and 4 pF to half supply in about 1 us

@@ -48,11 +48,20 @@ XMe3n e2 bg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.44 as=0.44 pd
 XMeop enint enintb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMeon enint enintb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bypass mode, bypb = not (en and bypass)
+* bypass mode, bypb = not (en and bypass and ok)
+* The mirror sense gates the switches as well, so that they open in sleep,
+* which has no signal path, and close again as soon as iref returns, without
+* the wake-up delay. ok sits at the foot of the stack and en at its head, so
+* that in amplify mode m1 is tied to bypb and m2 to vss, and in standby only
+* m1 floats, as in the two-input gate. With ok in the middle, m1 and m2
+* floated together in standby and the kit's slow cold models gave no
+* standby operating point.
 XMm1p bypb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMm2p bypb bypass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMm3p bypb ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMm1n bypb en m1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMm2n m1 bypass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMm2n m1 bypass m2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMm3n m2 ok vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * both cascode gates low
 * Ratioed gates with a weak load and parallel inputs have no stacked node,
@@ -95,4 +104,12 @@ XMbp rf_out sw rf_in vss sky130_fd_pr__nfet_01v8 L=0.15 W=50 nf=10 ad=14.5 as=14
 XMsg g1 sw s1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=5.8 as=5.8 pd=22.3 ps=22.3
 * output shunt, d2 to the rail, leaves Cout as the load on rf_out
 XMsd d2 swp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=50 nf=10 ad=14.5 as=14.5 pd=55.8 ps=55.8
+
+* output bleed, about 5 kohm
+* It loads rf_out where Cout blocks the port. Below about 1 GHz the output is
+* then no longer lossless, so the off series switch's drawn finger coupling
+* (about 8 fF from rf_out to rf_in) cannot take mu under 1 near the 0.2 GHz
+* resonance of the supply choke and decoupling. It also holds the switch's
+* rf_out side at vss when the next stage is AC coupled.
+XRbleed rf_out vss vss sky130_fd_pr__res_high_po W=0.35 L=5.35
 .ends zinwa_mode

@@ -31,12 +31,17 @@ test kick-1.3 {undamped ring keeps its amplitude} -body {
     near [ratio undamped.cir] 1.0 1e-3
 } -result ok
 
+test kick-1.4 {damped ring on the node that the bench names} -body {
+    relative [ratio named_node.cir] [expr {exp(-39.0 / 10.0)}] 0.01
+} -result ok
+
 # missing or garbled runs
 
 foreach {number name} {
     2.1 missing_node.cir
     2.2 short_run.cir
     2.3 flat.cir
+    2.4 named_node_missing.cir
 } {
     test kick-$number "$name is refused" -body {
         puts "  simulating $name"

@@ -326,5 +326,38 @@ foreach {number name} {
     } -result ok
 }
 
+# bond tolerance under a prefix, as the package bench runs it for each RF bond
+
+test package-3.4 "a prefixed tolerance prints the figures of the plain one under its prefix" -body {
+    set plain [caseFigures bond_short_worse.cir]
+    set prefixed [caseFigures bond_prefixed.cir]
+    set results {}
+    foreach figure {s11_short_db s11_long_db s11_bond_max_db} {
+        lappend results [near [dict get $prefixed rf_$figure] [dict get $plain $figure] 1e-9]
+    }
+    lappend results [dict exists $prefixed s11_bond_max_db]
+} -result {ok ok ok 0}
+
+# least and greatest over the RF bonds
+
+test package-5.1 "least and greatest of figures in three plots, both orders" -body {
+    set values [caseFigures extreme_orders.cir]
+    list [near [dict get $values least_forward] -8.5 1e-9] \
+        [near [dict get $values least_reverse] -8.5 1e-9] \
+        [near [dict get $values greatest_forward] 1.02 1e-9] \
+        [near [dict get $values greatest_reverse] 1.02 1e-9]
+} -result {ok ok ok ok}
+
+foreach {number name figure} {
+    5.2 extreme_missing.cir least_value
+    5.3 extreme_kind.cir extreme_value
+    5.4 extreme_single.cir least_value
+    5.5 extreme_vector.cir least_value
+} {
+    test package-$number "$name is refused" -body {
+        caseRefuses $name [list $figure]
+    } -result ok
+}
+
 file delete -force $scratch
 cleanupTests

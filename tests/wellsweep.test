@@ -16,6 +16,23 @@ foreach {number name expected} {
     } -result ok
 }
 
+# The stand-in's gain is 10 * (1 + v(pw1) - 0.4) into the half of the drive
+# that reaches rf_in, so S21 is 20*log10(10 * (0.6 + v)) with the well at v.
+foreach {number name volts} {
+    1.5 s21_db_at_0mv 0.0
+    1.6 s21_db_at_300mv 0.3
+    1.7 s21_db_at_600mv 0.6
+} {
+    test wellsweep-$number "$name of the stand-in" -body {
+        near [deckFigure [file join $cases leaky_wells.cir] $name] \
+            [expr {20 * log10(10 * (0.6 + $volts))}] 1e-4
+    } -result ok
+}
+
+test wellsweep-2.2 {missing forcing source gives no S21} -body {
+    deckRefuses [file join $cases one_force.cir] s21_db_at_300mv
+} -result ok
+
 test wellsweep-2.1 {missing forcing source gives no second sweep} -body {
     deckRefuses [file join $cases one_force.cir] pw2_na_at_0mv
 } -result ok

@@ -1,0 +1,11 @@
+* Window runs that stop inside the window
+.include fake.inc
+.include base_order.inc
+.control
+set window_stop = 100n
+compose tone_in_levels values 0 0 0 0
+compose tone_out_levels values 0 10m 0 0
+.endc
+.include run.inc
+.include ../../../benches/measure_modes.spice
+.end

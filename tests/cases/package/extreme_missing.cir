@@ -1,0 +1,16 @@
+Least of figures where one name has no vector
+
+V1 a 0 dc 1 ac 1
+R1 a 0 1
+
+.control
+ac lin 2 1e6 2e6
+let first = 1.02
+let third = 1.5
+set extreme_kind = least
+set extreme_names = ( first second third )
+set extreme_name = least_value
+.endc
+
+.include ../../../benches/measure_extreme.spice
+.end

@@ -3,18 +3,18 @@
 ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its supply with a digital baseband. It has two cascode stages of nfet_01v8, each in its own deep n-well tub. A res_high_po resistor joins each stage's p-well to its deep n-well and neither well is tied to a rail, so supply ripple no longer reaches the transistor bodies through the deep n-well junction (A Gm-Boosting Technique for Millimeter-Wave Low-Noise Amplifiers in 28-nm Triple-Well Bulk CMOS Using Floating Resistor in Body Biasing, Section II). Impact ionisation in the common-gate devices lifts each p-well to a small forward body bias, and the bias mirror's reference devices sit in the same well, so the stage currents follow the well.
 
 ```
-     vdd pin (1 nH, 0.5 ohm from the board) --Lchoke 4 nH-- rail (65 pF MIM to vss_dec)
+     vdd pin (1 nH, 0.5 ohm from the board) --Lchoke 8 nH-- rail (65 pF MIM to vss_dec)
                                                              |                        |
- rf_in --Cin--Lg--+ g1                             Ld1 || Ct1 || Rd1      Ld2 || Ct2 || Rsn+Csn
+ rf_in --Cin--Lg--+ g1                             Ld1 || Ct1 || Rd1      Ld2 || Ct2 || Rsh || Rsn+Csn
                   |                                      | d1                   | d2
              +----+----------------+                     +--Cc--+ g2       +----+--Cout-- rf_out
              | zinwa_input  M1 M2  |----------------------------| zinwa_gain M3 M4 |
              |   p-well pw1        |                            |   p-well pw2     |
              +--+------------------+                            +--+---------------+
                 | s1                                               |
-                Ls (0.8 nH coil)     zinwa_bias: PMOS mirror from iref, cascode references
+                Ls (1.1 nH coil)     zinwa_bias: PMOS mirror from iref, cascode references
                 |                    in each well, gate feeds, enable gating and timer,
-              vss_in pad             well replica and preset followers
+              vss_in pad             well replica and preset followers; Cc1 and Mb1 return here
                 |                    zinwa_well (x2): Rfloat and start-up switch per well
               vss_in bond (0.5 nH, 0.5 ohm, part of Ls)
                 |
@@ -35,44 +35,46 @@ The replica's own well settles as slowly as the amplifier's wells do, which take
 | bypass | input | 1.8 V CMOS, high to bypass while en is high |
 | iref | input | Sinks a 50 uA reference current to vss |
 | vdd | supply | 1.62 to 1.98 V, through the on-chip choke to the rail of the core and tanks |
-| vss_in | ground | Return of the degeneration coil Ls alone; its bond of 0.5 nH is half of Ls |
-| vss | ground | Core, stage 2 and bias |
-| vss_dec | ground | Return of the supply decoupling |
+| vss_in | ground | Return of the degeneration coil Ls and of stage 1's cascode gate decoupling; its bond of 0.5 nH is part of Ls |
+| vss | ground | Core, stage 2, bias, and the rf_in pad's ESD |
+| vss_dec | ground | Return of the supply decoupling, and the rf_out pad's ESD |
 
-The three grounds join only on the board. A shared ground bond closes a loop through the whole amplifier and lets the decoupling's ripple current lift the input stage's ground, which in a package made the amplifier potentially unstable (mu about -0.98) and cut the supply rejection to about 16 dB. Bond vss_in with 0.5 nH (the match holds S11 under -10 dB for 0.3 to 0.7 nH), and vss and vss_dec with at most 1 nH and 5 nH (runs/package.md).
+The three grounds join only on the board. A shared ground bond closes a loop through the whole amplifier and lets the decoupling's ripple current lift the input stage's ground, which in a package made the amplifier potentially unstable (mu about -0.98) and cut the supply rejection to about 16 dB. Bond vss_in with 0.5 nH (0.3 to 0.7 nH), vss and vss_dec with at most 0.5 nH and 1 nH (the longest bonds that hold every package row), and rf_in and rf_out with 0.4 to 1.0 nH, and return the rf_in pad's ESD to vss and the rf_out pad's to vss_dec (runs/package.md, runs/real_board.md).
 
 ## Results
 
-`signoff run signoff/zinwa.toml` ends with SIGNOFF PASS on the extracted core, with the well diodes and the mode cell from their schematics: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), the model agrees with the transistors within 0.072 dB of S21, and the four planted circuit faults are caught. At tt the gain is 16.2 dB and the noise figure 3.35 dB at 2.44 GHz, from 4.9 mA. In the package bench (bonds on every supply and ground pin) the amplifier is stable at every corner, S11 stays under -9.70 dB across the vss_in bond's tolerance, S21 is at least 12.2 dB and the supply rejection at least 48.0 dB. The stretch row tie_isolation is met (8.6 dB at ff_cold, runs/tie_isolation.md). The stretch row iip3 is not met (-13.7 dBm from the model at ss_cold, against -12 dBm), and it is listed in signoff/pending with its record (runs/iip3.md): stage 2's floating well sets most of its cubic term, and holding that well at RF meets the row but costs the tie isolation. The model also gives the input 1 dB compression point at every corner, -12.5 dBm at tt, where the transistors give -12.55 dBm (runs/compression.md). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.95 dB worst, IIP3 +14.8 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 91 to 125 us, by which time the replica well is within 0.1 V of its potential (69 us worst), and the wells are released within 92 mV of their .op (runs/wake.md). The mode cell is not drawn yet, and the record of every order of the mode edges is not written; both are open in signoff/pending. `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS.
+`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit da53e1e (CI on a clean clone) it ends with SIGNOFF PASS: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the four planted circuit faults are caught. The model agrees with the transistors within 0.080 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.4 dB (ff_hot), S11 -18.5 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.19 dB across the vss_in and RF bonds' tolerances, S22 under -12.70 dB, S21 is at least 11.06 dB and the supply rejection at least 47.2 dB; a 1 nH vss bond, which the datasheet once allowed, takes S11 to -6.97 dB and stays open in signoff/pending. The stretch rows iip3 (-14.12 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) and tie_isolation (-3.07 dB at ff_cold, against 6 dB; runs/tie_isolation.md) are not met and are listed in signoff/pending. A bypass pin switches the amplifier out of the path for strong signals (S21 -4.86 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 92 to 127 us, by which time the replica well is within 0.1 V of its potential (69.0 us worst), and the wells are released within 92.4 mV of their .op (sleep bench; runs/wake.md keeps the attempts that led there). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit eecf173, before Rh). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
 
 | Document | Contents |
 |---|---|
 | [Datasheet](doc/datasheet.rst) | Pins, parts outside the core, bias and enable, every row with its typical and worst figure, well potentials, plots, package and grounds, and the Verilog-A model |
 | [Design review](doc/design_review.rst) | Failing cases found in the plan and on the drawn core, with their fixes and the runs that cover them |
 | [Design failures](doc/failures.rst) | Each failure met during design, with its cause and fix |
-| runs/ | Records too long for every landing: crossings, forced-well sweeps, package bond sweeps, two-tone intercept, compression, preset replica, supply isolation, intercept attempts and wake-up attempts |
+| runs/ | Records too long for every landing: crossings, forced-well sweeps, package bond sweeps, two-tone intercept, compression, preset replica, supply isolation, intercept attempts, wake-up attempts and mode edge orders |
 
-signoff's own table (spec/table.md) marks the rows "on the schematic", because zinwa_welldiodes, which has no layout of its own, is simulated from its netlist. zinwa_core is the extracted netlist in every run, and each run folder's cells.spice names it as extracted by the project.
+signoff's own table (spec/table.md) marks the rows "on the schematic", because zinwa_welldiodes, which has no layout of its own, is simulated from its netlist. zinwa_core and zinwa_mode are extracted netlists in every run, and each run folder's cells.spice names them as extracted.
 
 ## Layout
 
-![Drawn core](doc/figures/zinwa_core_layout.png)
+![Drawn core and mode cell](doc/figures/zinwa_core_layout.png)
 
 layout/zinwa_core.tcl draws zinwa_core in Magic from the kit's device generators (55 devices once the fingers are merged, about 285 by 171 um). The three deep n-well tubs (stage 1, stage 2 and the replica) sit along the bottom, each with its n-well ring and p-well tap, and each reference beside the device that it mirrors, with a dummy finger at each end of its diffusion. Above them are the substrate devices, the p-channel mirror and followers, the resistors (the enable timer as 18 segments) with the replica well's capacitor at the end of their row, and the MIM capacitors. Every net runs on a metal2 track in the channel above its row, nets that span rows join on metal3 trunks on the right, and every port is labelled on metal in the top cell. scripts/welldiodes.tcl reads the drawn p-well and deep n-well areas and perimeters from Magic's extraction and writes spice/zinwa_welldiodes.spice, and scripts/layout_png.tcl draws the picture above from the .mag files (generated, `make picture` renews it).
+
+layout/zinwa_mode.tcl draws zinwa_mode (about 85 by 116 um) with the same procedures, which both scripts take from layout/devices.tcl. The delay capacitor of the bias-good detector sits at the bottom with a substrate tap above and below it, then the detector's long devices, the n-channel and p-channel halves of the mode gates, and along the top edge the three RF switches with their gate drivers and the output bleed. The switches lead that row, so rf_in, rf_out, g1, s1 and d2 leave on short tracks right above their devices, and the switch gates never leave the row's channel. The two cells stand side by side in the picture as a floorplan, and the wiring between them is not drawn. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on it and holds the bypass S21 of the extracted cell at tt, ss_hot and ff_hot.
 
 ## Cells
 
 | Cell | Ports | Contents |
 |---|---|---|
 | zinwa_lna | rf_in rf_out en bypass iref vdd vss_in vss vss_dec | Top level: the core, its well diodes, the mode cell and the passives |
-| zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss pw1 dnw1 pw2 dnw2 pwq dnwq cas1 cas2 | The drawn core (en is the internal enable) |
-| zinwa_mode | rf_in rf_out g1 s1 d2 en bypass iref cas1 cas2 enint vdd vss | Mode decode, bias-good detector with its wake-up delay, and bypass switches (schematic, not drawn yet) |
+| zinwa_core | g1 s1 d1 g2 d2 en iref vdd vss vss_in pw1 dnw1 pw2 dnw2 pwq dnwq cas1 cas2 | The drawn core (en is the internal enable, vss_in the chip side of the vss_in bond) |
+| zinwa_mode | rf_in rf_out g1 s1 d2 en bypass iref cas1 cas2 enint vdd vss | Mode decode, bias-good detector with its wake-up delay, bypass switches and the 5 kohm output bleed (drawn) |
 | zinwa_input | g s d cas pw vss | Inductively degenerated cascode M1, M2 |
 | zinwa_gain | g d cas pw vss | Tuned-load cascode M3, M4 |
-| zinwa_bias | iref en vdd vss g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
+| zinwa_bias | iref en vdd vss vss_in g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
 | zinwa_well | pw dnw vpre preset vss | Rfloat and the start-up switch |
 | zinwa_welldiodes | pw1 dnw1 pw2 dnw2 pwq dnwq vss | Kit pw2dn and ps2dn junctions of the three tubs, from the drawn well areas (generated) |
-| zinwa_passives | rf_in g1 s1 d1 c1 g2 d2 rf_out vdd rail vss vss_in vss_dec | Coils, match, vss_in bond, tanks, interstage and output capacitors, snubber, supply choke and decoupling outside the core (c1 is the near plate of the interstage capacitor, rail the supply behind the choke) |
+| zinwa_passives | rf_in g1 s1 d1 c1 g2 d2 rf_out vdd rail vss vss_in vss_dec pad_in | Coils, match, vss_in bond, tanks and the output load, interstage and output capacitors, snubber, supply choke and decoupling outside the core (c1 is the near plate of the interstage capacitor, rail the supply behind the choke, pad_in the chip side of the vss_in bond) |
 | zinwa_coil | a b | Lumped coil with Q = 12 at 2.44 GHz |
 | zinwa_stage (model/zinwa_lna.va) | in out | Verilog-A stage: input network, transconductance with a cubic term, output tank, input noise |
 | zinwa_lna_model (model/zinwa_lna.spice) | rf_in rf_out | Cascade of two fitted stages and the output capacitor |
@@ -86,8 +88,8 @@ make            # the drawn core, its extraction, the model and the typical-corn
 make test       # measurement tests, signoff run on every configuration, open items
 make datasheet  # signoff run, then the datasheet's plots, tables and model cards
 make model      # compile model/zinwa_lna.va into build/model
-make records    # forced-well sweeps, package bond sweeps, two-tone intercept, compression and the corner crossings, into runs/
-make picture    # redraw doc/figures/zinwa_core_layout.png after a layout change
+make records    # forced-well sweeps, package bond sweeps, two-tone intercept, compression, the corner crossings and the mode edge orders, into runs/
+make picture    # redraw doc/figures/zinwa_core_layout.png (core and mode cell) after a layout change
 make welldiodes # copy the drawn well junctions into spice/ after a layout change
 ```
 

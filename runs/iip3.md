@@ -137,3 +137,7 @@ The row stays unmet with its best figure of the kept design, -13.74 dBm at ss_co
 - Stage 2's own cubic term comes mostly from its floating well, which follows the signal at RF. Its bias current does not cancel it (attempt 4), and holding the well at RF does (attempt 5), but that is an RF tie, which costs the stretch row tie_isolation.
 - The other levers trade the noise figure or the supply current: less stage 1 gain (attempts 1 to 3), more stage 2 current (attempt 3, and attempt 4 past the own row stage2_current_mismatch), or a narrower stage 2 at the same current (attempt 6).
 - Stage 1's own expansion (+0.31 A/V^3 at ss_cold) would put the intercept near -4 dBm if stage 2 were linear (an estimate from the fitted terms, not a run), so it is not yet the limit.
+
+## On the present design
+
+The attempts above were made on the designs that they name, before the RF pads and before the changes listed here. Since then the circuit has gained the board-ready changes: the RF pads' ESD returns (rf_in to vss, rf_out to vss_dec), the broad output match (6 nH Ld2, 5 um Ct2, 17 um Cout, 580 ohm Rsh, Rd1 at 2.25 um), Ls at 1.1 nH and Lg at 5.5 nH, stage 1's cascode gate decoupling and diode on the vss_in pad through a new core port, and Cc1h to vss behind the 440 ohm Rh. Rd1 is longer again (2.25 um, about 200 ohm), which moves gain from stage 2 to stage 1. The sign-off run of commit be95821 (model, extracted core and mode cell) gives -13.14 dBm at tt, -12.90 at ss_hot, -14.12 at ss_cold, -10.87 at ff_cold and -6.20 at ff_hot, so the row stays missed at ss_cold by 2.1 dB. On the transistors runs/two_tone.md (commit 2782b63) gives -12.29 dBm at tt and -14.23 dBm at ss_cold. The attempts were not run again on this design.

@@ -85,3 +85,7 @@ The 0.6 pF MIM capacitor on the replica well stays, moved to the end of the resi
 | ff_hot | 0.101 | 0.14 | 91.7 | 91.0 | 179 |
 
 These come from `signoff run signoff/zinwa.toml` (build/signoff/zinwa/spec/values.csv and the sleep logs). Every sleep row is met at every corner. The wells bench runs all its sweeps at every corner once each sweep point may take 200 Newton steps (doc/failures.rst), with the rerun at gmin 1e-18 moving the wells by 0.29 mV at ff_cold. ff_hot keeps the least margin, 8.3 mV, from the follower floor above.
+
+## On the present design
+
+The tables above were made on commit 12df248. Since then the circuit has gained the board-ready changes: the RF pads' ESD returns (rf_in to vss, rf_out to vss_dec), the broad output match (6 nH Ld2, 5 um Ct2, 17 um Cout, 580 ohm Rsh, Rd1 at 2.25 um), Ls at 1.1 nH and Lg at 5.5 nH, stage 1's cascode gate decoupling and diode on the vss_in pad through a new core port, and Cc1h to vss behind the 440 ohm Rh. None of these touches the mirror, the replica or the bias-good delay, and the sign-off run of commit be95821 (extracted core and mode cell, run in CI on a clean clone; its function bench at three corners timed out, the sleep rows did not) gives: sleep current 0.0011 uA at tt and 0.101 uA worst (ff_hot), wake-up 21.7 us at tt and 69.0 us worst (ss_cold), preset error 15.4 mV at tt and 92.4 mV worst (ff_hot), against 1 uA, 150 us and 100 mV. The attempts above were not run again.
