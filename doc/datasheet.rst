@@ -128,7 +128,7 @@ figures at those corners rest on the models beyond their stated range. The
 well sweep bounds what that range means for the gain: with both wells forced
 from 0.3 to 0.6 V, S21 on the extracted core falls from 17.22 to 16.38 dB at
 ss_cold and from 15.51 to 14.88 dB at ff_cold (runs/forced_wells.md, made on
-commit 2782b63), so a well held at the edge of the stated range would change
+commit a2fce99), so a well held at the edge of the stated range would change
 S21 by under 0.9 dB.
 
 Performance
@@ -283,7 +283,7 @@ together. The amplifier is then unconditionally stable at its board ports, so
 any passive source and load keeps it stable, and a kick into a lossless 0.5
 to 2 nH coil or 0.2 to 2 pF capacitor on rf_out decays (runs/real_board.md).
 The largest vss and vss_dec bonds come from sweeps of that bench in
-runs/package.md (made on commit 2782b63), each bond swept with the others at
+runs/package.md (made on commit a2fce99), each bond swept with the others at
 0.5 nH. The earlier datasheet allowed a 1 nH vss bond and a 5 nH vss_dec
 bond; with the RF bonds and pads, and the S22 row, they no longer hold every
 package row, and both stand open in signoff/pending. Its figures at every
@@ -372,14 +372,14 @@ Fitted to the worse product, it lies within 0.9 dB of the transistors' worse
 side at tt, ss_hot and ss_cold: -13.14 against -12.29 dBm at tt, -12.90
 against -12.08 dBm at ss_hot and -14.12 against -14.23 dBm at ss_cold. At
 ff_hot it gives -6.20 against -9.08 dBm, 2.9 dB optimistic (runs/two_tone.md,
-made on commit 2782b63; model from the sign-off run of da53e1e). The
+made on commit a2fce99; model from the sign-off run of a2fce99). The
 specification's stretch limit of -12 dBm is missed at tt, ss_hot and ss_cold,
 and runs/iip3.md records six attempts at it.
 
 The model's P1dB comes from a sweep of one tone at 2.44 GHz from -40 to
 0 dBm available, interpolated between the two steps around a gain 1 dB under
 that at -40 dBm. At tt it is -13.17 dBm. The transistors give -13.83 dBm at
-tt (runs/compression.md, made on commit 2782b63), so the model is 0.66 dB
+tt (runs/compression.md, made on commit a2fce99), so the model is 0.66 dB
 high there; its block benches do not carry the mode cell's loading.
 
 .. include:: tables/model.rst
@@ -512,7 +512,7 @@ ff_hot, and reads the mode after every edge, 30 us after it or 170 us after
 iref rises. Every state reached is the one that the pins select, at every
 corner, and the largest burst above 1 GHz at either port within 100 ns of an
 edge is -67.9 dBm (tt). Where the stages start, the bias currents settle
-within 2% in 1.53 us or less after the internal enable rises. Mode codes
+within 2% in 1.30 us or less after the internal enable rises. Mode codes
 are A amplify, B bypass, S standby and Z sleep.
 
 .. list-table::

@@ -52,8 +52,8 @@ five corners.
      - Serious
      - At most half of each tank in MIM, stage 1 tank loaded to Q below 2.
      - sparam bench: S21 16.1 dB at tt, 13.5 dB worst at ff_hot. At the
-       crossings with the opposite cap corner, 14.4 dB at worst
-       (runs/crossings.md).
+       crossings with the opposite cap corner, 13.0 dB at worst
+       (runs/crossings.md, commit e05ba96).
    * - R6
      - The noise bench counts the output termination.
      - Serious
@@ -112,8 +112,9 @@ five corners.
      - ff at 1.98 V and 85 C was never run.
      - Minor
      - No project corner, one crossing run.
-     - runs/crossings.md, crossing ff_hot_1v98: S21 14.2 dB, s21_shift_db
-       0.12 dB, settle_us 1.05 us, wells within 0.1 mV of ff_hot.
+     - runs/crossings.md (commit e05ba96), crossing ff_hot_1v98: S21
+       13.0 dB, s21_shift_db 0.10 dB, settle_us 1.10 us, wells within
+       0.1 mV of ff_hot.
 
 Cases from the second review
 ----------------------------
@@ -295,8 +296,9 @@ Modes
 
 These findings came from the review of the plan for the bypass gain step,
 standby and sleep. Every figure here comes from ``signoff run
-signoff/zinwa.toml`` on the extracted core and the extracted mode cell, over
-the five corners, unless it names runs/modes.md.
+signoff/zinwa.toml`` of commit a2fce99 (CI on a clean clone) on the extracted
+core and the extracted mode cell, over the five corners, unless it names
+runs/modes.md.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +316,8 @@ the five corners, unless it names runs/modes.md.
      - Shunt switches from g1 to s1 and from d2 to the rail close with the
        series switch. The input network then looks inductive and Cout
        capacitive, and the two nearly cancel across the ports.
-     - bypass bench: S21 -4.97 dB worst (ss_hot), S11 -16.6 dB worst, IIP3
-       +14.7 dBm worst, 0.36 mA at tt (rows bypass_s21, bypass_s11,
+     - bypass bench: S21 -4.86 dB worst (ss_hot), S11 -17.7 dB worst, IIP3
+       +14.9 dBm worst, 0.36 mA at tt (rows bypass_s21, bypass_s11,
        bypass_iip3, bypass_current). Fault tests/faults/bypass_ungated.patch.
    * - N2
      - The bypass switch closes before cas1 and cas2 fall, and the amplifier
@@ -323,7 +325,7 @@ the five corners, unless it names runs/modes.md.
      - Serious
      - The switch gates follow bypass mode and a detector of both cascode
        gates low, through weak drivers over tens of nanoseconds.
-     - mode bench: burst above 1 GHz -58.6 dBm worst (ff_cold) over 1.5 us
+     - mode bench: burst above 1 GHz -59.6 dBm worst (ff_cold) over 1.5 us
        windows after each edge (row mode_burst, limit -40). runs/modes.md:
        every order of the three pins' edges at tt, ss_cold and ff_hot, no
        burst above -67.9 dBm and every state the selected one.
@@ -332,13 +334,13 @@ the five corners, unless it names runs/modes.md.
        iref after sleep starts on an unsettled replica.
      - Serious
      - Bias-good falls 0.17 to 0.31 us after the mirror current stops and
-       rises 93 to 127 us after it returns, once a trickle has emptied a
+       rises 92 to 127 us after it returns, once a trickle has emptied a
        delay capacitor; it gates the internal enable. A 0.6 pF capacitor on
        the replica well keeps the wake edge from throwing the well out of its
        band at the fast corners (runs/wake.md).
      - sleep bench on the extracted core (``signoff run
-       signoff/zinwa.toml``): wake-up 69.2 us worst (ss_cold), preset error
-       91.3 mV worst (ff_hot) after both releases, sleep current 0.10 uA
+       signoff/zinwa.toml``): wake-up 69.0 us worst (ss_cold), preset error
+       92.4 mV worst (ff_hot) after both releases, sleep current 0.10 uA
        worst (rows sleep_current, wake_up and wake_preset_error).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
@@ -356,8 +358,8 @@ On a real board
 
 These findings came from a review of the amplifier with its modes on a board
 that bonds rf_in and rf_out too. Every figure here comes from ``signoff run
-signoff/zinwa.toml`` on the extracted core and mode cell, over the five
-corners, unless it names a record.
+signoff/zinwa.toml`` of commit a2fce99 (CI on a clean clone) on the extracted
+core and mode cell, over the five corners, unless it names a record.
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +400,7 @@ corners, unless it names a record.
      - A 6 nH coil with a 5 um Ct2 and a 580 ohm shunt load (Rsh) halves the
        loaded Q, and a longer Rd1 gives stage 1 the gain that stage 2 gives
        up.
-     - package bench: S22 at most -12.6 dB behind the 0.7 nH bond and pad at
+     - package bench: S22 at most -12.70 dB behind the 0.7 nH bond and pad at
        every corner (row package_s22, limit -10 dB).
    * - V3
      - Cc1 and Mb1 returned to vss, so stage 2's current in the vss bond

@@ -43,7 +43,7 @@ The three grounds join only on the board. A shared ground bond closes a loop thr
 
 ## Results
 
-`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit da53e1e (CI on a clean clone) it ends with SIGNOFF PASS: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the four planted circuit faults are caught. The model agrees with the transistors within 0.080 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.4 dB (ff_hot), S11 -18.5 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.19 dB across the vss_in and RF bonds' tolerances, S22 under -12.70 dB, S21 is at least 11.06 dB and the supply rejection at least 47.2 dB; a 1 nH vss bond, which the datasheet once allowed, takes S11 to -6.97 dB and stays open in signoff/pending. The stretch rows iip3 (-14.12 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) and tie_isolation (-3.07 dB at ff_cold, against 6 dB; runs/tie_isolation.md) are not met and are listed in signoff/pending. A bypass pin switches the amplifier out of the path for strong signals (S21 -4.86 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 92 to 127 us, by which time the replica well is within 0.1 V of its potential (69.0 us worst), and the wells are released within 92.4 mV of their .op (sleep bench; runs/wake.md keeps the attempts that led there). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit eecf173, before Rh). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
+`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit a2fce99 (CI on a clean clone) it ends with SIGNOFF PASS: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the four planted circuit faults are caught. The model agrees with the transistors within 0.080 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.4 dB (ff_hot), S11 -18.5 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.19 dB across the vss_in and RF bonds' tolerances, S22 under -12.70 dB, S21 is at least 11.06 dB and the supply rejection at least 47.2 dB; a 1 nH vss bond, which the datasheet once allowed, takes S11 to -6.97 dB and stays open in signoff/pending. The stretch rows iip3 (-14.12 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) and tie_isolation (-3.07 dB at ff_cold, against 6 dB; runs/tie_isolation.md) are not met and are listed in signoff/pending. A bypass pin switches the amplifier out of the path for strong signals (S21 -4.86 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 92 to 127 us, by which time the replica well is within 0.1 V of its potential (69.0 us worst), and the wells are released within 92.4 mV of their .op (sleep bench; runs/wake.md keeps the attempts that led there). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit a2fce99). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
 
 | Document | Contents |
 |---|---|
