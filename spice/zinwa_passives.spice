@@ -33,8 +33,10 @@ XCc c1 g2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 * the match is kept broad rather than exact. A 6 nH coil needs little shunt
 * MIM beside Cout, and Rsh, about 580 ohm, takes the loaded Q from near 6 to
 * about 3. S22 then holds -12 dB behind a 0.7 nH bond and pad at every corner,
-* for about 2 dB of stage 2 gain.
-Xld2 rail d2 zinwa_coil l=6n
+* for about 2 dB of stage 2 gain. The tank returns to the rail, whose RF
+* ground is the decoupling with the vss_dec tie below in its path, so 5.75 nH
+* rather than 6 nH centres it with that tie.
+Xld2 rail d2 zinwa_coil l=5.75n
 XCt2 d2 rail sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XRsh d2 rail vss sky130_fd_pr__res_high_po W=5.73 L=9
 XCout d2 rf_out sky130_fd_pr__cap_mim_m3_1 W=17 L=17
@@ -53,4 +55,10 @@ XCdec1 rail vss_dec sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 XCdec2 rail vss_dec sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 XCdec3 rail vss_dec sky130_fd_pr__cap_mim_m3_1 W=90 L=90
 XCdec4 rail vss_dec sky130_fd_pr__cap_mim_m3_1 W=90 L=90
+* vss_dec tie: 3 nH to vss on the chip. The stage 2 tank returns through the
+* decoupling, so without it the vss_dec bond sets the output match (S22 -5 dB
+* at ff_cold with a 5 nH bond). With it the tank's path to ground is this coil
+* and the bond in parallel, and S22 holds -10 dB from 0.5 to 5 nH. At DC it
+* joins the two ground pins through its 3.8 ohm loss.
+Xtie vss_dec vss zinwa_coil l=3n
 .ends zinwa_passives
