@@ -26,8 +26,11 @@ Xdut rf_in rf_out en 0 iref vdd 0 0 0 zinwa_lna
 * Each point of the forced-well sweeps moves one well by 2 mV, and at ff_cold
 * the free wells around it need more than the default 50 Newton steps to
 * follow, so every point fell back on gmin stepping and one found no
-* operating point. The tolerances are the default ones.
-.option itl2=200
+* operating point. The tolerances are the default ones. The first point of
+* each sweep solves its operating point afresh, and at ff_cold, once Ltie
+* joined vss_dec to vss, it needed more than the default 100 Newton steps and
+* then failed gmin and source stepping, so it has 500.
+.option itl2=200 itl1=500
 
 .control
 set num_threads=1
