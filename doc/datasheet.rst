@@ -12,8 +12,10 @@ its supply with a digital baseband. At the typical corner the gain is
 Every figure below comes from ``signoff run signoff/zinwa.toml`` on the
 extracted core and mode cell (the drawn zinwa_core, extracted with its
 parallel fingers merged, the drawn zinwa_mode as signoff extracts it, and
-zinwa_welldiodes sized from the drawn tubs), unless its source says model. The tables and plots name the run that made them, and
-``make datasheet`` renews them.
+zinwa_welldiodes sized from the drawn tubs), unless its source says model
+or names a record. The tables and plots name the run that made them, and
+``make datasheet`` renews them; in this edition that run is the one of
+commit def2503 (CI on a clean clone).
 
 Pins
 ----
@@ -74,7 +76,7 @@ bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
      - 31 um MIM
      - d1 to g2
    * - Ld2, Ct2, Rsh, Cout
-     - 6 nH, 5 um MIM, 580 ohm, 17 um MIM
+     - 5.75 nH, 5 um MIM, 580 ohm, 17 um MIM
      - Stage 2 tank and its load, d2 to the rail, and d2 to rf_out
    * - Rsn, Csn
      - 170 ohm, 7 um MIM
@@ -85,6 +87,10 @@ bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
    * - Cdec
      - four 90 um MIM
      - Rail to vss_dec, about 65 pF
+   * - Ltie
+     - 3 nH
+     - vss_dec to vss on the chip, so that the vss_dec bond does not set the
+       output match
 
 Bias and enable
 ---------------
@@ -126,9 +132,9 @@ stay under it at ss_hot, ff_cold and ff_hot, but stand 0.14 V over it at tt
 (0.44 V) and 0.29 V over it at ss_cold (0.59 V) in the sign-off run, so the
 figures at those corners rest on the models beyond their stated range. The
 well sweep bounds what that range means for the gain: with both wells forced
-from 0.3 to 0.6 V, S21 on the extracted core falls from 17.22 to 16.38 dB at
-ss_cold and from 15.51 to 14.88 dB at ff_cold (runs/forced_wells.md, made on
-commit a2fce99), so a well held at the edge of the stated range would change
+from 0.3 to 0.6 V, S21 on the extracted core falls from 17.28 to 16.44 dB at
+ss_cold and from 15.38 to 14.75 dB at ff_cold (runs/forced_wells.md, made on
+commit caaaa91), so a well held at the edge of the stated range would change
 S21 by under 0.9 dB.
 
 Performance
@@ -146,14 +152,14 @@ Stretch rows gate nothing.
 The stretch row iip3 is not met. Both stages expand, most at ss_cold, where
 the intercept is lowest, and stage 2 gives most of the third-order term
 (Intercept and compression, below, and runs/iip3.md). The stretch row
-tie_isolation is not met: a copy with conventional well ties, its deep
-n-wells on the vdd pad, passes 6.9 to 13.0 dB more supply ripple to rf_out
-than ZINWA at tt, ss_hot, ss_cold and ff_hot, but 3.1 dB less at ff_cold,
-against the specification's 6 dB (sign-off run, extracted core). The row was
-met (7.2 dB at ff_cold) before the RF pads, the output match and the stage 1
-cascode return on vss_in, and it stands open in signoff/pending. With its deep
-n-wells on the filtered rail instead, the conventional copy passed 0.6 to
-1.9 dB more on that earlier design (runs/tie_isolation.md).
+tie_isolation is met: a copy with conventional well ties, its deep n-wells
+on the vdd pad, passes 14.7 to 30.7 dB more supply ripple to rf_out than
+ZINWA, least at ff_cold, against the specification's 6 dB (sign-off run,
+extracted core). Before Ltie joined vss_dec to vss it was missed at ff_cold
+(3.1 dB less), and it was met (7.2 dB at ff_cold) before the RF pads, the
+output match and the stage 1 cascode return on vss_in. With its deep n-wells
+on the filtered rail instead, the conventional copy passed 0.6 to 1.9 dB more
+on that earlier design (runs/tie_isolation.md).
 
 .. figure:: figures/zinwa_s21.png
 
@@ -170,7 +176,7 @@ n-wells on the filtered rail instead, the conventional copy passed 0.6 to
 The crossings of process, temperature, supply and passives are in
 runs/crossings.md.
 
-The output match is a 6 nH coil with a small Ct2, loaded by Rsh to a Q of
+The output match is a 5.75 nH coil with a small Ct2, loaded by Rsh to a Q of
 about 3, so that the MIM corners, which move its capacitance by about 13%,
 keep S22 in the band. It is centred on the 0.7 nH RF bond and pad of the
 package, where S22 is at most -10 dB at every corner (table in Package and
@@ -192,11 +198,11 @@ corner (table in Model, below). The transistors give them from
      - P1dB, transistors (dBm)
      - Source
    * - tt
-     - -12.29
-     - -13.83
+     - -12.30
+     - -13.92
      - runs/two_tone.md, runs/compression.md
    * - ss_hot
-     - -12.08
+     - -12.09
      - not run
      - runs/two_tone.md
    * - ss_cold
@@ -208,7 +214,7 @@ corner (table in Model, below). The transistors give them from
      - not run
      -
    * - ff_hot
-     - -9.08
+     - -9.06
      - not run
      - runs/two_tone.md
 
@@ -216,7 +222,7 @@ The transistors' IIP3 is the worse of the two third-order products of two
 tones of -35 dBm at 2.44 and 2.45 GHz. Their P1dB comes from one tone at
 2.44 GHz swept in available power: the gain rises from 15.0 dB at -40 dBm
 to 16.1 dB at -20 dBm, because both stages expand, and then falls through
-1 dB under its small-signal value at -13.83 dBm.
+1 dB under its small-signal value at -13.92 dBm.
 
 Stage 2's common-source device M3 sets the intercept. The fitted cubic
 terms put about nine tenths of the third-order term in stage 2, which stage 1
@@ -229,7 +235,8 @@ so it is not used (runs/iip3.md).
 Package and grounds
 -------------------
 
-The amplifier has three ground pins, which you join only on the board.
+The amplifier has three ground pins. vss_in joins the others only on the board,
+and vss_dec joins vss on the chip only through the 3 nH Ltie.
 
 .. list-table::
    :header-rows: 1
@@ -245,12 +252,14 @@ The amplifier has three ground pins, which you join only on the board.
        way
    * - vss
      - Stage 2, the bias, the core, and the rf_in pad's ESD
-     - At most 0.5 nH for every package row; at 0.75 nH S21 falls to
-       10.28 dB at ff_hot and S11 over the tolerances to -8.35 dB at ss_cold
+     - At most 0.75 nH for every package row; at 1 nH S11 over the
+       tolerances rises to -7.86 dB at ss_cold and S21 falls to 10.14 dB at
+       ff_hot
    * - vss_dec
-     - The supply decoupling, and the rf_out pad's ESD
-     - At most 1 nH for every package row; at 2 nH S22 rises to -8.3 dB at
-       ff_cold, and stability and S11 hold up to 5 nH
+     - The supply decoupling and the rf_out pad's ESD, joined to vss on the
+       chip through the 3 nH Ltie
+     - 0.5 to 5 nH for every package row; at 10 nH S22 rises to -9.7 dB at
+       ss_hot, and stability and S11 still hold
    * - rf_in, rf_out
      - The RF ports, each with up to 0.15 pF of pad and ESD capacitance on
        the chip side of its bond
@@ -283,11 +292,12 @@ together. The amplifier is then unconditionally stable at its board ports, so
 any passive source and load keeps it stable, and a kick into a lossless 0.5
 to 2 nH coil or 0.2 to 2 pF capacitor on rf_out decays (runs/real_board.md).
 The largest vss and vss_dec bonds come from sweeps of that bench in
-runs/package.md (made on commit a2fce99), each bond swept with the others at
+runs/package.md (made on commit caaaa91), each bond swept with the others at
 0.5 nH. The earlier datasheet allowed a 1 nH vss bond and a 5 nH vss_dec
-bond; with the RF bonds and pads, and the S22 row, they no longer hold every
-package row, and both stand open in signoff/pending. Its figures at every
-corner:
+bond. With the RF bonds and pads the 5 nH vss_dec bond holds every package
+row, because Ltie gives the tank a path to ground that the bond does not set,
+but the 1 nH vss bond does not, and it stands open in signoff/pending. Its
+figures at every corner:
 
 .. include:: tables/package.rst
 
@@ -369,28 +379,29 @@ The model's IIP3 comes from a transient of the cascade with two tones of
 product. The model has no memory in its nonlinearity, so it gives equal
 products on both sides, where the transistors' products differ by 3 to 10 dB.
 Fitted to the worse product, it lies within 0.9 dB of the transistors' worse
-side at tt, ss_hot and ss_cold: -13.14 against -12.29 dBm at tt, -12.90
-against -12.08 dBm at ss_hot and -14.12 against -14.23 dBm at ss_cold. At
-ff_hot it gives -6.20 against -9.08 dBm, 2.9 dB optimistic (runs/two_tone.md,
-made on commit a2fce99; model from the sign-off run of a2fce99). The
+side at tt, ss_hot and ss_cold: -13.17 against -12.30 dBm at tt, -12.95
+against -12.09 dBm at ss_hot and -14.15 against -14.23 dBm at ss_cold. At
+ff_hot it gives -6.35 against -9.06 dBm, 2.7 dB optimistic (runs/two_tone.md,
+made on commit caaaa91; model from the sign-off run of def2503). The
 specification's stretch limit of -12 dBm is missed at tt, ss_hot and ss_cold,
 and runs/iip3.md records six attempts at it.
 
 The model's P1dB comes from a sweep of one tone at 2.44 GHz from -40 to
 0 dBm available, interpolated between the two steps around a gain 1 dB under
-that at -40 dBm. At tt it is -13.17 dBm. The transistors give -13.83 dBm at
-tt (runs/compression.md, made on commit a2fce99), so the model is 0.66 dB
-high there; its block benches do not carry the mode cell's loading.
+that at -40 dBm. At tt it is -13.19 dBm (sign-off run of def2503). The
+transistors give -13.92 dBm at tt (runs/compression.md, made on commit
+caaaa91), so the model is 0.72 dB high there; its block benches do not carry the mode cell's loading.
 
 .. include:: tables/model.rst
 
 Operating notes
 ---------------
 
-- Keep the three grounds apart on the die and in the package. Returning the
-  decoupling to the vss_in pad makes the amplifier potentially unstable in
-  band (mu 0.30 to 0.56 in the package bench), which the planted ground
-  fault shows.
+- Keep the three grounds apart in the package, and on the die apart from
+  Ltie between vss_dec and vss. Returning the decoupling to the vss_in pad
+  makes the amplifier potentially unstable (mu 0.54 to 0.80 at tt, ss_hot,
+  ss_cold and ff_cold in the package bench, on a scratch copy of commit
+  caaaa91 with the planted ground fault applied).
 - At the hot corners a well released far from its settled potential would
   take tens of microseconds to settle. The preset removes this, but only after
   the replica has settled once after power-up.
@@ -422,15 +433,15 @@ Drive bypass only while en is high; with en low it changes nothing.
      - 0
      - on
      - 4.89 mA
-     - both stages: S21 14.8 dB at tt and 12.4 dB worst, S11 -18.5 dB worst,
-       NF 3.41 dB at tt and 4.08 dB worst, IIP3 -13.1 dBm at tt and
-       -14.1 dBm worst (model)
+     - both stages: S21 14.8 dB at tt and 12.3 dB worst, S11 -18.6 dB worst,
+       NF 3.41 dB at tt and 4.08 dB worst, IIP3 -13.2 dBm at tt and
+       -14.2 dBm worst (model)
    * - Bypass
      - 1
      - 1
      - on
      - 0.36 mA
-     - S21 -3.6 dB at tt and -4.86 dB worst, S11 -17.7 dB worst, IIP3
+     - S21 -3.6 dB at tt and -4.88 dB worst, S11 -17.7 dB worst, IIP3
        +14.9 dBm worst; NF not measured
    * - Standby
      - 0
@@ -447,7 +458,7 @@ Drive bypass only while en is high; with en low it changes nothing.
 
 These figures come from ``signoff run signoff/zinwa.toml`` on the extracted
 core and mode cell. A bypass edge
-sends no burst above -59.6 dBm above 1 GHz to either port. After the return to
+sends no burst above -59.7 dBm above 1 GHz to either port. After the return to
 amplify the bias currents settle within 1.49 us and S21 is within 0.10 dB of
 its .op figure.
 
@@ -476,12 +487,12 @@ they start. The same holds after an iref dropout with en high.
      - 1.1 nA
      - 21.7 us
      - 15.4 mV
-     - 116.1 us
+     - 116.4 us
    * - ss_hot
      - 3.4 nA
      - 0 (stays in band)
      - 10.4 mV
-     - 126.9 us
+     - 126.5 us
    * - ss_cold
      - 4.4 pA
      - 69.0 us
@@ -495,8 +506,8 @@ they start. The same holds after an iref dropout with en high.
    * - ff_hot
      - 0.10 uA
      - 4.3 us
-     - 92.4 mV
-     - 92.4 us
+     - 92.3 mV
+     - 93.1 us
 
 The wake-up is the time from iref on to the replica well within 0.1 V of its
 final potential; at ss_hot the wake edge leaves it inside that band. The
@@ -512,7 +523,7 @@ ff_hot, and reads the mode after every edge, 30 us after it or 170 us after
 iref rises. Every state reached is the one that the pins select, at every
 corner, and the largest burst above 1 GHz at either port within 100 ns of an
 edge is -67.9 dBm (tt). Where the stages start, the bias currents settle
-within 2% in 1.30 us or less after the internal enable rises. Mode codes
+within 2% in 1.31 us or less after the internal enable rises. Mode codes
 are A amplify, B bypass, S standby and Z sleep.
 
 .. list-table::

@@ -52,8 +52,8 @@ five corners.
      - Serious
      - At most half of each tank in MIM, stage 1 tank loaded to Q below 2.
      - sparam bench: S21 16.1 dB at tt, 13.5 dB worst at ff_hot. At the
-       crossings with the opposite cap corner, 13.0 dB at worst
-       (runs/crossings.md, commit e05ba96).
+       crossings with the opposite cap corner, 12.9 dB at worst
+       (runs/crossings.md, commit def2503).
    * - R6
      - The noise bench counts the output termination.
      - Serious
@@ -112,8 +112,8 @@ five corners.
      - ff at 1.98 V and 85 C was never run.
      - Minor
      - No project corner, one crossing run.
-     - runs/crossings.md (commit e05ba96), crossing ff_hot_1v98: S21
-       13.0 dB, s21_shift_db 0.10 dB, settle_us 1.10 us, wells within
+     - runs/crossings.md (commit def2503), crossing ff_hot_1v98: S21
+       12.9 dB, s21_shift_db 0.10 dB, settle_us 1.10 us, wells within
        0.1 mV of ff_hot.
 
 Cases from the second review
@@ -296,7 +296,7 @@ Modes
 
 These findings came from the review of the plan for the bypass gain step,
 standby and sleep. Every figure here comes from ``signoff run
-signoff/zinwa.toml`` of commit a2fce99 (CI on a clean clone) on the extracted
+signoff/zinwa.toml`` of commit def2503 (CI on a clean clone) on the extracted
 core and the extracted mode cell, over the five corners, unless it names
 runs/modes.md.
 
@@ -316,7 +316,7 @@ runs/modes.md.
      - Shunt switches from g1 to s1 and from d2 to the rail close with the
        series switch. The input network then looks inductive and Cout
        capacitive, and the two nearly cancel across the ports.
-     - bypass bench: S21 -4.86 dB worst (ss_hot), S11 -17.7 dB worst, IIP3
+     - bypass bench: S21 -4.88 dB worst (ss_hot), S11 -17.7 dB worst, IIP3
        +14.9 dBm worst, 0.36 mA at tt (rows bypass_s21, bypass_s11,
        bypass_iip3, bypass_current). Fault tests/faults/bypass_ungated.patch.
    * - N2
@@ -325,7 +325,7 @@ runs/modes.md.
      - Serious
      - The switch gates follow bypass mode and a detector of both cascode
        gates low, through weak drivers over tens of nanoseconds.
-     - mode bench: burst above 1 GHz -59.6 dBm worst (ff_cold) over 1.5 us
+     - mode bench: burst above 1 GHz -59.7 dBm worst (ff_cold) over 1.5 us
        windows after each edge (row mode_burst, limit -40). runs/modes.md:
        every order of the three pins' edges at tt, ss_cold and ff_hot, no
        burst above -67.9 dBm and every state the selected one.
@@ -340,7 +340,7 @@ runs/modes.md.
        band at the fast corners (runs/wake.md).
      - sleep bench on the extracted core (``signoff run
        signoff/zinwa.toml``): wake-up 69.0 us worst (ss_cold), preset error
-       92.4 mV worst (ff_hot) after both releases, sleep current 0.10 uA
+       92.3 mV worst (ff_hot) after both releases, sleep current 0.10 uA
        worst (rows sleep_current, wake_up and wake_preset_error).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
@@ -358,7 +358,7 @@ On a real board
 
 These findings came from a review of the amplifier with its modes on a board
 that bonds rf_in and rf_out too. Every figure here comes from ``signoff run
-signoff/zinwa.toml`` of commit a2fce99 (CI on a clean clone) on the extracted
+signoff/zinwa.toml`` of commit def2503 (CI on a clean clone) on the extracted
 core and mode cell, over the five corners, unless it names a record.
 
 .. list-table::
@@ -397,11 +397,13 @@ core and mode cell, over the five corners, unless it names a record.
        corners moved it by more than the band and S22 in the package was
        -5.6 dB at ff_cold.
      - Serious
-     - A 6 nH coil with a 5 um Ct2 and a 580 ohm shunt load (Rsh) halves the
-       loaded Q, and a longer Rd1 gives stage 1 the gain that stage 2 gives
-       up.
-     - package bench: S22 at most -12.70 dB behind the 0.7 nH bond and pad at
-       every corner (row package_s22, limit -10 dB).
+     - A 5.75 nH coil with a 5 um Ct2 and a 580 ohm shunt load (Rsh) halves
+       the loaded Q, and a longer Rd1 gives stage 1 the gain that stage 2
+       gives up. A 3 nH Ltie from vss_dec to vss keeps the decoupling bond
+       out of the match.
+     - package bench: S22 at most -12.58 dB behind the 0.7 nH bond and pad at
+       every corner (row package_s22, limit -10 dB). runs/package.md: at most
+       -10.45 dB with vss_dec bonds of 0.5 to 5 nH.
    * - V3
      - Cc1 and Mb1 returned to vss, so stage 2's current in the vss bond
        became M2's gate drive.
@@ -411,6 +413,6 @@ core and mode cell, over the five corners, unless it names a record.
        vss_in and vss bonds, holds cas1 above the band. Returned to vss_in alone,
        cas1 left mu at 0.94 near 14 GHz at ss_hot.
      - package bench over the vss_in and RF bond tolerances together: S11 at
-       most -10.19 dB (row package_s11, limit -8 dB). runs/package.md: the
-       vss bond may reach 0.5 nH with every package figure held (at 0.75 nH
-       S21 is 10.28 dB at ff_hot).
+       most -10.51 dB (row package_s11, limit -8 dB). runs/package.md: the
+       vss bond may reach 0.75 nH with every package figure held (at 1 nH
+       S11 is -7.86 dB at ss_cold and S21 10.14 dB at ff_hot).

@@ -478,3 +478,36 @@ back on gmin stepping and then source stepping. The wells bench had met the
 same limit before. The well sweep bench now allows 200 Newton steps a point
 as the wells bench does, with the default tolerances, and the sweep runs to
 0.7 V.
+
+The decoupling bond set the output match
+----------------------------------------
+
+The stage 2 tank, Ct2, Rsh and Csn return to the rail, and the rail's only
+RF ground was the 65 pF of decoupling on vss_dec, so the vss_dec bond sat in
+series with the output match. S22 held -10 dB with a bond up to 1 nH and
+rose to -8.3 dB at 2 nH and -5.2 dB at 5 nH (ff_cold), where the datasheet
+had allowed 5 nH. Returning the decoupling to vss made S22 independent of
+that bond, but no retune of Ld2, Ct2, Cout and Rsh brought it under -8.8 dB
+at every corner, and the package supply rejection fell by 10 to 14 dB; returning it
+through an on-chip coil to vss did no better than -9.4 dB. The output match
+was centred on the bond's inductance and on its return through the board to
+stage 2's source. vss_dec now reaches vss on the chip through a 3 nH coil as
+well as its bond, so the tank's ground path is the coil and the bond in
+parallel, and Ld2 is 5.75 nH to centre the match on it. S22 holds -10 dB for
+vss_dec bonds of 0.5 to 5 nH at every corner, with the vss bond up to
+0.75 nH (runs/real_board.md).
+
+The wells bench lost its operating point at ff_cold with the tie
+----------------------------------------------------------------
+
+With Ltie in place, the first sign-off run found no operating point at the
+first point of the forced-well sweep at ff_cold: dynamic gmin stepping, true
+gmin stepping and source stepping all failed, and four rows and the well
+potentials gave no figure there. At DC the tie only adds a branch between
+two grounds, so the circuit's solution is the one before; the Newton path of
+that first point needed more than the default 100 steps. The wells bench now
+allows 500 (itl1), and gives at ff_cold the figures of the design before the
+tie to three digits. The same run found that two planted faults, which edit
+zinwa_passives, no longer applied to the changed file; they were made again
+from it, and a scratch copy with each applied still shows the slip (S21
+4.7 dB lower at tt; mu 0.54 to 0.80 in the package).

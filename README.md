@@ -3,7 +3,7 @@
 ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its supply with a digital baseband. It has two cascode stages of nfet_01v8, each in its own deep n-well tub. A res_high_po resistor joins each stage's p-well to its deep n-well and neither well is tied to a rail, so supply ripple no longer reaches the transistor bodies through the deep n-well junction (A Gm-Boosting Technique for Millimeter-Wave Low-Noise Amplifiers in 28-nm Triple-Well Bulk CMOS Using Floating Resistor in Body Biasing, Section II). Impact ionisation in the common-gate devices lifts each p-well to a small forward body bias, and the bias mirror's reference devices sit in the same well, so the stage currents follow the well.
 
 ```
-     vdd pin (1 nH, 0.5 ohm from the board) --Lchoke 8 nH-- rail (65 pF MIM to vss_dec)
+     vdd pin (1 nH, 0.5 ohm from the board) --Lchoke 8 nH-- rail (65 pF MIM to vss_dec; vss_dec --Ltie 3 nH-- vss)
                                                              |                        |
  rf_in --Cin--Lg--+ g1                             Ld1 || Ct1 || Rd1      Ld2 || Ct2 || Rsh || Rsn+Csn
                   |                                      | d1                   | d2
@@ -37,13 +37,13 @@ The replica's own well settles as slowly as the amplifier's wells do, which take
 | vdd | supply | 1.62 to 1.98 V, through the on-chip choke to the rail of the core and tanks |
 | vss_in | ground | Return of the degeneration coil Ls and of stage 1's cascode gate decoupling; its bond of 0.5 nH is part of Ls |
 | vss | ground | Core, stage 2, bias, and the rf_in pad's ESD |
-| vss_dec | ground | Return of the supply decoupling, and the rf_out pad's ESD |
+| vss_dec | ground | Return of the supply decoupling, and the rf_out pad's ESD; joined to vss on the chip through the 3 nH Ltie |
 
-The three grounds join only on the board. A shared ground bond closes a loop through the whole amplifier and lets the decoupling's ripple current lift the input stage's ground, which in a package made the amplifier potentially unstable (mu about -0.98) and cut the supply rejection to about 16 dB. Bond vss_in with 0.5 nH (0.3 to 0.7 nH), vss and vss_dec with at most 0.5 nH and 1 nH (the longest bonds that hold every package row), and rf_in and rf_out with 0.4 to 1.0 nH, and return the rf_in pad's ESD to vss and the rf_out pad's to vss_dec (runs/package.md, runs/real_board.md).
+vss_in joins the other grounds only on the board, and vss_dec joins vss on the chip only through the 3 nH Ltie, which keeps the vss_dec bond out of the output match. A shared ground bond closes a loop through the whole amplifier and lets the decoupling's ripple current lift the input stage's ground, which in a package made the amplifier potentially unstable (mu about -0.98) and cut the supply rejection to about 16 dB. Bond vss_in with 0.5 nH (0.3 to 0.7 nH), vss with at most 0.75 nH and vss_dec with 0.5 to 5 nH (the bonds that hold every package row), and rf_in and rf_out with 0.4 to 1.0 nH, and return the rf_in pad's ESD to vss and the rf_out pad's to vss_dec (runs/package.md, runs/real_board.md).
 
 ## Results
 
-`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit a2fce99 (CI on a clean clone) it ends with SIGNOFF PASS: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the four planted circuit faults are caught. The model agrees with the transistors within 0.080 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.4 dB (ff_hot), S11 -18.5 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.19 dB across the vss_in and RF bonds' tolerances, S22 under -12.70 dB, S21 is at least 11.06 dB and the supply rejection at least 47.2 dB; a 1 nH vss bond, which the datasheet once allowed, takes S11 to -6.97 dB and stays open in signoff/pending. The stretch rows iip3 (-14.12 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) and tie_isolation (-3.07 dB at ff_cold, against 6 dB; runs/tie_isolation.md) are not met and are listed in signoff/pending. A bypass pin switches the amplifier out of the path for strong signals (S21 -4.86 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 92 to 127 us, by which time the replica well is within 0.1 V of its potential (69.0 us worst), and the wells are released within 92.4 mV of their .op (sleep bench; runs/wake.md keeps the attempts that led there). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit a2fce99). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
+`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit def2503 (CI on a clean clone) it ends with SIGNOFF PASS: every row of the specification and every own row is met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the four planted circuit faults are caught. The model agrees with the transistors within 0.078 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.3 dB (ff_hot), S11 -18.6 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.51 dB across the vss_in and RF bonds' tolerances, S22 under -12.58 dB, S21 is at least 11.30 dB and the supply rejection at least 53.7 dB. With the 3 nH Ltie, S22 stays under -10.45 dB for vss_dec bonds of 0.5 to 5 nH (runs/package.md, made on commit caaaa91); a 1 nH vss bond, which the datasheet once allowed, takes S11 to -7.86 dB and stays open in signoff/pending. The stretch row tie_isolation is met (14.7 dB at ff_cold, against 6 dB; runs/tie_isolation.md). The stretch row iip3 (-14.15 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) is not met and is listed in signoff/pending. A bypass pin switches the amplifier out of the path for strong signals (S21 -4.88 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 92 to 127 us, by which time the replica well is within 0.1 V of its potential (69.0 us worst), and the wells are released within 92.3 mV of their .op (sleep bench; runs/wake.md keeps the attempts that led there). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit def2503). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
 
 | Document | Contents |
 |---|---|
@@ -74,7 +74,7 @@ layout/zinwa_mode.tcl draws zinwa_mode (about 85 by 116 um) with the same proced
 | zinwa_bias | iref en vdd vss vss_in g1 g2 cas1 cas2 pw1 pw2 pwq dnwq preset vpre1 vpre2 | Mirror, references, gate feeds, enable, timer, well replica and preset followers |
 | zinwa_well | pw dnw vpre preset vss | Rfloat and the start-up switch |
 | zinwa_welldiodes | pw1 dnw1 pw2 dnw2 pwq dnwq vss | Kit pw2dn and ps2dn junctions of the three tubs, from the drawn well areas (generated) |
-| zinwa_passives | rf_in g1 s1 d1 c1 g2 d2 rf_out vdd rail vss vss_in vss_dec pad_in | Coils, match, vss_in bond, tanks and the output load, interstage and output capacitors, snubber, supply choke and decoupling outside the core (c1 is the near plate of the interstage capacitor, rail the supply behind the choke, pad_in the chip side of the vss_in bond) |
+| zinwa_passives | rf_in g1 s1 d1 c1 g2 d2 rf_out vdd rail vss vss_in vss_dec pad_in | Coils, match, vss_in bond, tanks and the output load, interstage and output capacitors, snubber, supply choke, decoupling and the vss_dec tie outside the core (c1 is the near plate of the interstage capacitor, rail the supply behind the choke, pad_in the chip side of the vss_in bond) |
 | zinwa_coil | a b | Lumped coil with Q = 12 at 2.44 GHz |
 | zinwa_stage (model/zinwa_lna.va) | in out | Verilog-A stage: input network, transconductance with a cubic term, output tank, input noise |
 | zinwa_lna_model (model/zinwa_lna.spice) | rf_in rf_out | Cascade of two fitted stages and the output capacitor |

@@ -217,4 +217,8 @@ XCtrap vdd vrf sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 
 ## On the present design
 
-The figures above were made on commit d37b042 and the designs that they name. Since then the circuit has gained the board-ready changes: the RF pads' ESD returns (rf_in to vss, rf_out to vss_dec), the broad output match (6 nH Ld2, 5 um Ct2, 17 um Cout, 580 ohm Rsh, Rd1 at 2.25 um), Ls at 1.1 nH and Lg at 5.5 nH, stage 1's cascode gate decoupling and diode on the vss_in pad through a new core port, and Cc1h to vss behind the 440 ohm Rh. On the sign-off run of commit a2fce99 (extracted core and mode cell) the row is missed: isolation_gain_db is 7.14 dB at tt, 13.02 at ss_hot, 11.33 at ss_cold, -3.07 at ff_cold and 6.90 at ff_hot. At ff_cold the ZINWA copy passes -33.6 dB to rf_out and the conventional copy -36.7 dB. Between d37b042 and this run the bench gave no figure: first the conventional copy's pw1 tap lay on a net of its own after the pad node was renamed, then the ZINWA copy had mu under 1 near 11 GHz until Rh damped the cascode gate's loop. Why ff_cold moved is not analysed yet, and the row stands in signoff/pending.
+The figures above were made on commit d37b042 and the designs that they name. Since then the circuit has gained the board-ready changes: the RF pads' ESD returns (rf_in to vss, rf_out to vss_dec), the broad output match (5 um Ct2, 17 um Cout, 580 ohm Rsh, Rd1 at 2.25 um), Ls at 1.1 nH and Lg at 5.5 nH, stage 1's cascode gate decoupling and diode on the vss_in pad through a new core port, Cc1h to vss behind the 440 ohm Rh, and last the 3 nH Ltie from vss_dec to vss on the chip with Ld2 at 5.75 nH. The bench bonds both copies as the package bench does, so both carry Ltie.
+
+Before Ltie, on the sign-off run of commit a2fce99 (extracted core and mode cell), the row was missed: isolation_gain_db was 7.14 dB at tt, 13.02 at ss_hot, 11.33 at ss_cold, -3.07 at ff_cold and 6.90 at ff_hot, and at ff_cold the ZINWA copy passed -33.6 dB of supply ripple to rf_out and the conventional copy -36.7 dB. Between d37b042 and that run the bench gave no figure: first the conventional copy's pw1 tap lay on a net of its own after the pad node was renamed, then the ZINWA copy had mu under 1 near 11 GHz until Rh damped the cascode gate's loop.
+
+With Ltie, on the sign-off run of commit def2503 (CI on a clean clone, extracted core and mode cell, the circuit of commit caaaa91), the row is met at every corner: isolation_gain_db is 22.99 dB at tt, 23.28 at ss_hot, 23.84 at ss_cold, 14.68 at ff_cold and 30.71 at ff_hot, against the specification's 6 dB. At ff_cold the ZINWA copy passes -46.1 dB to rf_out and the conventional copy -31.4 dB. Ltie was added for the output match over the vss_dec bond (runs/real_board.md), not for this row, and why it moves the row this far has not been analysed.
