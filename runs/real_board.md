@@ -241,10 +241,12 @@ The supply rejection falls with the vss_dec bond, to 41.3 dB at 5 nH
      to 20 ohm gave S22 -5.5 to -6.1 dB at worst, coils of 0.3 to 1.2 nH with
      Ld2 at 6 nH -6.8 to -8.3 dB, and a 3 nH coil with Ld2 at 5.75 nH met
      every package row from 0.5 to 5 nH. That is the design now.
-   The match had been centred on the bond's inductance in the tank's path to
-   ground and on that path's return through the board to stage 2's source;
-   the tie keeps both, and its own 3 nH bounds the path when the bond is
-   long. The tie also lets the vss bond reach 0.75 nH (the table above), and
+   The on-chip returns keep S22 from moving with the bond but lose about
+   3 dB of it at nominal bonds, which suggests that the match had been
+   centred on the bond's inductance in the tank's path to ground and on that
+   path's return through the board to stage 2's source. The tie keeps both
+   paths, and its own 3 nH bounds the inductance when the bond is long. That
+   reading was not analysed further. The tie also lets the vss bond reach 0.75 nH (the table above), and
    it takes the stretch row tie_isolation, which the conventional-tie bench
    judges with both copies bonded, from -3.07 dB to 14.7 dB at ff_cold
    (runs/tie_isolation.md).
