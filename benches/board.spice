@@ -20,7 +20,8 @@ Rbond_dec node_dec 0 0.5
 * to vss, the rf_out pad current flows in the bond that stage 2's source
 * shares, and mu falls under 1 near 5 GHz. Returned to vss_dec, the rf_in pad
 * current flows in the decoupling bond, and mu falls under 1 near 2.2 GHz
-* once that bond reaches 5 nH.
+* once that bond reaches 5 nH. Both were seen before Ltie joined vss_dec to
+* vss on the chip, and neither was run again with it.
 .param bond_rf = 0.7n
 Lbond_in rf_in bond_in {bond_rf}
 Rbond_in bond_in pad_in 0.3

@@ -277,8 +277,9 @@ ground, which cut the supply rejection to about 16 dB.
 Return the rf_out pad's ESD to vss_dec and the rf_in pad's to vss. With the
 rf_out pad on vss its current flows in the bond that stage 2's source
 shares, and the amplifier oscillates near 5 GHz behind an inductive load.
-With the rf_in pad on vss_dec a long decoupling bond makes it potentially
-unstable near 2.2 GHz.
+With the rf_in pad on vss_dec a long decoupling bond made it potentially
+unstable near 2.2 GHz. Both were seen before Ltie joined vss_dec to vss, and
+neither was run again with it.
 
 Every row of the specification is judged with the three ground pins on an
 ideal ground, and the vss_in bond is part of Ls there too. The package

@@ -30,9 +30,9 @@ XCc c1 g2 sky130_fd_pr__cap_mim_m3_1 W=31 L=31
 
 * stage 2 tank and output match
 * MIM moves by about 13% between the cap corners and the coil does not, so
-* the match is kept broad rather than exact. A 6 nH coil needs little shunt
-* MIM beside Cout, and Rsh, about 580 ohm, takes the loaded Q from near 6 to
-* about 3. S22 then holds -12 dB behind a 0.7 nH bond and pad at every corner,
+* the match is kept broad rather than exact. A coil near 6 nH needs little
+* shunt MIM beside Cout, and Rsh, about 580 ohm, takes the loaded Q from
+* near 6 to 3, so S22 holds -12 dB behind a 0.7 nH bond at every corner,
 * for about 2 dB of stage 2 gain. The tank returns to the rail, whose RF
 * ground is the decoupling with the vss_dec tie below in its path, so 5.75 nH
 * rather than 6 nH centres it with that tie.
