@@ -489,9 +489,9 @@ rose to -8.3 dB at 2 nH and -5.2 dB at 5 nH (ff_cold), where the datasheet
 had allowed 5 nH. Returning the decoupling to vss made S22 independent of
 that bond, but no retune of Ld2, Ct2, Cout and Rsh brought it under -8.8 dB
 at every corner, and the package supply rejection fell by 10 to 14 dB; returning it
-through an on-chip coil to vss did no better than -9.4 dB. The output match
-was centred on the bond's inductance and on its return through the board to
-stage 2's source. vss_dec now reaches vss on the chip through a 3 nH coil as
+through an on-chip coil to vss did no better than -9.4 dB. That suggests
+that the output match was centred on the bond's inductance and on its return
+through the board to stage 2's source, which was not analysed further. vss_dec now reaches vss on the chip through a 3 nH coil as
 well as its bond, so the tank's ground path is the coil and the bond in
 parallel, and Ld2 is 5.75 nH to centre the match on it. S22 holds -10 dB for
 vss_dec bonds of 0.5 to 5 nH at every corner, with the vss bond up to
@@ -504,9 +504,9 @@ With Ltie in place, the first sign-off run found no operating point at the
 first point of the forced-well sweep at ff_cold: dynamic gmin stepping, true
 gmin stepping and source stepping all failed, and four rows and the well
 potentials gave no figure there. At DC the tie only adds a branch between
-two grounds, so the circuit's solution is the one before; the Newton path of
-that first point needed more than the default 100 steps. The wells bench now
-allows 500 (itl1), and gives at ff_cold the figures of the design before the
+two grounds, so the circuit's solution is the one before, and that first
+point converges when it may take more than the default 100 Newton steps. The
+wells bench now allows 500 (itl1), and gives at ff_cold the figures of the design before the
 tie to three digits. The same run found that two planted faults, which edit
 zinwa_passives, no longer applied to the changed file; they were made again
 from it, and a scratch copy with each applied still shows the slip (S21
