@@ -2,7 +2,10 @@
 
 * The bench sets wake_start (iref and en rise), drop_start and drop_end (the
 * iref dropout), run_end and max_step, and places the amplifier as xdut with
-* Ihold and Vhold holding iref on and en high for the final .op.
+* Ihold and Vhold holding iref on and en high for the final .op. Besides the
+* wake-up of the replica well it prints gain_us, the time from the wake to the
+* supply current within 2% of its value at the dropout, which is when the
+* stages carry their current and the amplifier its gain.
 .control
 * A failed .op must stop the run, not fall back on a transient operating point
 optran 1 1 1 0 10u 0
@@ -81,6 +84,14 @@ meas tran bg_rise1 when v(xdut.xmode.bg)=0.9 rise=1 from=$wake_start
 meas tran bg_fall when v(xdut.xmode.bg)=0.9 fall=1 from=$drop_start
 meas tran bg_rise2 when v(xdut.xmode.bg)=0.9 rise=1 from=$drop_end
 
+* time to gain: the supply current enters and stays within 2% of its value
+* just before the dropout, which comes long after the stages have settled
+let supply_held = 1e30
+let gain_settled = -1
+meas tran supply_held find i(vsupply) at=$drop_start
+let supply_band = abs(i(vsupply) - supply_held) - 0.02*abs(supply_held)
+meas tran gain_settled when supply_band=0 cross=last from=$wake_start to=$drop_start
+
 * read both wells 100 ns after each release
 let release1 = -1
 let release2 = -1
@@ -119,6 +130,14 @@ if rewake_valid
   print rewake_us
 else
   echo "Error: rewake_us needs pwq to enter its 0.1 V band after the dropout and stay there"
+end
+
+let gain_valid = run_valid & (supply_held lt 1e29) & (gain_settled gt $wake_start)
+if gain_valid
+  let gain_us = 1e6 * (gain_settled - $wake_start)
+  print gain_us
+else
+  echo "Error: gain_us needs the supply current to settle between the wake and the dropout"
 end
 
 let bg_valid = run_valid & (bg_rise1 gt $wake_start) & (bg_rise1 lt $drop_start) & (bg_fall gt $drop_start) & (bg_fall lt $drop_end) & (bg_rise2 gt $drop_end)

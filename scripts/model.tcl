@@ -1,6 +1,7 @@
 # ZINWA model against the transistors
 
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
+source [file join [file dirname [file normalize [info script]]] tones.tcl]
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -55,6 +56,18 @@ foreach prefix {zin yd yin} {
 }
 set tone_names {transfer drive_amplitude product_low tone_low tone_high product_high
     big_drive_amplitude big_tone}
+
+# Start the single tones on the whole amplifier, which run beside the block
+# benches. Amplify runs at tt, where its rows are judged, from the small
+# signal through its 1 dB compression point; bypass runs at every corner, at
+# +8 dBm and around its compression point.
+set amplify_levels {-40 -14 -12 -11 -10 -9 -8}
+set bypass_levels {-10 8 10 12 14 16}
+set bypass_drive 8
+if {$corner eq "tt"} {
+    set amplify_jobs [tones::start $run $circuit $root amplify $amplify_levels]
+}
+set bypass_jobs [tones::start $run $circuit $root bypass $bypass_levels]
 
 # Fit stage 2 from its block bench
 set log [simulate gain "ZINWA model block, stage 2" \
@@ -130,6 +143,27 @@ set figures [list \
     stage2_gm3 [dict get $gain gm3] \
     stage1_gm5 [dict get $input gm5] \
     stage2_gm5 [dict get $gain gm5]]
+# The transistors' compression in both modes, and the largest device
+# voltage: in amplify at the P1dB drive, between the levels around it, and in
+# bypass at +8 dBm, with the supply current's rise there
+if {$corner eq "tt"} {
+    set amplify [tones::finish $amplify_jobs]
+    lassign [tones::column $amplify single_gain_db] levels gains
+    set p1db [model::p1db $levels $gains]
+    lassign [tones::column $amplify single_peak_v] levels peaks
+    lappend figures \
+        p1db_transistors_dbm $p1db \
+        amplify_peak_v [model::at_level $levels $peaks $p1db] \
+        model_p1db_error_db [expr {abs([dict get $model_values p1db_dbm] - $p1db)}]
+}
+set bypass [tones::finish $bypass_jobs]
+lassign [tones::column $bypass single_gain_db] levels gains
+set drive [dict get $bypass $bypass_drive]
+lappend figures \
+    bypass_p1db_dbm [model::p1db $levels $gains] \
+    bypass_peak_v [dict get $drive single_peak_v] \
+    bypass_overdrive_ma [expr {[dict get $drive single_supply_ma] - [dict get $drive single_idle_ma]}]
+
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]
 }

@@ -339,3 +339,82 @@ proc model::worst {differences} {
     }
     return $worst
 }
+
+# Input 1 dB compression point from the gains of single tones at rising
+# available powers, the first of them small enough to give the small-signal
+# gain: the first crossing of a 1 dB drop, by linear interpolation between the
+# two levels around it. Gain that expands before it falls is measured from
+# the small-signal gain, not from its peak.
+proc model::p1db {levels gains} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $gains]} {
+        error "model fit: compression needs two or more levels, each with a gain"
+    }
+    foreach value [concat $levels $gains] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "model fit: compression level or gain $value is not a number"
+        }
+    }
+    foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
+        if {$high <= $low} {
+            error "model fit: compression levels must rise ($low then $high dBm)"
+        }
+    }
+    set small [lindex $gains 0]
+    set previous_level [lindex $levels 0]
+    set previous_drop 0.0
+    foreach level [lrange $levels 1 end] gain [lrange $gains 1 end] {
+        set drop [expr {$small - $gain}]
+        if {$drop >= 1} {
+            return [expr {$previous_level + (1 - $previous_drop) * ($level - $previous_level)
+                / ($drop - $previous_drop)}]
+        }
+        set previous_level $level
+        set previous_drop $drop
+    }
+    error "model fit: the gain does not fall by 1 dB up to $previous_level dBm"
+}
+
+# A figure at LEVEL, by linear interpolation between the levels around it
+proc model::at_level {levels values level} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $values]} {
+        error "model fit: interpolation needs two or more levels, each with a value"
+    }
+    foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] \
+            below [lrange $values 0 end-1] above [lrange $values 1 end] {
+        if {$high <= $low} {
+            error "model fit: levels must rise ($low then $high dBm)"
+        }
+        if {$level >= $low && $level <= $high} {
+            return [expr {$below + ($above - $below) * ($level - $low) / ($high - $low)}]
+        }
+    }
+    error "model fit: $level dBm lies outside [lindex $levels 0] to [lindex $levels end] dBm"
+}
+
+# The largest input at which a sweep's largest device voltage is within
+# LIMIT: {at LEVEL} at the first crossing, by linear interpolation, {below
+# FIRST} if the first level already exceeds it and {above LAST} if no level
+# does
+proc model::rating {levels peaks limit} {
+    if {[llength $levels] < 1 || [llength $levels] != [llength $peaks]} {
+        error "model fit: a rating needs one or more levels, each with a voltage"
+    }
+    foreach value [concat $levels $peaks] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "model fit: rating level or voltage $value is not a number"
+        }
+    }
+    if {[lindex $peaks 0] > $limit} {
+        return [list below [lindex $levels 0]]
+    }
+    foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] \
+            below [lrange $peaks 0 end-1] above [lrange $peaks 1 end] {
+        if {$high <= $low} {
+            error "model fit: levels must rise ($low then $high dBm)"
+        }
+        if {$above > $limit} {
+            return [list at [expr {$low + ($limit - $below) * ($high - $low) / ($above - $below)}]]
+        }
+    }
+    return [list above [lindex $levels end]]
+}

@@ -339,4 +339,57 @@ test model_fit-6.5 {bypass log without y22} -body {
     model::figures [file join $cases good.log] {bypass_y22_re}
 } -returnCodes error -match glob -result "*has no bypass_y22_re*"
 
+# A gain of 20 dB that expands by 0.5 dB at -20 dBm and falls 0.5 dB a step
+# after: the drop from 20 dB is 0.2 at -14 and 1.4 at -12 dBm, so P1dB is
+# -14 + 2 * 0.8 / 1.2 dBm
+test model_fit-7.1 {P1dB between the levels around a 1 dB drop, after expansion} -body {
+    near [model::p1db {-40 -20 -16 -14 -12} {20 20.5 20.3 19.8 18.6}] [expr {-14 + 2 * 0.8 / 1.2}] 1e-9
+} -result ok
+
+test model_fit-7.2 {P1dB of a sweep that never drops 1 dB} -body {
+    model::p1db {-40 -20 -10} {20 19.8 19.5}
+} -returnCodes error -match glob -result "*does not fall by 1 dB up to -10 dBm*"
+
+test model_fit-7.3 {P1dB of levels that do not rise} -body {
+    model::p1db {-40 -10 -20} {20 18 17}
+} -returnCodes error -match glob -result "*must rise*"
+
+test model_fit-7.4 {P1dB of a garbled gain} -body {
+    model::p1db {-40 -10} {20 nan}
+} -returnCodes error -match glob -result "*not a number*"
+
+test model_fit-7.5 {P1dB of a lone level} -body {
+    model::p1db {-40} {20}
+} -returnCodes error -match glob -result "*two or more levels*"
+
+test model_fit-8.1 {a figure between two levels} -body {
+    near [model::at_level {-12 -10 -8} {1.5 1.7 2.1} -9] 1.9 1e-9
+} -result ok
+
+test model_fit-8.2 {a figure outside the levels} -body {
+    model::at_level {-12 -10} {1.5 1.7} -7
+} -returnCodes error -match glob -result "*outside*"
+
+test model_fit-9.1 {rating at the first crossing of the limit} -body {
+    lassign [model::rating {-12 -10 -8 -6} {1.5 1.8 2.1 1.9} 1.95] where level
+    list $where [near $level -9 1e-9]
+} -result {at ok}
+
+test model_fit-9.2 {rating with a higher voltage earlier in the sweep} -body {
+    lassign [model::rating {-12 -10 -8} {1.5 2.0 1.6} 1.95] where level
+    list $where [near $level [expr {-12 + 2 * 0.45 / 0.5}] 1e-9]
+} -result {at ok}
+
+test model_fit-9.3 {rating over the first level} -body {
+    model::rating {-10 -8} {2.0 2.2} 1.95
+} -result {below -10}
+
+test model_fit-9.4 {rating under the limit throughout} -body {
+    model::rating {-10 -8} {1.0 1.2} 1.95
+} -result {above -8}
+
+test model_fit-9.5 {rating of a garbled voltage} -body {
+    model::rating {-10 -8} {1.0 x} 1.95
+} -returnCodes error -match glob -result "*not a number*"
+
 cleanupTests

@@ -35,6 +35,10 @@ test wake-1.4 {bias-good delays from iref on and the fall from iref off} -body {
     lappend results [near [deckFigure [case first_worse] bg_fall_ns] 50.5 0.1]
 } -result {ok ok ok}
 
+test wake-1.6 {time to gain, the supply within 2% of 5 mA on a 0.1 us ramp} -body {
+    near [deckFigure [case first_worse] gain_us] 0.098 1e-4
+} -result ok
+
 test wake-1.5 {a well that never leaves its band wakes at once} -body {
     set results {}
     lappend results [near [deckFigure [case in_band] wake_us] 0 1e-6]
@@ -56,6 +60,10 @@ foreach {number name first second worst} {
 }
 
 # refused inputs
+
+test wake-3.4 {no time to gain from a supply current that never moves} -body {
+    deckRefuses [case no_gain] gain_us
+} -result ok
 
 test wake-3.1 {no wake-up time from a well outside its band at the dropout} -body {
     deckRefuses [case slow_well] wake_us

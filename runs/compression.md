@@ -36,4 +36,20 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 ## Against the limits
 
-The specification sets no limit on compression. On commit caaaa91 the transistors' input P1dB at tt is -13.92 dBm, interpolated between -16 and -14 dBm, against -12.55 dBm in the record before the mode cell, the board-ready output match, Rh and Ltie (-13.83 dBm on commit a2fce99, before Ltie and the 5.75 nH Ld2). Their gain rises by 1.1 dB from -40 to -20 dBm before it falls, because both stages expand, where it rose by 1.2 dB before the mode cell. The model bench gives P1dB at tt of -13.19 dBm in the sign-off run of def2503 (extracted core and mode cell, the same circuit as caaaa91), 0.72 dB above the transistors. Its quintic terms are fitted from one tone near the compression point of its own block benches, which do not carry the mode cell's loading, so it agrees with the transistors only near that level; at other levels the memoryless polynomial is an approximation.
+The specification sets no limit on compression; the project's own rows are p1db_transistors (at least -14.6 dBm at tt), device_voltage (every device within the kit's 1.95 V at the amplify P1dB drive at tt), bypass_p1db (at least +8 dBm), bypass_overdrive_current and device_voltage_bypass (at +8 dBm, every corner), all judged in the sign-off from the model command's single tones with a window of 175 to 200 ns. The tables above use the same tones (scripts/compression.tcl), with more levels. Each corner's table lists, for each mode and level, the gain, the mean supply current and the largest drain to source, gate to source or gate to drain voltage of M1 to M4 and the three bypass switches (peak_v); then P1dB, the largest voltage at the P1dB drive, and the rating, the largest input at which no device exceeds 1.95 V. At tt, settle_LEVEL_db is how far the gain moves from the window at 175 to 200 ns to the window at 975 to 1000 ns, and settle_p1db_dbm the P1dB read from the later window.
+
+What set the swing. Before this change M4 stood off about 1.35 V at rest, cas2 being a diode of L = 3 um, so its drain to source voltage reached 1.95 V at an output swing smaller than compression needed, and the d2 shunt PMOS of the mode cell limited the swing first (P1dB -13.92 dBm at tt on commit caaaa91). Mb2 at L = 14 um puts cas2 about 0.55 V higher: M3's drain sits near 0.8 V and M4 stands off about 0.9 V, so M4's trough reaches triode, and the gain compresses, while its crest is still under 1.95 V.
+
+Designs tried on the way, each with the scratch single-tone deck that became benches/tone.spice (window 150 to 175 ns), on the extracted core of commit 4fb54ed with Mb2's length edited in its netlist and the mode cell from its schematic:
+
+1. The d2 shunt removed, Mb2 at L = 6, 9 and 14 um: the gain at tt compresses 1 dB only beyond -11 dBm, -10 dBm and -10.0 dBm, where M4's drain to source voltage is 2.03, 2.02 and 1.99 V. Without the shunt, stage 2's cascode also stands off the whole output swing in bypass, through Cout.
+2. The d2 shunt as a 2 pF MIM from d2 to an NMOS to vss, whose drain is biased at 0.82 V through 50 kohm (Mb2 at 14 um): bypass S21 -2.96 dB at tt and -3.99 dB at ss_hot, better than the PMOS shunt, but in amplify at -10 dBm the NMOS's drain swings from -0.48 to 2.11 V.
+3. No d2 shunt, with the cascode gates held at their bias in bypass: bypass S21 -6.70 dB at tt and -7.34 dB at ss_hot (limit -6 dB).
+
+The bypass switches (row device_voltage_bypass), each on top of design 2:
+
+A. The series switch between two 4 pF MIM blocks with its channel at 0.82 V, and the input shunt's gate from a node clamped by three diodes: bypass S21 -7.92 dB at tt; at +8 dBm M2's drain to source 2.21 V and the input shunt's gate to drain 2.18 V at tt; the clamp held the gate at 1.98 V at ff_cold.
+B. 6 pF blocks, the channel at 0.64 V, two-diode clamps, the cascode gates held up in bypass and the break-before-make sensing g1 and g2: M1 to M4 within 1.5 V in bypass at ff_cold and bypass S21 -5.03 dB at tt, but the series switch compressed 1.95 dB at +8 dBm at tt, and at ss_hot the tone at g1 tripped the sensing and the stages drew 13 mA.
+C. The sensing moved to the bias nodes ga1 and ga2 and the input shunt from g1 to vss: under +8 dBm the stages drew 2.5 mA at tt and 7.5 mA at ss_hot, g1 swinging 0.95 V above vss through the clamped shunt with stage 1's cascode on.
+
+So the design keeps the mode cell of commit 4fb54ed and changes Mb2 alone. Its bypass switches keep their gates at vdd with their channels at 0 V: at ff_cold, where vdd is 1.98 V, they exceed 1.95 V with no signal, and at tt the series switch reaches 2.15 V at +8 dBm. The d2 shunt still clamps the output's crest in amplify, and the off series switch sees about 0.6 V of gate drive at the trough of rf_out at the P1dB drive. All three stay open in signoff/pending.
