@@ -40,9 +40,16 @@ print single_supply_ma
 
 let single_count = 0
 let single_peak_v = 0
+* A name that holds no vector leaves the magnitude at -1, where ngspice
+* would otherwise go on with the previous device's.
 foreach single_name $single_voltages
+  let single_magnitude = -1 + 0*time
   let single_magnitude = abs($single_name)
   meas tran peak_$single_name max single_magnitude from=$&single_start to=$&single_stop > /dev/null
+  if peak_$single_name lt 0
+    echo "Error: single_voltages names $single_name, which holds no vector"
+    quit
+  end
   print peak_$single_name
   if peak_$single_name gt single_peak_v
     let single_peak_v = peak_$single_name

@@ -416,3 +416,77 @@ core and mode cell, over the five corners, unless it names a record.
        most -10.51 dB (row package_s11, limit -8 dB). runs/package.md: the
        vss bond may reach 0.75 nH with every package figure held (at 1 nH
        S11 is -7.86 dB at ss_cold and S21 10.14 dB at ff_hot).
+
+Large signal
+------------
+
+These findings came from the same review, on the transistors' large signal
+after the mode cell. Every figure here comes from ``signoff run
+signoff/zinwa.toml`` of commit 9a3c493 on the extracted core and mode cell,
+unless it names a record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2
+     - Since the mode cell, input P1dB at tt on the transistors fell to
+       -14.6 dBm, and the model, fitted near the old compression point,
+       gave it 2 dB high.
+     - Serious
+     - Mb2 at L = 14 um raises cas2 by about 0.55 V, so that M4 stands off
+       about 0.9 V at rest and compresses through its trough before its
+       crest nears 1.95 V. The model's quintic terms are fitted from one
+       tone near the new compression point (-11.5 dBm available).
+     - model command, single tones on the whole amplifier, each level its
+       own job: P1DB_TT dBm at tt (row p1db_transistors, at least
+       -14.6 dBm), the model within MODEL_ERR dB of it (row model_p1db, at
+       most 1 dB). runs/compression.md has both modes at every corner.
+   * - R3
+     - In bypass above +6 dBm stage 1 conducted, and bypass P1dB was
+       +9.1 dBm at ss_cold.
+     - Serious
+     - None needed at the row's drive: at +8 dBm the supply rises by under a
+       microampere at every corner.
+     - model command: bypass P1dB BYP_P1DB dBm worst (row bypass_p1db, at
+       least +8 dBm), supply rise at +8 dBm BYP_MA mA worst (row
+       bypass_overdrive_current, at most 0.1 mA).
+   * - V2
+     - The d2 shunt PMOS clamps the output's crest, M4 would exceed 1.95 V
+       without it, and the off series switch conducts at the trough of
+       rf_out.
+     - Serious
+     - Partly met. M4 now compresses inside 1.95 V at the amplify P1dB
+       drive. The d2 shunt still clamps, the off series switch still sees
+       about 0.6 V of gate drive at the trough, and in bypass the switches,
+       whose gates reach vdd with their channels at 0 V, exceed 1.95 V at
+       tt at +8 dBm and at ff_cold with no signal. Three designs of the
+       switches and two of the d2 shunt are recorded; each moved the
+       failure elsewhere or cost bypass S21 or current.
+     - model command: largest device voltage AMP_V V at the amplify P1dB
+       drive at tt (row device_voltage, at most 1.95 V); BYP_V V worst in
+       bypass at +8 dBm (row device_voltage_bypass, missed and open in
+       signoff/pending, with output_clamp and off_switch_swing).
+       runs/compression.md holds the designs tried.
+   * - V4
+     - A short window reads a strong tone before the floating wells have
+       moved.
+     - Serious
+     - Each level is its own job of 200 ns read over 175 to 200 ns, all
+       levels side by side in the model command, whose block benches fit
+       their quintic terms near the same point.
+     - runs/compression.md: at tt the gain read over 975 to 1000 ns moves
+       SETTLE dB from the sign-off window at the levels around P1dB, and
+       P1dB from it is SETTLE_P1DB dBm. runs/ci_time.md does not exist
+       yet.
+   * - V5
+     - The wake-up of the replica well is not the time to gain.
+     - Minor
+     - The sleep bench prints the time from iref and en rising to the supply
+       current within 2% of its value before the dropout.
+     - sleep bench: gain_us GAIN_RANGE us over the corners, in the
+       datasheet's wake-up table.

@@ -511,3 +511,42 @@ tie to three digits. The same run found that two planted faults, which edit
 zinwa_passives, no longer applied to the changed file; they were made again
 from it, and a scratch copy with each applied still shows the slip (S21
 4.7 dB lower at tt; mu 0.54 to 0.80 in the package).
+
+The d2 shunt set the output swing
+---------------------------------
+
+Since the mode cell, input P1dB at tt on the transistors had fallen from
+-12.55 to about -14 dBm. The d2 shunt PMOS of the mode cell has its gate and
+n-well on the rail, so it conducts once d2 rises some 0.5 V above the rail,
+and its drain junction forward-biases soon after. cas2 came from a diode of
+L = 3 um, so M4 stood off about 1.35 V at rest and its drain to source
+voltage would have reached 1.95 V at a smaller swing than compression needed:
+the shunt, not the devices, limited the swing. With Mb2 at L = 14 um, M4
+stands off about 0.9 V, its trough reaches triode first, and P1dB at tt is
+about -11.3 dBm with every device of both stages under 1.8 V at that drive.
+The shunt still conducts at the crest (signoff/pending, output_clamp);
+replacing it is recorded in runs/compression.md.
+
+The single-tone deck probed ports by their inner names
+------------------------------------------------------
+
+The first run of the single-tone deck probed d1 and d2 as v(xdut.d1) and
+v(xdut.d2). In the block that the deck instantiates they are ports, tied to
+the deck's own nets d1 and d2, so those names did not exist. ngspice printed
+an error for each expression and went on, and the peaks that it printed
+after them were copies of other devices' peaks. The model command's reader
+refuses any log with an error, so no figure was taken from that run. The deck
+now reads v(d1) and v(d2).
+
+The bypass switches stand beyond 1.95 V
+---------------------------------------
+
+The series switch and the input shunt have their gates driven to vdd with
+their channels at 0 V in bypass, and the d2 shunt PMOS its gate at 0 V with
+its channel at the rail. At ff_cold, where vdd is 1.98 V, each exceeds the
+kit's 1.95 V with no signal, and at tt a tone of +8 dBm takes the series
+switch's gate to source voltage to 2.15 V, because its gate follows the
+channel only in part. Biasing the channels up behind DC blocks, clamping the
+gates, and holding the cascode gates up in bypass each moved the failure to
+another device or cost bypass S21, compression or current (runs/compression.md).
+The row device_voltage_bypass stays open in signoff/pending.

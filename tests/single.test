@@ -38,4 +38,8 @@ test single-2.3 {no device voltage named} -body {
     deckRefuses [file join $cases no_voltages.cir] single_peak_v
 } -result ok
 
+test single-2.4 {a device voltage that holds no vector} -body {
+    deckRefuses [file join $cases unknown_voltage.cir] single_peak_v
+} -result ok
+
 cleanupTests
