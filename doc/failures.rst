@@ -550,3 +550,12 @@ channel only in part. Biasing the channels up behind DC blocks, clamping the
 gates, and holding the cascode gates up in bypass each moved the failure to
 another device or cost bypass S21, compression or current (runs/compression.md).
 The row device_voltage_bypass stays open in signoff/pending.
+
+A tone of +16 dBm in bypass stopped the transient
+-------------------------------------------------
+
+The first compression record ran bypass up to +16 dBm. At ss_hot that level
+stopped at 57 ns with a time step too small at pw1, whose junctions the input
+network drives hard there, and the measurement refused the run. Every
+corner's bypass gain has fallen by more than 1 dB by +14 dBm (by 3.4 dB at
+ss_hot), so the sweeps now end at +14 dBm.

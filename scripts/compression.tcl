@@ -32,7 +32,7 @@ set ::env(SPICE_USERINIT_DIR) $run
 set limit 1.95
 set sweeps {
     amplify {-40 -20 -16 -14 -13 -12 -11 -10 -9 -8 -6}
-    bypass {-10 0 4 6 8 10 12 14 16}
+    bypass {-10 0 4 6 8 10 12 14}
 }
 set jobs [dict create]
 foreach {mode levels} $sweeps {
