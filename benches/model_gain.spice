@@ -65,11 +65,11 @@ let zout_re = real(zout[1])
 let zout_im = imag(zout[1])
 print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high zout_re zout_im
 
-* Drive one tone of 595 mV at 2.44 GHz, about what stage 1 gives for -11.5 dBm
+* Drive one tone of 530 mV at 2.44 GHz, about what stage 1 gives for -12.5 dBm
 * at rf_in, near the transistors' compression point at tt, for the quintic
 * term. measure_products prints its products too, but the two-tone run below
 * prints them again, later, and the fit reads the last value of each name.
-set big = 595m
+set big = 530m
 let big_drive_amplitude = $big
 print big_drive_amplitude
 alter @vdrive[sin] = [ 0 $big 2.44e9 0 ]

@@ -73,11 +73,11 @@ print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high
 alter v1 acmag=1
 alter iprobe acmag=0
 
-* Drive one tone of -11.5 dBm available at 2.44 GHz, near the transistors'
-* compression point at tt (row p1db_transistors), for the quintic term.
+* Drive one tone of -12.5 dBm available at 2.44 GHz, near the transistors'
+* compression point at tt (runs/compression.md), for the quintic term.
 * measure_products prints its products too, but the two-tone run below
 * prints them again, later, and the fit reads the last value of each name.
-set big = 168m
+set big = 150m
 let big_drive_amplitude = $big
 print big_drive_amplitude
 alter @v1[sin] = [ 0 $big 2.44e9 0 ]

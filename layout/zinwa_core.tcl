@@ -24,7 +24,7 @@ set tubs {
         {Mr2 nfet 5 0.15 4 ga2 xr2 vss 1}
         {Mc2 nfet 5 0.15 4 cas2 ga2 xr2 1}
         {M4 nfet 5 0.15 24 cas2 d2 x2}
-        {Mb2 nfet 0.42 14 1 cas2 cas2 vss}}}
+        {Mb2 nfet 0.42 3 1 cas2 cas2 vss}}}
     {q pwq dnwq {
         {Mqr nfet 5 0.15 2 gq xqr vss 1}
         {Mqc nfet 5 0.15 2 casq gq xqr 1}

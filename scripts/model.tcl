@@ -61,7 +61,7 @@ set tone_names {transfer drive_amplitude product_low tone_low tone_high product_
 # benches. Amplify runs at tt, where its rows are judged, from the small
 # signal through its 1 dB compression point; bypass runs at every corner, at
 # +8 dBm and around its compression point.
-set amplify_levels {-40 -13 -12 -11 -10 -9}
+set amplify_levels {-40 -16 -14 -13 -12 -11}
 set bypass_levels {-10 8 10 12 14}
 set bypass_drive 8
 if {$corner eq "tt"} {

@@ -49,12 +49,7 @@ XMr2_dummy_left vss vss vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 
 XMr2_dummy_right vss vss vss pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 XMc2_dummy_left xr2 xr2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
 XMc2_dummy_right xr2 xr2 xr2 pw2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.55 as=0.825 pd=10.62 ps=5.33
-* long narrow diode puts cas2 about 0.6 V above Vgs(M4), so that M3's drain
-* sits near 0.8 V and M4 stands off about 0.9 V at rest: the output then
-* swings to the 1 dB compression point before M4's drain to source voltage
-* nears the kit's 1.95 V. At L=3, M4 stood off 1.35 V and reached 1.95 V at
-* a smaller swing than compression needed.
-XMb2 cas2 cas2 vss pw2 sky130_fd_pr__nfet_01v8 L=14 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMb2 cas2 cas2 vss pw2 sky130_fd_pr__nfet_01v8 L=3 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * disable pulldowns
 XMd1 ga1 enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
