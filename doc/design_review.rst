@@ -422,8 +422,8 @@ Large signal
 
 These findings came from the same review, on the transistors' large signal
 after the mode cell. Every figure here comes from ``signoff run
-signoff/zinwa.toml`` of commit 9a3c493 on the extracted core and mode cell,
-unless it names a record.
+signoff/zinwa.toml`` of commit COMMIT (CI on a clean clone) on the extracted
+core and mode cell, unless it names a record.
 
 .. list-table::
    :header-rows: 1
@@ -435,53 +435,51 @@ unless it names a record.
      - Test or run
    * - R2
      - Since the mode cell, input P1dB at tt on the transistors fell to
-       -14.6 dBm, and the model, fitted near the old compression point,
-       gave it 2 dB high.
+       about -14 dBm, and the datasheet's P1dB was 2 dB high.
      - Serious
-     - Mb2 at L = 14 um raises cas2 by about 0.55 V, so that M4 stands off
-       about 0.9 V at rest and compresses through its trough before its
-       crest nears 1.95 V. The model's quintic terms are fitted from one
-       tone near the new compression point (-11.5 dBm available).
-     - model command, single tones on the whole amplifier, each level its
-       own job: P1DB_TT dBm at tt (row p1db_transistors, at least
-       -14.6 dBm), the model within MODEL_ERR dB of it (row model_p1db, at
-       most 1 dB). runs/compression.md has both modes at every corner.
+     - The transistors' P1dB is now a row, from single tones each run as
+       its own job; the model's quintic terms come from block benches that
+       carry the mode cell, fitted near that point. Raising M4's drain margin
+       (Mb2 at L = 14 um) gave -11.26 dBm but moved pw2 0.2 V off its preset,
+       and was taken back (runs/compression.md, design 4).
+     - model command: P1DB_TT dBm at tt (row p1db_transistors, at least
+       -14.6 dBm; aim -13 dBm not met), the model within MODEL_ERR dB of it
+       (row model_p1db, at most 1 dB). runs/compression.md has both modes at
+       every corner.
    * - R3
      - In bypass above +6 dBm stage 1 conducted, and bypass P1dB was
        +9.1 dBm at ss_cold.
      - Serious
-     - None needed at the row's drive: at +8 dBm the supply rises by under a
+     - None needed at the row's drive: at +8 dBm the supply moves by under a
        microampere at every corner.
      - model command: bypass P1dB BYP_P1DB dBm worst (row bypass_p1db, at
        least +8 dBm), supply rise at +8 dBm BYP_MA mA worst (row
        bypass_overdrive_current, at most 0.1 mA).
    * - V2
-     - The d2 shunt PMOS clamps the output's crest, M4 would exceed 1.95 V
-       without it, and the off series switch conducts at the trough of
-       rf_out.
+     - The d2 shunt PMOS clamps the output's crest, and the off series
+       switch conducts at the trough of rf_out.
      - Serious
-     - Partly met. M4 now compresses inside 1.95 V at the amplify P1dB
-       drive. The d2 shunt still clamps, the off series switch still sees
-       about 0.6 V of gate drive at the trough, and in bypass the switches,
-       whose gates reach vdd with their channels at 0 V, exceed 1.95 V at
-       tt at +8 dBm and at ff_cold with no signal. Three designs of the
-       switches and two of the d2 shunt are recorded; each moved the
-       failure elsewhere or cost bypass S21 or current.
-     - model command: largest device voltage AMP_V V at the amplify P1dB
-       drive at tt (row device_voltage, at most 1.95 V); BYP_V V worst in
-       bypass at +8 dBm (row device_voltage_bypass, missed and open in
-       signoff/pending, with output_clamp and off_switch_swing).
-       runs/compression.md holds the designs tried.
+     - Not met. Every device stays within 1.95 V at the amplify P1dB drive
+       at tt, but with the shunt's clamp; the off series switch sees about
+       OFF_V V of gate drive at the trough; and in bypass the switches, whose
+       gates reach vdd with their channels at 0 V, exceed 1.95 V at +8 dBm
+       and, at ff_cold, with no signal. Four designs of the d2 shunt and the
+       drain margin and three of the switches are recorded; each moved the
+       failure elsewhere or cost bypass S21, current or the well preset.
+     - model command: AMP_V V at the amplify P1dB drive at tt (row
+       device_voltage, at most 1.95 V); BYP_V V worst in bypass at +8 dBm
+       (row device_voltage_bypass, missed and open in signoff/pending, with
+       output_clamp and off_switch_swing). runs/compression.md holds the
+       designs tried.
    * - V4
      - A short window reads a strong tone before the floating wells have
        moved.
      - Serious
      - Each level is its own job of 200 ns read over 175 to 200 ns, all
-       levels side by side in the model command, whose block benches fit
-       their quintic terms near the same point.
-     - runs/compression.md: at tt the gain read over 975 to 1000 ns moves
-       SETTLE dB from the sign-off window at the levels around P1dB, and
-       P1dB from it is SETTLE_P1DB dBm. runs/ci_time.md does not exist
+       levels side by side in the model command.
+     - runs/compression.md: at tt the gain read over 975 to 1000 ns moves by
+       at most SETTLE dB from the sign-off window at the levels around P1dB,
+       and P1dB from it is SETTLE_P1DB dBm. runs/ci_time.md does not exist
        yet.
    * - V5
      - The wake-up of the replica well is not the time to gain.
@@ -489,4 +487,4 @@ unless it names a record.
      - The sleep bench prints the time from iref and en rising to the supply
        current within 2% of its value before the dropout.
      - sleep bench: gain_us GAIN_RANGE us over the corners, in the
-       datasheet's wake-up table.
+       datasheet's large-signal table.

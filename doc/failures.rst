@@ -512,20 +512,22 @@ zinwa_passives, no longer applied to the changed file; they were made again
 from it, and a scratch copy with each applied still shows the slip (S21
 4.7 dB lower at tt; mu 0.54 to 0.80 in the package).
 
-The d2 shunt set the output swing
----------------------------------
+Raising stage 2's cascode gate moved its well off the preset
+-------------------------------------------------------------
 
-Since the mode cell, input P1dB at tt on the transistors had fallen from
--12.55 to about -14 dBm. The d2 shunt PMOS of the mode cell has its gate and
-n-well on the rail, so it conducts once d2 rises some 0.5 V above the rail,
-and its drain junction forward-biases soon after. cas2 came from a diode of
-L = 3 um, so M4 stood off about 1.35 V at rest and its drain to source
-voltage would have reached 1.95 V at a smaller swing than compression needed:
-the shunt, not the devices, limited the swing. With Mb2 at L = 14 um, M4
-stands off about 0.9 V, its trough reaches triode first, and P1dB at tt is
-about -11.3 dBm with every device of both stages under 1.8 V at that drive.
-The shunt still conducts at the crest (signoff/pending, output_clamp);
-replacing it is recorded in runs/compression.md.
+M4 stands off about 1.35 V at rest, cas2 being a diode of L = 3 um, so near
+the compression point its drain to source voltage nears the kit's 1.95 V
+while the d2 shunt PMOS of the mode cell, whose gate and n-well are on the
+rail, clamps the crest (P1dB about -13.9 dBm at tt). Mb2 at L = 14 um put
+cas2 about 0.55 V higher, M4 then stood off about 0.9 V, compressed through
+its trough first, and P1dB at tt rose to -11.26 dBm with every device under
+1.76 V at that drive. But with less drain voltage M4's impact ionisation
+fell, and pw2 settled near 0.24 V at tt where the replica that presets both
+wells sits near 0.44 V: the sign-off run of that design (commit 9a3c493, the
+spec checks alone) missed the preset rows, 187.5 mV under mismatch and
+182.8 mV after sleep against 100 mV. Mb2 went back to L = 3 um. Moving the
+swing to the devices needs a preset that follows stage 2's own well, which
+the replica of stage 1 is not (signoff/pending, output_clamp).
 
 The single-tone deck probed ports by their inner names
 ------------------------------------------------------

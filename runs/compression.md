@@ -36,15 +36,16 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 ## Against the limits
 
-The specification sets no limit on compression; the project's own rows are p1db_transistors (at least -14.6 dBm at tt), device_voltage (every device within the kit's 1.95 V at the amplify P1dB drive at tt), bypass_p1db (at least +8 dBm), bypass_overdrive_current and device_voltage_bypass (at +8 dBm, every corner), all judged in the sign-off from the model command's single tones with a window of 175 to 200 ns. The tables above use the same tones (scripts/compression.tcl), with more levels. Each corner's table lists, for each mode and level, the gain, the mean supply current and the largest drain to source, gate to source or gate to drain voltage of M1 to M4 and the three bypass switches (peak_v); then P1dB, the largest voltage at the P1dB drive, and the rating, the largest input at which no device exceeds 1.95 V. At tt, settle_LEVEL_db is how far the gain moves from the window at 175 to 200 ns to the window at 975 to 1000 ns, and settle_p1db_dbm the P1dB read from the later window.
+The specification sets no limit on compression; the project's own rows are p1db_transistors (at least -14.6 dBm at tt), device_voltage (every device within the kit's 1.95 V at the amplify P1dB drive at tt), model_p1db (within 1 dB at tt), bypass_p1db (at least +8 dBm), bypass_overdrive_current and device_voltage_bypass (at +8 dBm, every corner), all judged in the sign-off from the model command's single tones, each level its own 200 ns run read over 175 to 200 ns. The tables above come from the same tones (scripts/compression.tcl) at more levels. Each corner's table lists, for each mode and level, the gain, the mean supply current and peak_v, the largest drain to source, gate to source or gate to drain voltage of M1 to M4 and the three bypass switches; then each mode's P1dB, the largest voltage at the P1dB drive, and the rating, the largest input at which no device exceeds 1.95 V (first crossing, interpolated; a line says so where the first level already exceeds it or none does). At tt, settle_LEVEL_db is how far the gain moves from the window at 175 to 200 ns to the window at 975 to 1000 ns, and settle_p1db_dbm is P1dB read from the later window.
 
-What set the swing. Before this change M4 stood off about 1.35 V at rest, cas2 being a diode of L = 3 um, so its drain to source voltage reached 1.95 V at an output swing smaller than compression needed, and the d2 shunt PMOS of the mode cell limited the swing first (P1dB -13.92 dBm at tt on commit caaaa91). Mb2 at L = 14 um puts cas2 about 0.55 V higher: M3's drain sits near 0.8 V and M4 stands off about 0.9 V, so M4's trough reaches triode, and the gain compresses, while its crest is still under 1.95 V.
+In amplify, M4 stands off about 1.35 V at rest, and near the compression point the d2 shunt PMOS of the mode cell, whose gate and n-well are on the rail, clamps the output's crest while M4's drain to source voltage nears 1.95 V. The earlier record's -12.55 dBm came from a bench of 100 ns runs, one long sweep, before the mode cell.
 
-Designs tried on the way, each with the scratch single-tone deck that became benches/tone.spice (window 150 to 175 ns), on the extracted core of commit 4fb54ed with Mb2's length edited in its netlist and the mode cell from its schematic:
+Designs tried, each with the scratch single-tone deck that became benches/tone.spice (window 150 to 175 ns), on the extracted core of commit 4fb54ed with Mb2's length edited in its netlist and the mode cell from its schematic, unless a sign-off run is named:
 
 1. The d2 shunt removed, Mb2 at L = 6, 9 and 14 um: the gain at tt compresses 1 dB only beyond -11 dBm, -10 dBm and -10.0 dBm, where M4's drain to source voltage is 2.03, 2.02 and 1.99 V. Without the shunt, stage 2's cascode also stands off the whole output swing in bypass, through Cout.
 2. The d2 shunt as a 2 pF MIM from d2 to an NMOS to vss, whose drain is biased at 0.82 V through 50 kohm (Mb2 at 14 um): bypass S21 -2.96 dB at tt and -3.99 dB at ss_hot, better than the PMOS shunt, but in amplify at -10 dBm the NMOS's drain swings from -0.48 to 2.11 V.
 3. No d2 shunt, with the cascode gates held at their bias in bypass: bypass S21 -6.70 dB at tt and -7.34 dB at ss_hot (limit -6 dB).
+4. The PMOS shunt kept and Mb2 at L = 14 um (commit 9a3c493): M4 stands off about 0.9 V and compresses through its trough; P1dB at tt -11.26 dBm with every device under 1.76 V at that drive, the model within 0.37 dB, the gain 0.05 dB from its later window. But pw2 settled near 0.24 V at tt against the replica's 0.44 V, and that design's sign-off run (spec checks) missed the preset rows: 187.5 mV under mismatch and 182.8 mV after sleep, against 100 mV. Mb2 went back to L = 3 um.
 
 The bypass switches (row device_voltage_bypass), each on top of design 2:
 
@@ -52,4 +53,4 @@ A. The series switch between two 4 pF MIM blocks with its channel at 0.82 V, and
 B. 6 pF blocks, the channel at 0.64 V, two-diode clamps, the cascode gates held up in bypass and the break-before-make sensing g1 and g2: M1 to M4 within 1.5 V in bypass at ff_cold and bypass S21 -5.03 dB at tt, but the series switch compressed 1.95 dB at +8 dBm at tt, and at ss_hot the tone at g1 tripped the sensing and the stages drew 13 mA.
 C. The sensing moved to the bias nodes ga1 and ga2 and the input shunt from g1 to vss: under +8 dBm the stages drew 2.5 mA at tt and 7.5 mA at ss_hot, g1 swinging 0.95 V above vss through the clamped shunt with stage 1's cascode on.
 
-So the design keeps the mode cell of commit 4fb54ed and changes Mb2 alone. Its bypass switches keep their gates at vdd with their channels at 0 V: at ff_cold, where vdd is 1.98 V, they exceed 1.95 V with no signal, and at tt the series switch reaches 2.15 V at +8 dBm. The d2 shunt still clamps the output's crest in amplify, and the off series switch sees about 0.6 V of gate drive at the trough of rf_out at the P1dB drive. All three stay open in signoff/pending.
+So the circuit is that of commit 4fb54ed. Its bypass switches keep their gates at vdd with their channels at 0 V: at ff_cold, where vdd is 1.98 V, they exceed 1.95 V with no signal, and at tt the series switch reaches about 2.15 V at +8 dBm. The d2 shunt still clamps the output's crest in amplify, and the off series switch sees about 0.45 V of gate drive at the trough of rf_out near the P1dB drive. All three stay open in signoff/pending.
