@@ -38,7 +38,8 @@ set jobs [dict create]
 foreach {mode levels} $sweeps {
     dict set jobs $mode [tones::start $run $circuit $root $mode $levels]
 }
-set settle_levels {-15 -14 -13 -12}
+# levels of the amplify sweep, whose early window each is compared with
+set settle_levels {-16 -14 -13 -12}
 if {$corner eq "tt"} {
     set settle_jobs [tones::start $run $circuit $root amplify $settle_levels 975e-9 1000e-9]
 }
