@@ -15,7 +15,7 @@ parallel fingers merged, the drawn zinwa_mode as signoff extracts it, and
 zinwa_welldiodes sized from the drawn tubs), unless its source says model
 or names a record. The tables and plots name the run that made them, and
 ``make datasheet`` renews them; in this edition that run is the one of
-commit def2503 (CI on a clean clone).
+commit def2503 (CI on a clean clone), whose circuit this edition keeps. The large-signal figures and the time to gain are newer and name their own runs.
 
 Pins
 ----
@@ -185,44 +185,95 @@ grounds, below, with the die's own S22 beside it).
 Intercept and compression
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model gives IIP3 and the input 1 dB compression point (P1dB) at every
-corner (table in Model, below). The transistors give them from
-``make records``, outside the sign-off because their transients are long:
+The sign-off judges the transistors' input 1 dB compression point (P1dB) in
+amplify at tt and in bypass at every corner, from single tones at 2.44 GHz,
+each level a 200 ns run of its own read over 175 to 200 ns (table in Large
+signal and time to gain, below). runs/compression.md (``make records``) runs
+the same tones at more levels at every corner in both modes; the IIP3 of the
+transistors comes from runs/two_tone.md:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 16 21 21 21 21
 
    * - Corner
-     - IIP3, transistors (dBm)
-     - P1dB, transistors (dBm)
+     - IIP3, amplify (dBm)
+     - P1dB, amplify (dBm)
+     - P1dB, bypass (dBm)
      - Source
    * - tt
      - -12.30
-     - -13.92
+     - -13.74
+     - +10.75
      - runs/two_tone.md, runs/compression.md
    * - ss_hot
      - -12.09
-     - not run
-     - runs/two_tone.md
+     - -13.65
+     - +8.96
+     - runs/two_tone.md, runs/compression.md
    * - ss_cold
      - -14.23
-     - not run
-     - runs/two_tone.md
+     - -15.81
+     - +8.91
+     - runs/two_tone.md, runs/compression.md
    * - ff_cold
      - not run
-     - not run
-     -
+     - -13.71
+     - +12.23
+     - runs/compression.md
    * - ff_hot
      - -9.06
-     - not run
-     - runs/two_tone.md
+     - -13.00
+     - +9.43
+     - runs/two_tone.md, runs/compression.md
 
 The transistors' IIP3 is the worse of the two third-order products of two
-tones of -35 dBm at 2.44 and 2.45 GHz. Their P1dB comes from one tone at
-2.44 GHz swept in available power: the gain rises from 15.0 dB at -40 dBm
-to 16.1 dB at -20 dBm, because both stages expand, and then falls through
-1 dB under its small-signal value at -13.92 dBm.
+tones of -35 dBm at 2.44 and 2.45 GHz. In amplify at tt the gain rises from
+14.97 dB at -40 dBm to 15.98 dB at -20 dBm, because both stages expand, and
+falls through 1 dB under its small-signal value at -13.74 dBm; read over 975
+to 1000 ns instead, the gain at the levels around that point moves by at most
+0.16 dB and P1dB is -13.98 dBm (runs/compression.md), more than the 0.1 dB
+that would show the window settled (signoff/pending, p1db_window). Near the
+compression point the d2 shunt of the mode cell clamps the output's crest,
+so the swing is not set by the devices alone (signoff/pending, output_clamp).
+
+Maximum input
+~~~~~~~~~~~~~
+
+The kit states its 1.8 V devices valid up to 1.95 V across any two
+terminals. The largest input at which M1 to M4 and the three bypass switches
+stay within it, from the same tones (runs/compression.md, interpolated
+between the levels around the first crossing):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Corner
+     - Amplify (dBm available)
+     - Bypass (dBm available)
+   * - tt
+     - -12.2
+     - -0.9
+   * - ss_hot
+     - above -6 (highest level run)
+     - +7.4
+   * - ss_cold
+     - above -6 (highest level run)
+     - +8.0
+   * - ff_cold
+     - -21.1
+     - below -10 (2.03 V at -10 dBm, lowest level run)
+   * - ff_hot
+     - above -6 (highest level run)
+     - +7.1
+
+In bypass the series switch and the input shunt have their gates at vdd and
+their channels at 0 V, so at ff_cold (vdd 1.98 V) they stand beyond 1.95 V
+with no signal, and at tt a tone of +8 dBm takes the series switch to
+2.15 V. The row device_voltage_bypass is missed and open (signoff/pending).
+The ratings hold with a 50 ohm source and load; a mismatched load raises the
+output's swing.
 
 Stage 2's common-source device M3 sets the intercept. The fitted cubic
 terms put about nine tenths of the third-order term in stage 2, which stage 1
@@ -389,9 +440,11 @@ and runs/iip3.md records six attempts at it.
 
 The model's P1dB comes from a sweep of one tone at 2.44 GHz from -40 to
 0 dBm available, interpolated between the two steps around a gain 1 dB under
-that at -40 dBm. At tt it is -13.19 dBm (sign-off run of def2503). The
-transistors give -13.92 dBm at tt (runs/compression.md, made on commit
-caaaa91), so the model is 0.72 dB high there; its block benches do not carry the mode cell's loading.
+that at -40 dBm. At tt it is -13.19 dBm and the transistors' -13.74 dBm
+(0.55 dB apart; the model from the sign-off run of commit def2503, whose circuit and fit this design keeps, and the transistors from runs/compression.md, made on commit 04ee712). Its quintic
+terms are fitted from one tone near -12.5 dBm in each block bench, which
+carries the mode cell, so it agrees with the transistors near that level;
+elsewhere the memoryless polynomial is an approximation.
 
 .. include:: tables/model.rst
 
@@ -463,6 +516,60 @@ sends no burst above -59.7 dBm above 1 GHz to either port. After the return to
 amplify the bias currents settle within 1.49 us and S21 is within 0.10 dB of
 its .op figure.
 
+Large signal and time to gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off's single tones on the transistors, the model's P1dB, and the
+time from iref and en rising together to gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1dB, amplify (dBm)
+     - Largest device voltage there (V)
+     - P1dB, bypass (dBm)
+     - Largest device voltage, bypass, +8 dBm (V)
+     - Time from iref and en to gain (us)
+   * - tt
+     - -13.74
+     - 1.90
+     - +10.75
+     - 2.15
+     - 117.7
+   * - ss_hot
+     - -13.65
+     - 1.58
+     - +8.96
+     - 1.97
+     - 128.0
+   * - ss_cold
+     - -15.81
+     - 1.67
+     - +8.91
+     - 1.95
+     - 111.6
+   * - ff_cold
+     - -13.71
+     - 2.29
+     - +12.23
+     - 2.33
+     - 104.9
+   * - ff_hot
+     - -13.00
+     - 1.59
+     - +9.43
+     - 1.98
+     - 94.1
+
+The compression figures come from runs/compression.md (transistors, extracted
+core and drawn mode cell, commit 04ee712) and the time to gain from the sleep
+bench of ``signoff run signoff/zinwa.toml`` on commit 6057884, whose spec
+stage ran in full for that bench but ended with time-outs of the function and
+model benches on a machine that a record loaded at the same time. In bypass
+at +8 dBm the supply current moves by at most 7 uA (ff_hot) from its figure
+at -10 dBm.
+
 .. figure:: figures/zinwa_mode.png
 
    Bypass round trip at tt (generated by ``make datasheet``). The series
@@ -511,7 +618,10 @@ they start. The same holds after an iref dropout with en high.
      - 93.1 us
 
 The wake-up is the time from iref on to the replica well within 0.1 V of its
-final potential; at ss_hot the wake edge leaves it inside that band. The
+final potential; at ss_hot the wake edge leaves it inside that band. It is
+not the time to gain: the stages start only when bias-good rises, and the
+supply current comes within 2% of its amplify value 94 to 128 us after iref and
+en rise together (the sleep bench's gain_us, table below). The
 preset error is the farther p-well from its .op potential 100 ns after the
 release, the worse of the release after sleep and the one after a 1 ms
 dropout. The bias-good delay is read on the release after sleep. These come

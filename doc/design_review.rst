@@ -421,9 +421,11 @@ Large signal
 ------------
 
 These findings came from the same review, on the transistors' large signal
-after the mode cell. Every figure here comes from ``signoff run
-signoff/zinwa.toml`` of commit COMMIT (CI on a clean clone) on the extracted
-core and mode cell, unless it names a record.
+after the mode cell. The figures come from runs/compression.md (commit
+04ee712, the sign-off's single tones at more levels, on the extracted core
+and drawn mode cell) and, for the time to gain, from the sleep bench of
+``signoff run signoff/zinwa.toml`` on commit 6057884. No complete sign-off
+run of these rows has been made; signoff/pending lists what is open.
 
 .. list-table::
    :header-rows: 1
@@ -442,18 +444,18 @@ core and mode cell, unless it names a record.
        carry the mode cell, fitted near that point. Raising M4's drain margin
        (Mb2 at L = 14 um) gave -11.26 dBm but moved pw2 0.2 V off its preset,
        and was taken back (runs/compression.md, design 4).
-     - model command: P1DB_TT dBm at tt (row p1db_transistors, at least
-       -14.6 dBm; aim -13 dBm not met), the model within MODEL_ERR dB of it
-       (row model_p1db, at most 1 dB). runs/compression.md has both modes at
-       every corner.
+     - model command: -13.74 dBm at tt (row p1db_transistors, at least
+       -14.6 dBm; aim -13 dBm not met), the model within 0.55 dB of it
+       (row model_p1db, at most 1 dB; the model from the sign-off run of
+       def2503). runs/compression.md has both modes at every corner.
    * - R3
      - In bypass above +6 dBm stage 1 conducted, and bypass P1dB was
        +9.1 dBm at ss_cold.
      - Serious
-     - None needed at the row's drive: at +8 dBm the supply moves by under a
-       microampere at every corner.
-     - model command: bypass P1dB BYP_P1DB dBm worst (row bypass_p1db, at
-       least +8 dBm), supply rise at +8 dBm BYP_MA mA worst (row
+     - None needed at the row's drive: at +8 dBm the supply moves by at most
+       7 uA; at +12 dBm it rises by 0.09 mA at tt (runs/compression.md).
+     - model command: bypass P1dB +8.91 dBm worst (row bypass_p1db, at
+       least +8 dBm), supply rise at +8 dBm 0.007 mA worst (row
        bypass_overdrive_current, at most 0.1 mA).
    * - V2
      - The d2 shunt PMOS clamps the output's crest, and the off series
@@ -461,13 +463,13 @@ core and mode cell, unless it names a record.
      - Serious
      - Not met. Every device stays within 1.95 V at the amplify P1dB drive
        at tt, but with the shunt's clamp; the off series switch sees about
-       OFF_V V of gate drive at the trough; and in bypass the switches, whose
+       0.38 V of gate drive at the trough; and in bypass the switches, whose
        gates reach vdd with their channels at 0 V, exceed 1.95 V at +8 dBm
        and, at ff_cold, with no signal. Four designs of the d2 shunt and the
        drain margin and three of the switches are recorded; each moved the
        failure elsewhere or cost bypass S21, current or the well preset.
-     - model command: AMP_V V at the amplify P1dB drive at tt (row
-       device_voltage, at most 1.95 V); BYP_V V worst in bypass at +8 dBm
+     - model command: 1.90 V at the amplify P1dB drive at tt (row
+       device_voltage, at most 1.95 V); 2.33 (ff_cold; 2.15 at tt) V worst in bypass at +8 dBm
        (row device_voltage_bypass, missed and open in signoff/pending, with
        output_clamp and off_switch_swing). runs/compression.md holds the
        designs tried.
@@ -478,13 +480,13 @@ core and mode cell, unless it names a record.
      - Each level is its own job of 200 ns read over 175 to 200 ns, all
        levels side by side in the model command.
      - runs/compression.md: at tt the gain read over 975 to 1000 ns moves by
-       at most SETTLE dB from the sign-off window at the levels around P1dB,
-       and P1dB from it is SETTLE_P1DB dBm. runs/ci_time.md does not exist
+       at most 0.16 dB from the sign-off window at the levels around P1dB,
+       and P1dB from it is 0.16_P1DB dBm. runs/ci_time.md does not exist
        yet.
    * - V5
      - The wake-up of the replica well is not the time to gain.
      - Minor
      - The sleep bench prints the time from iref and en rising to the supply
        current within 2% of its value before the dropout.
-     - sleep bench: gain_us GAIN_RANGE us over the corners, in the
+     - sleep bench: gain_us 94.1 to 128.0 us over the corners, in the
        datasheet's large-signal table.

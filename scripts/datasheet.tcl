@@ -735,37 +735,6 @@ append text [list_table "Model against the extracted core at 2.44 GHz, [dict get
     $model_rows]
 write_file doc/tables/model.rst $text
 
-# Collect the large-signal figures and the time to gain at every corner. The
-# amplify compression runs at tt alone in the sign-off.
-set large_rows {}
-foreach corner $corner_names {
-    set log [file join $spec model $corner command.log]
-    set printed [printed $log {p1db_dbm bypass_p1db_dbm bypass_peak_v bypass_overdrive_ma}]
-    if {$corner eq "tt"} {
-        set amplify [printed $log {p1db_transistors_dbm amplify_peak_v}]
-        set row [list $corner [format %.2f [dict get $amplify p1db_transistors_dbm]] \
-            [format %.3f [dict get $amplify amplify_peak_v]]]
-    } else {
-        set row [list $corner "not run" "not run"]
-    }
-    set sleep [printed [file join $spec sleep $corner run.log] {gain_us}]
-    lappend row [format %.2f [dict get $printed p1db_dbm]] \
-        [format %.2f [dict get $printed bypass_p1db_dbm]] \
-        [format %.3f [dict get $printed bypass_peak_v]] \
-        [format %.4f [dict get $printed bypass_overdrive_ma]] \
-        [format %.1f [dict get $sleep gain_us]]
-    lappend large_rows $row
-}
-set text $generated
-append text [list_table "Large signal and time to gain, [dict get $run command], [dict get $run date]" \
-    "10 12 12 12 12 12 12 12" \
-    {Corner "P1dB, amplify, transistors (dBm)" "Largest device voltage at that drive (V)"
-        "P1dB, amplify, model (dBm)" "P1dB, bypass, transistors (dBm)"
-        "Largest device voltage, bypass, +8 dBm (V)" "Supply rise, bypass, +8 dBm (mA)"
-        "Time from iref and en to gain (us)"} \
-    $large_rows]
-write_file doc/tables/large_signal.rst $text
-
 # Copy the fitted model cards of every corner beside the model
 foreach corner $corner_names {
     set cards [read_text [file join $spec model $corner zinwa_lna_fit.spice]]

@@ -1,9 +1,16 @@
 # Bench record writer
 
-set usage "tclsh scripts/record.tcl ?--config FILE? ?--jobs N? OUTPUT TITLE BENCH@CORNER?@AT? ..."
+set usage "tclsh scripts/record.tcl ?--config FILE? ?--jobs N? ?--reuse? OUTPUT TITLE BENCH@CORNER?@AT? ..."
 set config signoff/zinwa.toml
 set jobs 1
-while {[lindex $argv 0] in {--config --jobs}} {
+set reuse 0
+while {[lindex $argv 0] in {--config --jobs --reuse}} {
+    if {[lindex $argv 0] eq "--reuse"} {
+        # write the record from the logs of the last runs, without running again
+        set argv [lrange $argv 1 end]
+        set reuse 1
+        continue
+    }
     set argv [lassign $argv option value]
     set [string range $option 2 end] $value
 }
@@ -34,6 +41,44 @@ set texts {}
 set statuses {}
 set index 0
 set record_name [file rootname [file tail $output]]
+
+# The figures that one run's log prints, in the folder that record gave it.
+# signoff sim shortens a long figure line, so a command bench that prints
+# many figures is read from its log.
+proc log_figures {record_name index bench} {
+    set folders [glob -nocomplain -type d [file join build records $record_name $index spec $bench *]]
+    if {[llength $folders] != 1} {
+        error "[llength $folders] run folders for $bench in build/records/$record_name/$index"
+    }
+    set folder [lindex $folders 0]
+    set log [file join $folder command.log]
+    if {![file isfile $log]} {
+        set log [file join $folder run.log]
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            lappend rows $name $value
+        }
+    }
+    if {![llength $rows]} {
+        error "no figures in $log"
+    }
+    return $rows
+}
+
+if {$reuse} {
+    set index [llength $runs]
+    foreach run $runs {
+        lassign [split $run @] bench corner at
+        set label [expr {$at eq "" ? $corner : "$corner $at"}]
+        lappend texts "$bench $label: reused"
+        lappend statuses 0
+    }
+}
 while {$index < [llength $runs]} {
     set batch {}
     foreach run [lrange $runs $index [expr {$index + $jobs - 1}]] {
@@ -55,7 +100,9 @@ while {$index < [llength $runs]} {
 # Keep each run's figure line
 set tables {}
 set failures 0
+set run_index -1
 foreach run $runs text $texts status $statuses {
+    incr run_index
     lassign [split $run @] bench corner at
     set label $corner
     set command [list signoff sim $config $bench --corner $corner --samples 0]
@@ -72,6 +119,11 @@ foreach run $runs text $texts status $statuses {
         set pattern "^[string map {. \\.} "$bench $label"]: (.*)\$"
         if {![regexp -line $pattern $text -> figures]} {
             set problem "no figure line"
+        } elseif {$figures eq "reused" || [regexp { and \d+ more$} $figures]} {
+            if {[catch {log_figures $record_name $run_index $bench} rows]} {
+                set problem $rows
+                set rows {}
+            }
         } else {
             foreach pair [split $figures ,] {
                 if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
