@@ -114,6 +114,8 @@ records:
 	    board_load@tt $(addprefix board_load@tt@,$(filter-out load_l=1.4n,$(COILS)) $(CAPACITORS))
 	tclsh scripts/record.tcl --jobs $(CORES) runs/two_tone.md "Two-tone intercept on the transistors" \
 	    twotone@tt twotone@ss_hot twotone@ss_cold twotone@ff_hot
+	# The compression bench of runs/package.toml runs scripts/compression.tcl at each corner, whose
+	# single tones fill all cores, so the corners go one at a time
 	tclsh scripts/record.tcl --jobs 1 --config runs/package.toml runs/compression.md \
 	    "Compression on the transistors" $(addprefix compression@,$(CORNERS))
 	tclsh scripts/record.tcl --jobs $(CORES) --config runs/crossings.toml runs/crossings.md \

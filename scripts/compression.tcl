@@ -11,17 +11,10 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here model_fit.tcl]
 source [file join $here tones.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "compression: $name is not set, so this must run as a signoff command bench"
-    }
-    return $::env($name)
-}
-
 set root [pwd]
-set run [setting SIGNOFF_DIR]
-set corner [setting SIGNOFF_CORNER]
-set circuit [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] \
+set run [tones::setting compression SIGNOFF_DIR]
+set corner [tones::setting compression SIGNOFF_CORNER]
+set circuit [list [tones::setting compression SIGNOFF_HEADER] [tones::setting compression SIGNOFF_NETLIST] \
     [file join $root spice zinwa_passives.spice]]
 
 set channel [open [file join $run .spiceinit] w]

@@ -3,18 +3,11 @@
 source [file join [file dirname [file normalize [info script]]] model_fit.tcl]
 source [file join [file dirname [file normalize [info script]]] tones.tcl]
 
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "model: $name is not set, so this must run as a signoff command bench"
-    }
-    return $::env($name)
-}
-
 set root [pwd]
-set run [setting SIGNOFF_DIR]
-set header [setting SIGNOFF_HEADER]
-set netlist [setting SIGNOFF_NETLIST]
-set corner [setting SIGNOFF_CORNER]
+set run [tones::setting model SIGNOFF_DIR]
+set header [tones::setting model SIGNOFF_HEADER]
+set netlist [tones::setting model SIGNOFF_NETLIST]
+set corner [tones::setting model SIGNOFF_CORNER]
 
 # Compile the model into the run folder
 puts "model: compiling model/zinwa_lna.va at $corner"

@@ -6,6 +6,14 @@
 
 namespace eval tones {}
 
+# The value of a signoff command bench's environment variable, for CALLER
+proc tones::setting {caller name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$caller: $name is not set, so this must run as a signoff command bench"
+    }
+    return $::env($name)
+}
+
 # Start one job for each level of MODE (amplify or bypass) in the folder RUN,
 # on the cells of CIRCUIT, a list of files to include, with the window from
 # START to STOP seconds, which ends each run. Return the jobs, for

@@ -583,3 +583,5 @@ The smallest margins are these:
 - The enable timer is an RC of res_high_po and MIM, so its delay (release_us in the wells tables) follows the passives. It is 0.82 us at ss_cold_rclow and 1.64 us at ff_hot_rchigh, outside the worst-corner target of 0.7 to 1.4 us in the design's budgets at the slow end. Bias settling follows it, up to 1.52 us at ff_room_rchigh against the 5 us of the row bias_settling. At every crossing the preset stays within 51 mV of the .op well (preset_error_mv), and the S21 shift that the row preset_gain_shift judges is at most 0.104 dB.
 
 The record was run while benches/wells.spice gained the 500 Newton steps of its first sweep point (commit def2503, whose header it names), so some of its wells runs read the earlier 100. Every run converged, and a run that converges within 100 steps gives the same figures with 500.
+
+Still holds on the present netlists: commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout since 6b70fff are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty), the circuit against which this record was last renewed.

@@ -871,3 +871,5 @@ Every order passes through the mode that its pins select after every edge and en
 The worst burst is -67.9 dBm (tt, orders 7 and 8, en falling in bypass), 28 dB under the mode bench's -40 dBm, and every burst comes at the switch opening or closing. The slowest settling is 1.31 us (tt, orders 2 and 13, where iref rises last), against the mode bench's 5 us. Settling is counted from the rise of the internal enable v(xdut.enint), because the stages wait for bias-good where iref rises last. That wait (edge2_enable_us of orders 2 and 13) is 116.5 us at tt, 110.4 us at ss_cold and 93.8 us at ff_hot.
 
 The whole order runs with a 20 ns step ceiling, which is too coarse for a burst. Each edge is therefore run again for 120 ns with a 10 ps step and a 20 ps ceiling, as in the mode bench. That run starts from the .op of the pins before the edge, places the edge at 20 ns, and takes the larger peak at either port in the next 100 ns through the high-pass of benches/burst_filter.spice. On the schematic mode cell before the output bleed, these 100 ns windows gave -69.17 and -59.81 dBm at tt for bypass rising and falling from amplify, against -69.17 and -59.82 dBm from the mode bench's 1.5 us windows. The start of the stages when bias-good rises has no pin edge, and no .op holds the state just before it, so no window covers it. Its internal enable edge is the one that en rising into amplify gives (order 14, at most -71.1 dBm). `make records` runs the 42 runs as many at a time as the machine has cores.
+
+Still holds on the present netlists: commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout since 6b70fff are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty), the circuit against which this record was last renewed.

@@ -222,3 +222,5 @@ The figures above were made on commit d37b042 and the designs that they name. Si
 Before Ltie, on the sign-off run of commit a2fce99 (extracted core and mode cell), the row was missed: isolation_gain_db was 7.14 dB at tt, 13.02 at ss_hot, 11.33 at ss_cold, -3.07 at ff_cold and 6.90 at ff_hot, and at ff_cold the ZINWA copy passed -33.6 dB of supply ripple to rf_out and the conventional copy -36.7 dB. Between d37b042 and that run the bench gave no figure: first the conventional copy's pw1 tap lay on a net of its own after the pad node was renamed, then the ZINWA copy had mu under 1 near 11 GHz until Rh damped the cascode gate's loop.
 
 With Ltie, on the sign-off run of commit def2503 (CI on a clean clone, extracted core and mode cell, the circuit of commit caaaa91), the row is met at every corner: isolation_gain_db is 22.99 dB at tt, 23.28 at ss_hot, 23.84 at ss_cold, 14.68 at ff_cold and 30.71 at ff_hot, against the specification's 6 dB. At ff_cold the ZINWA copy passes -46.1 dB to rf_out and the conventional copy -31.4 dB. Ltie was added for the output match over the vss_dec bond (runs/real_board.md), not for this row, and why it moves the row this far has not been analysed.
+
+Still holds on the present netlists: commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout since 6b70fff are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty), the circuit against which this record was last renewed.

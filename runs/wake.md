@@ -89,3 +89,5 @@ These come from `signoff run signoff/zinwa.toml` (build/signoff/zinwa/spec/value
 ## On the present design
 
 The tables above were made on commit 12df248. Since then the circuit has gained the board-ready changes: the RF pads' ESD returns (rf_in to vss, rf_out to vss_dec), the broad output match (6 nH Ld2, 5 um Ct2, 17 um Cout, 580 ohm Rsh, Rd1 at 2.25 um), Ls at 1.1 nH and Lg at 5.5 nH, stage 1's cascode gate decoupling and diode on the vss_in pad through a new core port, Cc1h to vss behind the 440 ohm Rh, and last the 3 nH Ltie from vss_dec to vss with Ld2 at 5.75 nH. None of these touches the mirror, the replica or the bias-good delay, and the sign-off run of commit def2503 (extracted core and mode cell, run in CI on a clean clone) gives: sleep current 0.0011 uA at tt and 0.101 uA worst (ff_hot), wake-up 21.7 us at tt and 69.0 us worst (ss_cold), preset error 15.4 mV at tt and 92.3 mV worst (ff_hot), against 1 uA, 150 us and 100 mV. The attempts above were not run again.
+
+Still holds on the present netlists: commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout since 6b70fff are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty), the circuit against which this record was last renewed.
