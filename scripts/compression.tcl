@@ -27,12 +27,17 @@ set sweeps {
     amplify {-40 -20 -16 -14 -13 -12 -11 -10 -9 -8 -6}
     bypass {-10 0 4 6 8 10 12 14}
 }
+# levels of the amplify sweep, whose early window each is compared with
+set settle_levels {-16 -14 -13 -12}
+foreach level $settle_levels {
+    if {$level ni [dict get $sweeps amplify]} {
+        error "compression: settle level $level dBm is not a level of the amplify sweep"
+    }
+}
 set jobs [dict create]
 foreach {mode levels} $sweeps {
     dict set jobs $mode [tones::start $run $circuit $root $mode $levels]
 }
-# levels of the amplify sweep, whose early window each is compared with
-set settle_levels {-16 -14 -13 -12}
 if {$corner eq "tt"} {
     set settle_jobs [tones::start $run $circuit $root amplify $settle_levels 975e-9 1000e-9]
 }
