@@ -1,0 +1,13 @@
+Run that ends 9 us after the stages start
+
+.param good = 40u start = 41u
+.include stand_in.inc
+
+.control
+set num_threads=1
+tran 10n 50u 0 20n
+.endc
+
+.include ../../../benches/measure_powerup.spice
+.include ../../../benches/measure_settle.spice
+.end
