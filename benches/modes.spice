@@ -65,8 +65,8 @@ if (order ge 7) & (order le 12)
 end
 
 * time every edge
-* After iref rises, bias-good needs up to about 130 us and the stages 20 us
-* more to settle, so that edge waits 170 us and every other one 30 us.
+* After iref rises, bias-good needs up to about 155 us and the stages 20 us
+* more to settle, so that edge waits 200 us and every other one 30 us.
 let mode_edges = vector(edge_count)
 let edge_levels = vector(edge_count)
 let levels = vector(3)*0 + start_level
@@ -78,7 +78,7 @@ while k lt edge_count
   let mode_edges[k] = edge_time
   let edge_levels[k] = levels[pin]
   if (pin eq 2) & (levels[pin] eq 1)
-    let edge_time = edge_time + 170u
+    let edge_time = edge_time + 200u
   else
     let edge_time = edge_time + 30u
   end

@@ -7,18 +7,23 @@ source [file join [file dirname [info script]] devices.tcl]
 load zinwa_mode
 box 0 0 0 0
 
-# wake-up delay capacitor
+# wake-up delay capacitor and its gate resistor
+# The capacitor is a p-channel device in accumulation, in an n-well of its own
+# tied to dn. It is taller than the latch-up reach of one tap, so a second
+# n-well tap runs above its gate bar. The resistor stands outside the n-well.
 puts "zinwa_mode: placing the delay capacitor"
 set y0 0
 lassign [mos_row 0 0 [expr {$y0 + 500}] {
-    {Cd nfet 25 10 4 dn vss vss}
+    {Cd pfet 25 10 4 cg dn dn}
 }] right0 top0
-# The capacitor is taller than the latch-up reach of one tap, so a second
-# strip runs above its gate bar.
-tap 0 p 200 [expr {$right0 + 600}] [expr {$y0 + 150}] vss
-tap 0 p 200 [expr {$right0 + 600}] [expr {$top0 + 100}] vss
+paint_rect nwell -100 $y0 [expr {$right0 + 700}] [expr {$top0 + 250}]
+tap 0 n 200 [expr {$right0 + 600}] [expr {$y0 + 150}] dn
+tap 0 n 200 [expr {$right0 + 600}] [expr {$top0 + 100}] dn
+lassign [resistor 0 Rcg [expr {$right0 + 1300}] [expr {$y0 + 500}] 10.7 vdd cg] \
+    xc ylow yhigh right0 top
+set top0 [expr {max($top0, $top)}]
 set base [expr {$top0 + 500}]
-set ceiling [channel 0 $base {dn vss}]
+set ceiling [channel 0 $base {dn cg vdd}]
 
 # bias-good detector, long pull-downs and trickle sink
 puts "zinwa_mode: placing the bias-good detector"
@@ -26,7 +31,7 @@ set y1 [expr {$ceiling + 400}]
 lassign [mos_row 1 0 [expr {$y1 + 500}] {
     {Mgn1 nfet 0.42 18 1 vdd ok gs}
     {Mgn2 nfet 0.42 18 1 vdd gs vss}
-    {Mnbn nfet 2 1 1 nb nb vss}
+    {Mnbn nfet 3 1 1 nb nb vss}
     {Mdt nfet 0.42 15 1 nb dn vss}
     {Mdl nfet 0.42 1 1 bg dn vss}
 }] right1 top1

@@ -13,19 +13,29 @@ XMgn1 ok vdd gs vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=
 XMgn2 gs vdd vss vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * wake-up delay
-* A trickle sink discharges a MOS capacitor, so bias-good rises about 90 to
-* 125 us after iref returns, later than the replica well settles at every
-* corner. The delay node falls to vss when it expires, the way that gmin pulls
-* it, so the operating point of the free wells sees a node held at vss and not
-* one that a trickle must hold up. When iref stops, ok falls and the reset
-* device fills the capacitor, so that bias-good falls within about 0.2 us.
-* The trickle's gate bias is a 1.5 uA unit into a diode, 2 um for 1 um, so
-* that the 15 um trickle sinks about 20 nA and stops with iref.
+* A trickle sink charges a MOS capacitor from the rail, so bias-good rises
+* about 100 to 150 us after iref starts, later than the replica well settles
+* at every corner. The capacitor sits between dn and the rail, so a
+* discharged capacitor holds dn at the rail, which reads as not ready: at
+* power-up dn rises with the supply and the delay runs from the first iref
+* current. The delay node falls to vss when it expires, the way that gmin
+* pulls it, so the operating point of the free wells sees a node held at vss
+* and not one that a trickle must hold up. When iref stops, ok falls and the
+* reset device discharges the capacitor, so that bias-good falls within
+* about 0.2 us. The trickle's gate bias is a 1.5 uA unit into a diode, 3 um
+* for 1 um, so that the 15 um trickle sinks about 45 nA at tt and stops with
+* iref.
 XMnbp nb iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnbn nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnbn nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMdt dn nb vss vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* about 8 pF, inverted over the whole ramp from vdd to the inverter's threshold
-XCd vss dn vss vss sky130_fd_pr__nfet_01v8 L=10 W=100 nf=4 ad=7.25 as=14.5 pd=54 ps=108
+* about 8 pF in accumulation, gate towards the rail over an n-well of its own
+* on dn, which averages about 0.8 of its oxide capacitance from 0 V across it
+* to the inverter's threshold
+XCd dn cg dn dn sky130_fd_pr__pfet_01v8 L=10 W=100 nf=4 ad=7.25 as=14.5 pd=54 ps=108
+* about 10 kohm to the rail, because the n-well's 0.18 pF to the substrate
+* would otherwise join the rail to vss at RF and pass supply ripple into the
+* vss return
+XRcg vdd cg vss sky130_fd_pr__res_high_po W=0.35 L=10.7
 XMdr dn ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak latch, holds dn at vss once bias-good is high, and gives way to the reset
 XMdl dn bg vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
