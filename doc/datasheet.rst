@@ -14,8 +14,12 @@ extracted core and mode cell (the drawn zinwa_core, extracted with its
 parallel fingers merged, the drawn zinwa_mode as signoff extracts it, and
 zinwa_welldiodes sized from the drawn tubs), unless its source says model
 or names a record. The tables and plots name the run that made them, and
-``make datasheet`` renews them; in this edition that run is the one of
-commit def2503 (CI on a clean clone), whose circuit this edition keeps. The large-signal figures and the time to gain are newer and name their own runs.
+``make datasheet`` renews them. In this edition the tables and plots come
+from the run of commit def2503 (CI on a clean clone), made before the wake-up
+delay's change and before the power-up and large-signal rows, and the figures
+in the text from the run of commit 10ac501 (in the project's tree, not in
+CI), whose circuit this edition keeps. The compression figures name their own
+record.
 
 Pins
 ----
@@ -95,20 +99,84 @@ bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
 Bias and enable
 ---------------
 
-Sink 50 uA from iref to vss and hold en low while the supply and the
-reference come up. The well replica inside the core runs from iref whether
-or not en is high, and while en is low a start-up switch holds each p-well at
-the replica's potential. With en low the amplifier draws 0.36 mA at tt
-(extracted core, standby_ma of the startup bench in the same run).
+Sink 50 uA from iref to vss. You can raise en before, with or after the
+supply and the reference. The well replica inside the core runs from iref
+whether or not en is high, and until the stages start a start-up switch holds
+each p-well at the replica's potential. With en low the amplifier draws
+0.36 mA at tt (extracted core, standby_ma of the startup bench in the same
+run).
 
-The replica's own well settles as slowly as the amplifier's wells do, which
-takes tens of microseconds after power-up at the hot corners and longer at
-ff_cold, so allow that time between power-up and the first enable.
+The stages start when en is high and the bias-good detector in the mode cell
+is high. Bias-good rises when a wake-up delay expires, and that delay starts
+with the first iref current after power-up or after sleep. It outlasts the
+settling of the replica's own well at every corner, so the wells are never
+released on an unsettled replica, and once it has expired en acts at once.
+After a power-up from 0 V the stages therefore wait as the table gives,
+whenever en rises.
 
-When en rises the mirror outputs turn on, and about 1 us later the enable
-timer opens the start-up switches. Each well then starts within 60 mV of the
-potential at which it settles, and every bias current stays within 2% of its
-final value from at most 1.43 us after enable.
+When the stages start the mirror outputs turn on, and about 1 us later the
+enable timer opens the start-up switches. Each well then starts within 60 mV
+of the potential at which it settles when the amplifier is enabled from
+standby, and within 100 mV after power-up or sleep. Every bias current stays
+within 2% of its final value from at most 1.50 us after enable from standby,
+and from at most 1.48 us after the stages start after power-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias-good after power-up
+     - S21 shift at the first release, en with the supply
+     - S21 shift at the first release, en 50 us later
+     - Preset error, en with the supply
+     - Settling after the stages start, worse bench
+   * - tt
+     - 136.0 us
+     - 0.043 dB
+     - 0.042 dB
+     - 15.7 mV
+     - 1.29 us
+   * - ss_hot
+     - 135.4 us
+     - 0.011 dB
+     - 0.010 dB
+     - 9.6 mV
+     - 1.48 us
+   * - ss_cold
+     - 144.6 us
+     - 0.059 dB
+     - 0.059 dB
+     - 25.0 mV
+     - 1.22 us
+   * - ff_cold
+     - 129.7 us
+     - 0.097 dB
+     - 0.097 dB
+     - 53.1 mV
+     - 1.02 us
+   * - ff_hot
+     - 95.2 us
+     - 0.195 dB
+     - 0.185 dB
+     - 97.8 mV
+     - 1.07 us
+
+The power-up benches ramp the supply from 0 V to vdd in 0.2 us through 1 nH
+and 0.5 ohm with iref ramping beside it, start every node at 0 V with no
+operating point, and raise en with the supply (powerup) or 50 us after it
+(powerup_late). The S21 shift is S21 at 2.44 GHz with the wells held at their
+potentials 100 ns after the first release, against S21 at their .op
+potentials (at most 0.5 dB, rows powerup_shift and powerup_late_shift), and
+the settling is judged from the internal enable, where the stages start (at
+most 5 us, rows powerup_settling and powerup_late_settling). Bias-good rises
+at the same time in both benches. Outside the sign-off's corners, at 1.62 V
+and -40 C on the typical process bias-good rises 122.6 us after power-up and
+the shift is 0.060 dB, and at 1.98 V and -40 C on the slow process 177.6 us
+and 0.005 dB (signoff sim of the same benches on commit 8586f8c). With the
+supply and iref ramping over 100 us instead of 0.2 us, bias-good rises 50.6
+us later at tt and 54.3 us later at ss_cold, and the shift is 0.040 and
+0.187 dB (a copy of the powerup bench with the slower ramp, signoff sim on
+commit 8586f8c).
 
 .. figure:: figures/zinwa_startup_currents.png
 
@@ -153,7 +221,7 @@ The stretch row iip3 is not met. Both stages expand, most at ss_cold, where
 the intercept is lowest, and stage 2 gives most of the third-order term
 (Intercept and compression, below, and runs/iip3.md). The stretch row
 tie_isolation is met: a copy with conventional well ties, its deep n-wells
-on the vdd pad, passes 14.7 to 30.7 dB more supply ripple to rf_out than
+on the vdd pad, passes 14.6 to 30.7 dB more supply ripple to rf_out than
 ZINWA, least at ff_cold, against the specification's 6 dB (sign-off run,
 extracted core). Before Ltie joined vss_dec to vss it was missed at ff_cold
 (3.1 dB less), and it was met (7.2 dB at ff_cold) before the RF pads, the
@@ -434,14 +502,15 @@ Fitted to the worse product, it lies within 0.9 dB of the transistors' worse
 side at tt, ss_hot and ss_cold: -13.17 against -12.30 dBm at tt, -12.95
 against -12.09 dBm at ss_hot and -14.15 against -14.23 dBm at ss_cold. At
 ff_hot it gives -6.35 against -9.06 dBm, 2.7 dB optimistic (runs/two_tone.md,
-made on commit caaaa91; model from the sign-off run of def2503). The
+made on commit caaaa91; model from the sign-off run of 10ac501). The
 specification's stretch limit of -12 dBm is missed at tt, ss_hot and ss_cold,
 and runs/iip3.md records six attempts at it.
 
 The model's P1dB comes from a sweep of one tone at 2.44 GHz from -40 to
 0 dBm available, interpolated between the two steps around a gain 1 dB under
 that at -40 dBm. At tt it is -13.19 dBm and the transistors' -13.74 dBm
-(0.55 dB apart; the model from the sign-off run of commit def2503, whose circuit and fit this design keeps, and the transistors from runs/compression.md, made on commit 04ee712). Its quintic
+(0.55 dB apart; the model from the sign-off run of commit 10ac501, and the
+transistors from runs/compression.md, made on commit 04ee712). Its quintic
 terms are fitted from one tone near -12.5 dBm in each block bench, which
 carries the mode cell, so it agrees with the transistors near that level;
 elsewhere the memoryless polynomial is an approximation.
@@ -457,8 +526,9 @@ Operating notes
   ss_cold and ff_cold in the package bench, on a scratch copy of commit
   caaaa91 with the planted ground fault applied).
 - At the hot corners a well released far from its settled potential would
-  take tens of microseconds to settle. The preset removes this, but only after
-  the replica has settled once after power-up.
+  take tens of microseconds to settle. The preset removes this, and
+  bias-good holds the stages until the replica has settled after power-up
+  and after sleep.
 - The output needs its snubber (Rsn, Csn). Without it the drawn core's
   drain-to-source capacitance of M4 gives the output a negative resistance
   between 10 and 20 GHz.
@@ -536,37 +606,37 @@ time from iref and en rising together to gain:
      - 1.90
      - +10.75
      - 2.15
-     - 117.7
+     - 145.7
    * - ss_hot
      - -13.65
      - 1.58
      - +8.96
      - 1.97
-     - 128.0
+     - 146.0
    * - ss_cold
      - -15.81
      - 1.67
      - +8.91
      - 1.95
-     - 111.6
+     - 153.5
    * - ff_cold
      - -13.71
      - 2.29
      - +12.23
      - 2.33
-     - 104.9
+     - 137.5
    * - ff_hot
      - -13.00
      - 1.59
      - +9.43
      - 1.98
-     - 94.1
+     - 102.8
 
 The compression figures come from runs/compression.md (transistors, extracted
-core and drawn mode cell, commit 04ee712) and the time to gain from the sleep
-bench of ``signoff run signoff/zinwa.toml`` on commit 6057884, whose spec
-stage ran in full for that bench but ended with time-outs of the function and
-model benches on a machine that a record loaded at the same time. In bypass
+core and drawn mode cell, commit 04ee712), whose P1dB and device voltages the
+model command of the sign-off run of commit 10ac501 gives again at the
+precision of this table, and the time to gain from the sleep bench of that
+run. In bypass
 at +8 dBm the supply current moves by at most 7 uA (ff_hot) from its figure
 at -10 dBm.
 
@@ -577,11 +647,12 @@ at -10 dBm.
    return the stages start within about 0.5 us and settle within 2% by the
    dotted line.
 
-Bias-good falls within 0.32 us of the mirror current stopping and rises
-92 to 127 us after it returns, by which time the replica well is within
-0.1 V of its potential. en may rise together with iref: the stages wait for
-bias-good, and the enable timer then releases the wells about 1 us after
-they start. The same holds after an iref dropout with en high.
+Bias-good falls within 0.29 us of the mirror current stopping and rises
+102 to 153 us after it returns, by which time the replica well has settled.
+en may rise together with iref: the stages wait for bias-good, and the enable
+timer then releases the wells about 1 us after they start. The same holds
+after power-up (Bias and enable, above) and after an iref dropout with en
+high.
 
 .. list-table::
    :header-rows: 1
@@ -594,47 +665,48 @@ they start. The same holds after an iref dropout with en high.
    * - tt
      - 1.1 nA
      - 21.7 us
-     - 15.4 mV
-     - 116.4 us
+     - 15.5 mV
+     - 144.5 us
    * - ss_hot
      - 3.4 nA
      - 0 (stays in band)
-     - 10.4 mV
-     - 126.5 us
+     - 8.9 mV
+     - 144.6 us
    * - ss_cold
      - 4.4 pA
      - 69.0 us
-     - 25.1 mV
-     - 110.5 us
+     - 25.2 mV
+     - 152.3 us
    * - ff_cold
      - 0.28 nA
      - 0.07 us
      - 33.0 mV
-     - 103.9 us
+     - 136.5 us
    * - ff_hot
      - 0.10 uA
      - 4.3 us
-     - 92.3 mV
-     - 93.1 us
+     - 91.1 mV
+     - 101.8 us
 
 The wake-up is the time from iref on to the replica well within 0.1 V of its
 final potential; at ss_hot the wake edge leaves it inside that band. It is
 not the time to gain: the stages start only when bias-good rises, and the
-supply current comes within 2% of its amplify value 94 to 128 us after iref and
-en rise together (the sleep bench's gain_us, table below). The
+supply current comes within 2% of its amplify value 103 to 154 us after iref
+and en rise together (the sleep bench's gain_us, in the large-signal table
+above). The
 preset error is the farther p-well from its .op potential 100 ns after the
 release, the worse of the release after sleep and the one after a 1 ms
 dropout. The bias-good delay is read on the release after sleep. These come
-from the sleep bench on the extracted core and mode cell (runs/wake.md keeps
-the attempts that led here, made with the mode cell from its schematic).
+from the sleep bench of the sign-off run of commit 10ac501 on the extracted
+core and mode cell (runs/wake.md keeps the attempts that led here).
 
 You can drive the three pins in any order. runs/modes.md (``make records``)
 toggles them one edge at a time in the orders below at tt, ss_cold and
-ff_hot, and reads the mode after every edge, 30 us after it or 170 us after
+ff_hot, and reads the mode after every edge, 30 us after it or 200 us after
 iref rises. Every state reached is the one that the pins select, at every
 corner, and the largest burst above 1 GHz at either port within 100 ns of an
 edge is -67.9 dBm (tt). Where the stages start, the bias currents settle
-within 2% in 1.31 us or less after the internal enable rises. Mode codes
+within 2% in 1.30 us or less after the internal enable rises. Mode codes
 are A amplify, B bypass, S standby and Z sleep.
 
 .. list-table::

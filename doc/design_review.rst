@@ -333,15 +333,23 @@ runs/modes.md.
      - An iref dropout with en high skips the preset, and en rising with
        iref after sleep starts on an unsettled replica.
      - Serious
-     - Bias-good falls 0.17 to 0.31 us after the mirror current stops and
-       rises 92 to 127 us after it returns, once a trickle has emptied a
-       delay capacitor; it gates the internal enable. A 0.6 pF capacitor on
-       the replica well keeps the wake edge from throwing the well out of its
-       band at the fast corners (runs/wake.md).
+     - Bias-good falls 0.15 to 0.29 us after the mirror current stops and
+       rises 102 to 153 us after it returns, once a trickle has charged a
+       delay capacitor from the rail; it gates the internal enable. A 0.6 pF
+       capacitor on the replica well keeps the wake edge from throwing the
+       well out of its band at the fast corners (runs/wake.md).
      - sleep bench on the extracted core (``signoff run
-       signoff/zinwa.toml``): wake-up 69.0 us worst (ss_cold), preset error
-       92.3 mV worst (ff_hot) after both releases, sleep current 0.10 uA
-       worst (rows sleep_current, wake_up and wake_preset_error).
+       signoff/zinwa.toml`` of commit 10ac501): wake-up 69.0 us worst
+       (ss_cold), preset error 91.1 mV worst (ff_hot) after both releases,
+       sleep current 0.10 uA worst (rows sleep_current, wake_up and
+       wake_preset_error).
+   * - N6
+     - Power-up from 0 V starts the delay expired, so the stages start on
+       an unsettled replica.
+     - Serious
+     - Delay capacitor on the rail, so a discharged one reads as not ready.
+     - powerup benches: S21 shift 0.195 dB worst (powerup_shift,
+       powerup_late_shift).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
        en did (D4).
@@ -423,9 +431,9 @@ Large signal
 These findings came from the same review, on the transistors' large signal
 after the mode cell. The figures come from runs/compression.md (commit
 04ee712, the sign-off's single tones at more levels, on the extracted core
-and drawn mode cell) and, for the time to gain, from the sleep bench of
-``signoff run signoff/zinwa.toml`` on commit 6057884. No complete sign-off
-run of these rows has been made; signoff/pending lists what is open.
+and drawn mode cell) and from ``signoff run signoff/zinwa.toml`` of commit
+10ac501 on the extracted core and drawn mode cell, which ran every row;
+signoff/pending lists what is open.
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +455,7 @@ run of these rows has been made; signoff/pending lists what is open.
      - model command: -13.74 dBm at tt (row p1db_transistors, at least
        -14.6 dBm; aim -13 dBm not met), the model within 0.55 dB of it
        (row model_p1db, at most 1 dB; the model from the sign-off run of
-       def2503). runs/compression.md has both modes at every corner.
+       10ac501). runs/compression.md has both modes at every corner.
    * - R3
      - In bypass above +6 dBm stage 1 conducted, and bypass P1dB was
        +9.1 dBm at ss_cold.
@@ -488,5 +496,5 @@ run of these rows has been made; signoff/pending lists what is open.
      - Minor
      - The sleep bench prints the time from iref and en rising to the supply
        current within 2% of its value before the dropout.
-     - sleep bench: gain_us 94.1 to 128.0 us over the corners, in the
+     - sleep bench: gain_us 102.8 to 153.5 us over the corners, in the
        datasheet's large-signal table.

@@ -561,3 +561,47 @@ stopped at 57 ns with a time step too small at pw1, whose junctions the input
 network drives hard there, and the measurement refused the run. Every
 corner's bypass gain has fallen by more than 1 dB by +14 dBm (by 3.4 dB at
 ss_hot), so the sweeps now end at +14 dBm.
+
+The wake-up delay read as expired at power-up
+---------------------------------------------
+
+Every bench started from an operating point with the supply up, so none showed
+a power-up from 0 V. Run from 0 V with no operating point, bias-good rose 0.10
+to 0.13 us after the supply started, because the delay capacitor returned to
+vss and its node started at 0 V, which the detector reads as expired. The
+reset that fills the capacitor acts only while the mirror sense is low, and
+that never happens when iref rises with the supply. With en rising with the
+supply, the stages started at once and the start-up switches opened about
+1 us later on a replica well at 0.11 to 0.13 V: S21 at the released wells was
+0.78 dB from its .op figure at tt and 1.15 dB at ss_cold, and at tt the
+stage 1 current left its 2% band last 5.92 us after the stages started. With
+en raised 50 us after the supply, ss_cold still gave 0.85 dB, because the
+replica well takes about 100 us to come within 0.1 V of its potential there
+(powerup and powerup_late benches, extracted core and mode cell, commit
+e158f60). The capacitor now sits between the delay node and the rail, as a
+p-channel device in accumulation in an n-well of its own, so a discharged
+capacitor reads as not ready and the delay runs from the first iref current
+after power-up. The trickle's diode went from 2 to 3 um, so that the delay
+outlasts the replica's settling at the cold corners.
+
+The delay capacitor's n-well joined the rail to vss at RF
+---------------------------------------------------------
+
+With its gate straight on the rail, the accumulation capacitor coupled the
+rail to its n-well, whose 0.18 pF to the substrate then joined the rail to vss
+at RF. At tt the conventional-tie bench's isolation fell by 1.3 dB and the
+package S22 moved by 0.5 dB against the earlier design (signoff sim on the
+extracted cells). A 10 kohm res_high_po (Rcg) now joins the gate to the rail.
+Only the trickle's current of about 45 nA flows in it while the delay runs,
+so the delay does not change, and the same figures move by 0.08 and 0.01 dB
+at tt and by 0.13 and 0.01 dB at ff_cold.
+
+The function bench ran out of time beside the power-up benches
+---------------------------------------------------------------
+
+The function bench's 6.5 us tone at 2.44 GHz takes 18 to 20 minutes alone at
+tt. Once the spec stage also carried the powerup and powerup_late transients
+at five corners beside the model command's single tones, the sign-off run of
+commit bd4ab99 stopped it at tt after the default 30 minutes, and
+function_typ and function gave no value. The bench now has 90 minutes, as the
+model command has.

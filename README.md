@@ -23,9 +23,9 @@ ZINWA is a 2.4 GHz low-noise amplifier for a SKY130 transceiver that shares its 
 
 ## Operation
 
-Hold en low while the supply and iref come up. The well replica in zinwa_bias runs from iref whether or not en is high, and while en is low the start-up switches hold each p-well at the replica's well potential. When en rises the mirror outputs turn on, and about 1 us later (0.7 to 1.3 us over the corners) the enable timer opens the switches. Each well then starts within 60 mV of the potential at which it settles, so the gain does not drift after enable.
+Sink 50 uA from iref, and raise en whenever you like: before, with or after the supply and iref. The stages run when en is high and the bias-good detector in zinwa_mode is high. Bias-good rises when a wake-up delay expires, and that delay starts with the first iref current after power-up or after sleep and outlasts the settling of the well replica in zinwa_bias at every corner. After a power-up from 0 V the stages therefore start no earlier than 95 to 145 us after the supply over the corners, however early en rises (the datasheet gives each corner). Until the stages start, the start-up switches hold each p-well at the replica's well potential. When they start the mirror outputs turn on, and about 1 us later the enable timer opens the switches. Each well then starts within 100 mV of the potential at which it settles, so the gain does not drift after enable (S21 within 0.2 dB of its .op figure 100 ns after the release after power-up).
 
-The replica's own well settles as slowly as the amplifier's wells do, which takes tens of microseconds after power-up at the hot corners and longer at ff_cold. Allow that time between power-up and the first enable. With en low the amplifier draws the replica, follower and iref currents, 0.36 mA at tt (extracted core, .op of the wells bench with en held low).
+Once bias-good is high, en acts at once. With en low the amplifier draws the replica, follower and iref currents, 0.36 mA at tt (extracted core, .op of the wells bench with en held low).
 
 | Pin | Direction | Use |
 |---|---|---|
@@ -43,7 +43,7 @@ vss_in joins the other grounds only on the board, and vss_dec joins vss on the c
 
 ## Results
 
-`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit def2503 (CI on a clean clone), whose circuit this tree keeps, it ended with SIGNOFF PASS: every row of the specification and every own row of that time met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and the four planted circuit faults caught. The large-signal rows added since have not had a complete sign-off run; from their record, device_voltage_bypass is missed and open in signoff/pending. The model agrees with the transistors within 0.078 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.3 dB (ff_hot), S11 -18.6 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.51 dB across the vss_in and RF bonds' tolerances, S22 under -12.58 dB, S21 is at least 11.30 dB and the supply rejection at least 53.7 dB. With the 3 nH Ltie, S22 stays under -10.45 dB for vss_dec bonds of 0.5 to 5 nH (runs/package.md, made on commit caaaa91); a 1 nH vss bond, which the datasheet once allowed, takes S11 to -7.86 dB and stays open in signoff/pending. The stretch row tie_isolation is met (14.7 dB at ff_cold, against 6 dB; runs/tie_isolation.md). The stretch row iip3 (-14.15 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) is not met and is listed in signoff/pending. On the transistors, input P1dB at tt is -13.74 dBm in amplify, with every device within the kit's 1.95 V at that drive (1.90 V, though the mode cell's d2 shunt clamps the output's crest there; at ff_cold 2.29 V), and in bypass at least +8.91 dBm at every corner; in bypass at +8 dBm the series switch, its gate at vdd and its channel at 0 V, reaches 2.15 V at tt and 2.33 V at ff_cold (runs/compression.md, made on commit 04ee712; signoff/pending). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.88 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After iref returns, bias-good holds the stages off for 92 to 127 us, by which time the replica well is within 0.1 V of its potential (69.0 us worst), and the wells are released within 92.3 mV of their .op (sleep bench; runs/wake.md keeps the attempts that led there). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit def2503). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
+`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit 10ac501 (in the project's tree, not in CI), whose circuit this tree keeps, the spec stage met every row of the specification and every own row at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) but device_voltage_bypass, which is missed and open in signoff/pending, and so ended OPEN. That run's fault stage was stopped before its end: the planted circuit faults decoupling_on_vss_in and gate_coil_decimal were caught there, bypass_ungated was caught in the run of commit bd4ab99 (the same circuit), and stage2_tank_copied finished in neither. The model agrees with the transistors within 0.078 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.3 dB (ff_hot), S11 -18.6 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.50 dB across the vss_in and RF bonds' tolerances, S22 under -12.57 dB, S21 is at least 11.29 dB and the supply rejection at least 53.7 dB. With the 3 nH Ltie, S22 stays under -10.45 dB for vss_dec bonds of 0.5 to 5 nH (runs/package.md, made on commit caaaa91); a 1 nH vss bond, which the datasheet once allowed, takes S11 to -7.86 dB and stays open in signoff/pending. The stretch row tie_isolation is met (14.6 dB at ff_cold, against 6 dB; runs/tie_isolation.md). The stretch row iip3 (-14.15 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) is not met and is listed in signoff/pending. On the transistors, input P1dB at tt is -13.74 dBm in amplify, with every device within the kit's 1.95 V at that drive (1.90 V, though the mode cell's d2 shunt clamps the output's crest there; at ff_cold 2.29 V), and in bypass at least +8.91 dBm at every corner; in bypass at +8 dBm the series switch, its gate at vdd and its channel at 0 V, reaches 2.15 V at tt and 2.33 V at ff_cold (runs/compression.md, made on commit 04ee712; signoff/pending). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.88 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After a power-up from 0 V, bias-good holds the stages off for 95 to 145 us, and after iref returns from sleep for 102 to 153 us, by which time the replica well has settled (within 0.1 V of its potential 69.0 us after iref returns, worst). The wells are then released within 97.8 mV of their .op, and S21 at the released wells is within 0.195 dB of its .op figure after power-up, with en rising with the supply or 50 us later (powerup, powerup_late and sleep benches; runs/wake.md keeps the attempts that led there). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit 8586f8c). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
 
 | Document | Contents |
 |---|---|

@@ -72,7 +72,7 @@ A 0.6 pF MIM capacitor on the replica well (drawn), and in the mode cell two 15 
 
 The sleep rows held at every corner, but the forced-well sweeps of the wells bench found no operating point at ff_cold: dynamic gmin, true gmin and source stepping all failed. The same devices with bias-good taken from the mirror sense converged, so the failure came from the internal enable hanging on a node that only the trickle pulls up, while gmin pulls every node down. Not kept.
 
-## Attempt 4: a trickle that discharges a delay node (kept)
+## Attempt 4: a trickle that discharges a delay node
 
 The 0.6 pF MIM capacitor on the replica well stays, moved to the end of the resistor row so that the core keeps its width (doc/failures.rst). In the mode cell a 1.5 uA mirror unit into a diode biases a 15 um NMOS trickle of about 20 nA, which empties an 8 pF NMOS capacitor. A PMOS on the mirror sense fills it when iref stops, so that bias-good falls within 0.22 us, and a weak latch holds it at vss once bias-good is high. In amplify mode the delay node sits at vss, where gmin also pulls it.
 
@@ -86,8 +86,20 @@ The 0.6 pF MIM capacitor on the replica well stays, moved to the end of the resi
 
 These come from `signoff run signoff/zinwa.toml` (build/signoff/zinwa/spec/values.csv and the sleep logs). Every sleep row is met at every corner. The wells bench runs all its sweeps at every corner once each sweep point may take 200 Newton steps (doc/failures.rst), with the rerun at gmin 1e-18 moving the wells by 0.29 mV at ff_cold. ff_hot keeps the least margin, 8.3 mV, from the follower floor above.
 
-## On the present design
+## The board changes after attempt 4
 
 The tables above were made on commit 12df248. Since then the circuit has gained the board-ready changes: the RF pads' ESD returns (rf_in to vss, rf_out to vss_dec), the broad output match (6 nH Ld2, 5 um Ct2, 17 um Cout, 580 ohm Rsh, Rd1 at 2.25 um), Ls at 1.1 nH and Lg at 5.5 nH, stage 1's cascode gate decoupling and diode on the vss_in pad through a new core port, Cc1h to vss behind the 440 ohm Rh, and last the 3 nH Ltie from vss_dec to vss with Ld2 at 5.75 nH. None of these touches the mirror, the replica or the bias-good delay, and the sign-off run of commit def2503 (extracted core and mode cell, run in CI on a clean clone) gives: sleep current 0.0011 uA at tt and 0.101 uA worst (ff_hot), wake-up 21.7 us at tt and 69.0 us worst (ss_cold), preset error 15.4 mV at tt and 92.3 mV worst (ff_hot), against 1 uA, 150 us and 100 mV. The attempts above were not run again.
 
-Still holds on the present netlists: commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout since 6b70fff are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty), the circuit against which this record was last renewed.
+## Attempt 5: the delay capacitor on the rail (kept)
+
+Attempt 4 returned its capacitor to vss, so at a power-up from 0 V its delay node started at 0 V, which reads as expired, and the reset that fills it acts only while the mirror sense is low, which never happens when iref rises with the supply. The powerup and powerup_late benches (a power-up from 0 V with no operating point, en rising with the supply or 50 us later) showed the stages released on an unsettled replica: S21 at the released wells 0.78 dB from its .op figure at tt and 1.15 dB at ss_cold, and 0.85 dB at ss_cold with en 50 us later (commit e158f60). Attempt 3's charging node failed the wells bench's operating point, so the delay node still falls to vss when it expires. The capacitor now sits between the delay node and the rail, as an 8 pF p-channel device in accumulation in an n-well of its own on the node, so a discharged capacitor reads as not ready at power-up as after sleep. Its gate reaches the rail through 10 kohm (Rcg), which keeps the n-well's capacitance to the substrate from joining the rail to vss at RF (doc/failures.rst), and the trickle's diode is 3 um instead of 2 um, so that the delay outlasts the replica's settling from power-up at the cold corners.
+
+| Corner | Sleep current (uA) | Wake-up (us) | Preset error (mV) | Bias-good delay (us) | Bias-good fall (ns) | Bias-good after power-up (us) | Power-up shift (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0011 | 21.7 | 15.5 | 144.5 | 198 | 136.0 | 0.043 |
+| ss_hot | 0.0034 | 0 | 8.9 | 144.6 | 282 | 135.4 | 0.011 |
+| ss_cold | 0.0000044 | 69.0 | 25.2 | 152.3 | 291 | 144.6 | 0.059 |
+| ff_cold | 0.00028 | 0.071 | 33.0 | 136.5 | 146 | 129.7 | 0.097 |
+| ff_hot | 0.101 | 4.3 | 91.1 | 101.8 | 218 | 95.2 | 0.195 |
+
+These come from `signoff run signoff/zinwa.toml` of commit 10ac501, whose circuit is that of commit 8586f8c (extracted core and drawn mode cell; the sleep, powerup and powerup_late logs). The power-up shift is the larger of the two power-up benches. Every sleep and power-up row is met at every corner.
