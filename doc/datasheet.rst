@@ -221,13 +221,16 @@ The stretch row iip3 is not met. Both stages expand, most at ss_cold, where
 the intercept is lowest, and stage 2 gives most of the third-order term
 (Intercept and compression, below, and runs/iip3.md). The stretch row
 tie_isolation is met: a copy with conventional well ties, its deep n-wells
-on the vdd pad, passes 14.6 to 30.7 dB more supply ripple to rf_out than
-ZINWA, least at ff_cold, against the specification's 6 dB (sign-off run,
-extracted core). Before Ltie joined vss_dec to vss it was missed at ff_cold
-(3.1 dB less), and it was met (7.2 dB at ff_cold) before the RF pads, the
-output match and the stage 1 cascode return on vss_in. With its deep n-wells
-on the filtered rail instead, the conventional copy passed 0.6 to 1.9 dB more
-on that earlier design (runs/tie_isolation.md).
+on the vdd pad, each p-well tapped through 200 ohm to its stage's ground pad,
+and both copies' vss and vss_dec bonded with 0.5 nH and 0.5 ohm, passes 14.6
+to 30.7 dB more supply ripple to rf_out than ZINWA, least at ff_cold, against
+the specification's 6 dB (sign-off run, extracted core). The difference is
+smaller with the p-wells tied straight to an ideal ground. Before Ltie joined
+vss_dec to vss it was missed at ff_cold (3.1 dB less), and it was met (7.2 dB
+at ff_cold) before the RF pads, the output match and the stage 1 cascode
+return on vss_in. With its deep n-wells on the filtered rail instead, the
+conventional copy passed 0.6 to 1.9 dB more on that earlier design
+(runs/tie_isolation.md).
 
 .. figure:: figures/zinwa_s21.png
 
