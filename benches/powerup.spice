@@ -1,4 +1,4 @@
-ZINWA power-up with enable rising with the supply
+ZINWA power-up from 0 V, enable raised en_delay after the supply starts
 
 .include ../spice/zinwa_lna.spice
 .include welldiodes_rs.spice
@@ -11,10 +11,12 @@ Vlift lift 0 {vdd}
 Lfeed board feed 1n
 Rfeed feed vdd 0.5
 
-* reference sink and enable, both rising with the supply
+* reference sink rising with the supply, and enable ramping over 0.2 us from
+* en_delay: 0 raises it with the supply, 50u holds it low for 50 us
+.param en_delay=0
 Iref iref 0 pwl(0 0 0.2u 50u)
 Ihold iref 0 50u
-Ven enpin enstep pwl(0 0 0.2u {vdd})
+Ven enpin enstep pwl(0 0 {en_delay+1p} 0 {en_delay+0.2u} {vdd})
 Vhold enstep 0 {vdd}
 Ren enpin en 1k
 
