@@ -119,7 +119,7 @@ enable timer opens the start-up switches. Each well then starts within 60 mV
 of the potential at which it settles when the amplifier is enabled from
 standby, and within 100 mV after power-up or sleep. Every bias current stays
 within 2% of its final value from at most 1.50 us after enable from standby,
-and from at most 1.48 us after the stages start after power-up.
+and from at most 1.49 us after the stages start after power-up.
 
 .. list-table::
    :header-rows: 1
@@ -128,26 +128,26 @@ and from at most 1.48 us after the stages start after power-up.
      - Bias-good after power-up
      - S21 shift at the first release, en with the supply
      - S21 shift at the first release, en 50 us later
-     - Preset error, en with the supply
-     - Settling after the stages start, worse bench
+     - Preset error, worse case
+     - Settling after the stages start, worse case
    * - tt
-     - 136.0 us
+     - 135.9 us
      - 0.043 dB
-     - 0.042 dB
-     - 15.7 mV
-     - 1.29 us
+     - 0.043 dB
+     - 15.5 mV
+     - 1.30 us
    * - ss_hot
-     - 135.4 us
-     - 0.011 dB
+     - 135.5 us
      - 0.010 dB
-     - 9.6 mV
-     - 1.48 us
+     - 0.010 dB
+     - 9.3 mV
+     - 1.49 us
    * - ss_cold
-     - 144.6 us
+     - 144.5 us
      - 0.059 dB
      - 0.059 dB
-     - 25.0 mV
-     - 1.22 us
+     - 25.1 mV
+     - 1.21 us
    * - ff_cold
      - 129.7 us
      - 0.097 dB
@@ -156,23 +156,25 @@ and from at most 1.48 us after the stages start after power-up.
      - 1.02 us
    * - ff_hot
      - 95.2 us
-     - 0.195 dB
-     - 0.185 dB
-     - 97.8 mV
-     - 1.07 us
+     - 0.184 dB
+     - 0.190 dB
+     - 96.0 mV
+     - 1.04 us
 
-The power-up benches ramp the supply from 0 V to vdd in 0.2 us through 1 nH
-and 0.5 ohm with iref ramping beside it, start every node at 0 V with no
-operating point, and raise en with the supply (powerup) or 50 us after it
-(powerup_late). The S21 shift is S21 at 2.44 GHz with the wells held at their
-potentials 100 ns after the first release, against S21 at their .op
-potentials (at most 0.5 dB, rows powerup_shift and powerup_late_shift), and
-the settling is judged from the internal enable, where the stages start (at
-most 5 us, rows powerup_settling and powerup_late_settling). Bias-good rises
-at the same time in both benches. Outside the sign-off's corners, at 1.62 V
+The powerup bench ramps the supply from 0 V to vdd in 0.2 us through 1 nH and
+0.5 ohm with iref ramping beside it, starts every node at 0 V with no
+operating point, and raises en with the supply or 50 us after it. The S21
+shift is S21 at 2.44 GHz with the wells held at their potentials 100 ns after
+the first release, against S21 at their .op potentials (at most 0.5 dB, row
+powerup_shift), and the settling is judged from the internal enable, where
+the stages start (at most 5 us, row powerup_settling); both rows hold for
+either enable. The table comes from signoff sim of that bench at each corner
+on commit 48ca9d3, on the extracted core and mode cell. Bias-good rises at
+the same time for either enable. Outside the sign-off's corners, at 1.62 V
 and -40 C on the typical process bias-good rises 122.6 us after power-up and
 the shift is 0.060 dB, and at 1.98 V and -40 C on the slow process 177.6 us
-and 0.005 dB (signoff sim of the same benches on commit 8586f8c). With the
+and 0.005 dB (signoff sim on commit 8586f8c, with en rising with the supply
+and 50 us later from two decks that the single deck replaced). With the
 supply and iref ramping over 100 us instead of 0.2 us, bias-good rises 50.6
 us later at tt and 54.3 us later at ss_cold, and the shift is 0.040 and
 0.187 dB (a copy of the powerup bench with the slower ramp, signoff sim on

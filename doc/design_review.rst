@@ -348,8 +348,8 @@ runs/modes.md.
        an unsettled replica.
      - Serious
      - Delay capacitor on the rail, so a discharged one reads as not ready.
-     - powerup benches: S21 shift 0.195 dB worst (powerup_shift,
-       powerup_late_shift).
+     - powerup bench: S21 shift 0.190 dB worst, en with the supply or
+       50 us later (powerup_shift).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
        en did (D4).

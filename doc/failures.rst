@@ -596,12 +596,14 @@ Only the trickle's current of about 45 nA flows in it while the delay runs,
 so the delay does not change, and the same figures move by 0.08 and 0.01 dB
 at tt and by 0.13 and 0.01 dB at ff_cold.
 
-The function bench ran out of time beside the power-up benches
----------------------------------------------------------------
+The function bench ran out of time beside the single tones
+----------------------------------------------------------
 
-The function bench's 6.5 us tone at 2.44 GHz takes 18 to 20 minutes alone at
-tt. Once the spec stage also carried the powerup and powerup_late transients
-at five corners beside the model command's single tones, the sign-off run of
-commit bd4ab99 stopped it at tt after the default 30 minutes, and
-function_typ and function gave no value. The bench now has 90 minutes, as the
+The function bench's 6.5 us tone at 2.44 GHz, at a 10 ps step, takes 18 to
+20 minutes alone at tt. The model command starts the single tones of every
+level at once at each corner, so in the spec stage several tens of ngspice
+runs share the eight cores, and in the sign-off run of commit bd4ab99 the
+function bench had not finished at tt after the default 30 minutes, so
+function_typ and function gave no value. The powerup bench takes about 30 s
+a corner there and was not the cause. The bench now has 90 minutes, as the
 model command has.

@@ -102,4 +102,4 @@ Attempt 4 returned its capacitor to vss, so at a power-up from 0 V its delay nod
 | ff_cold | 0.00028 | 0.071 | 33.0 | 136.5 | 146 | 129.7 | 0.097 |
 | ff_hot | 0.101 | 4.3 | 91.1 | 101.8 | 218 | 95.2 | 0.195 |
 
-These come from `signoff run signoff/zinwa.toml` of commit 10ac501, whose circuit is that of commit 8586f8c (extracted core and drawn mode cell; the sleep, powerup and powerup_late logs). The power-up shift is the larger of the two power-up benches. Every sleep and power-up row is met at every corner.
+These come from `signoff run signoff/zinwa.toml` of commit 10ac501, whose circuit is that of commit 8586f8c (extracted core and drawn mode cell; the sleep, powerup and powerup_late logs). The power-up shift is the larger of the two power-up benches. Every sleep and power-up row is met at every corner. The two power-up benches have since become one deck that raises en from en_delay (0 or 50 us); `signoff sim signoff/zinwa.toml powerup` on commit 48ca9d3 gives the same figures within 0.002 dB at tt, ss_hot, ss_cold and ff_cold, and 0.184 and 0.190 dB at ff_hot, where a release 1 us after the stages start lands a few millivolts apart with small changes of the waveform.
