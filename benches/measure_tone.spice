@@ -3,8 +3,8 @@
 .control
 * place the window on 732 whole periods
 let tone_frequency = 2.44e9
-let tone_start = 6.2u
-let tone_stop = 6.5u
+let tone_start = 3.2u
+let tone_stop = 3.5u
 
 * correlate both waveforms with the tone
 let tone_cos = cos(2*pi*tone_frequency*time)
@@ -37,6 +37,6 @@ if window_spanned and tone_found
   let gain_db = 20*log10(2*output_amplitude/source_amplitude)
   echo "gain_db = $&gain_db"
 else
-  echo "Error: v(e1) and v(rf_out) hold no 2.44 GHz tone over 6.2 to 6.5 us"
+  echo "Error: v(e1) and v(rf_out) hold no 2.44 GHz tone over 3.2 to 3.5 us"
 end
 .endc

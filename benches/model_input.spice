@@ -1,28 +1,8 @@
-* Stage 1 block bench for the model
+* Stage 1 block bench for the model: impedances, transfer, S21 and noise
 
-* The whole amplifier is driven at rf_in. Stage 1 is seen at d1, where it
-* drives its tank and the interstage capacitor into stage 2, its load.
-.include model_stages.spice
-.include welldiodes_rs.spice
-
-* board supply feed
-Vsupply board 0 {vdd}
-Lfeed board feed 1n
-Rfeed feed vdd 0.5
-
-* reference sink and enable
-Iref iref 0 50u
-Ven enpin 0 {vdd}
-Ren enpin en 1k
-
-* two-tone source with noiseless ports, and a probe current into d1
-V1 e1 0 dc 0 ac 1 sin(0 0 2.44e9 0)
-V1b e2 e1 dc 0 sin(0 0 2.45e9 0)
-R1 e2 rf_in 50 noisy=0
-R2 rf_out 0 50 noisy=0
-Iprobe 0 d1 dc 0 ac 0
-
-Xdut rf_in rf_out d1 d1 d2 en 0 iref vdd 0 0 0 zinwa_stages
+* The transients for the cubic and quintic terms are model_input_tone.spice,
+* which runs as jobs of their own beside this deck.
+.include model_input_circuit.spice
 
 .control
 set num_threads=1
@@ -70,39 +50,4 @@ let yd_im = imag(yd[1])
 let yd_re_high = real(yd[2])
 let yd_im_high = imag(yd[2])
 print yd_re_low yd_im_low yd_re yd_im yd_re_high yd_im_high
-alter v1 acmag=1
-alter iprobe acmag=0
-
-* Drive one tone of -12.5 dBm available at 2.44 GHz, near the transistors'
-* compression point at tt (runs/compression.md), for the quintic term.
-* measure_products prints its products too, but the two-tone run below
-* prints them again, later, and the fit reads the last value of each name.
-set big = 150m
-let big_drive_amplitude = $big
-print big_drive_amplitude
-alter @v1[sin] = [ 0 $big 2.44e9 0 ]
-save v(d1)
-tran 2p 300n 190n 2p
-let tone_output = v(d1)
 .endc
-
-.include measure_products.spice
-
-.control
-let big_tone = tone_low
-print big_tone
-
-* Drive two tones of -35 dBm available at 2.44 and 2.45 GHz, as the
-* transistor bench does, and keep the drive in a variable, which outlasts
-* the change of plot.
-set drive = 11.25m
-let drive_amplitude = $drive
-print drive_amplitude
-alter @v1[sin] = [ 0 $drive 2.44e9 0 ]
-alter @v1b[sin] = [ 0 $drive 2.45e9 0 ]
-save v(d1)
-tran 2p 300n 190n 2p
-let tone_output = v(d1)
-.endc
-
-.include measure_products.spice

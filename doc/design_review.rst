@@ -74,10 +74,11 @@ five corners.
      - Noise kept as noise-factor terms.
      - None needed.
    * - m3
-     - A tone from enable costs about 590,000 steps a corner.
+     - A tone from enable costs about 350,000 steps a corner.
      - Minor
-     - The tone starts at 6 us, and the start-up before it takes large steps.
-     - function bench, about 90 s a corner.
+     - The tone starts at 3 us, 2.8 us after enable, and the run uses the
+       KLU solver.
+     - function bench, about 7 minutes a corner alone at tt (signoff sim).
    * - L1
      - S21 25.0 to 28.4 dB, and an input intercept near -18.5 dBm.
      - Serious
@@ -462,9 +463,9 @@ signoff/pending lists what is open.
      - Serious
      - None needed at the row's drive: at +8 dBm the supply moves by at most
        7 uA; at +12 dBm it rises by 0.09 mA at tt (runs/compression.md).
-     - model command: bypass P1dB +8.91 dBm worst (row bypass_p1db, at
-       least +8 dBm), supply rise at +8 dBm 0.007 mA worst (row
-       bypass_overdrive_current, at most 0.1 mA).
+     - single tones in bypass: bypass P1dB +8.91 dBm worst (row
+       bypass_p1db, at least +8 dBm), supply rise at +8 dBm 0.007 mA worst
+       (row bypass_overdrive_current, at most 0.1 mA).
    * - V2
      - The d2 shunt PMOS clamps the output's crest, and the off series
        switch conducts at the trough of rf_out.
@@ -486,11 +487,13 @@ signoff/pending lists what is open.
        moved.
      - Serious
      - Each level is its own job of 200 ns read over 175 to 200 ns, all
-       levels side by side in the model command.
+       levels side by side, in amplify in the model command and in bypass in
+       the bypass_tones command.
      - runs/compression.md: at tt the gain read over 975 to 1000 ns moves by
        at most 0.16 dB from the sign-off window at the levels around P1dB,
-       and P1dB from it is 0.16_P1DB dBm. runs/ci_time.md does not exist
-       yet.
+       and P1dB from it is -13.98 dBm. A window that long in every sign-off
+       run would cost about five times the tones' time (open item
+       p1db_window).
    * - V5
      - The wake-up of the replica well is not the time to gain.
      - Minor

@@ -607,3 +607,29 @@ function bench had not finished at tt after the default 30 minutes, so
 function_typ and function gave no value. The powerup bench takes about 30 s
 a corner there and was not the cause. The bench now has 90 minutes, as the
 model command has.
+
+CI ran past its two hours
+-------------------------
+
+After the power-up benches, CI on the landing machine stopped at its limit of
+7200 s: the spec stage of ``signoff run signoff/zinwa.toml`` took 4052 s, and
+the fault stage had not ended. The function bench ran 6.5 us of transient at a
+10 ps step, about 16 minutes of one core a corner. The model command ran its
+two block benches one after the other, each with two 300 ns transients at a
+2 ps step (about 12 minutes of one core a block), and the bypass tones of its
+corner beside them, so no corner took less than about 25 minutes however many
+cores were free. The fault stage2_tank_copied runs the model rows at every
+corner with two jobs, and in a clean-clone CI run of commit 9f3a3b5 it was
+still running after 50 minutes. The function tone now starts at 3 us, 2.8 us
+after enable, where the gain at tt reads 15.047 dB (signoff sim) against
+15.040 dB from the tone at 6 us in the sign-off run of commit 10ac501. The
+block benches' four transients (benches/model_input_tone.spice and
+benches/model_gain_tone.spice) run as jobs of their own beside the
+small-signal decks, with the same figures. The bypass tones are a bench of
+their own (bypass_tones), which the model fault does not run. The long
+transients (the function bench, the single tones and the block transients) use
+the KLU solver, which took 21 to 57% less processor time than the default
+solver in the runs compared at tt, with the same figures to four digits. KLU
+is not set for every bench: from 0 V at ff_cold the power-up transient had not
+ended after eight minutes with it, against about 30 s with the default solver,
+and the mode and bypass benches took only 6 and 12% less.

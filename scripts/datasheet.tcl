@@ -635,9 +635,10 @@ foreach {name row} [concat $rows $own_rows] {
         set typical [figure_text [dict get $values "$name,tt"] $bounds]$unit
     }
     set figure_name [lindex [split [dict get $row figure] .] 1]
-    if {$bench eq "model" && $figure_name in {p1db_transistors_dbm amplify_peak_v
-            bypass_p1db_dbm bypass_peak_v bypass_overdrive_ma}} {
+    if {$bench eq "model" && $figure_name in {p1db_transistors_dbm amplify_peak_v}} {
         set source "extracted, single tones of the model bench"
+    } elseif {$bench eq "bypass_tones"} {
+        set source "extracted, single tones of the bypass_tones bench"
     } elseif {$bench eq "model"} {
         set source "model fitted to the extracted core"
     } else {

@@ -20,12 +20,16 @@ puts $channel "osdi [file join $run zinwa_lna.osdi]"
 close $channel
 set ::env(SPICE_USERINIT_DIR) $run
 
-# Run one deck made of includes, and return its log
-proc simulate {name title includes} {
+# Write one deck made of includes, after the control lines CONTROL if there
+# are any, and start ngspice on it in the background; return the job
+proc start {name title includes {control ""}} {
     global run
     set deck [file join $run $name.sp]
     set channel [open $deck w]
     puts $channel $title
+    if {$control ne ""} {
+        puts $channel ".control\n$control\n.endc"
+    }
     foreach include $includes {
         puts $channel ".include $include"
     }
@@ -34,10 +38,54 @@ proc simulate {name title includes} {
 
     puts "model: simulating $name"
     set log [file join $run $name.log]
-    if {[catch {exec -ignorestderr sh -c "cd '$run' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
-        error "model: ngspice failed on $name ($message), see $log"
+    set pipe [open |[list sh -c "cd '$run' && exec ngspice -b '$deck' > '$log' 2>&1"] r]
+    list $name $log $pipe
+}
+
+# Wait for every job, and return their logs. A job that fails fails them all,
+# after each has ended.
+proc finish {jobs} {
+    set logs {}
+    set failures {}
+    foreach job $jobs {
+        lassign $job name log pipe
+        if {[catch {close $pipe} message]} {
+            lappend failures "$name ($message, see $log)"
+        }
+        lappend logs $log
     }
-    return $log
+    if {[llength $failures]} {
+        error "model: ngspice failed on [join $failures {, }]"
+    }
+    return $logs
+}
+
+# Run one deck made of includes, and return its log
+proc simulate {name title includes} {
+    lindex [finish [list [start $name $title $includes]]] 0
+}
+
+# Start the two transients of the block bench BLOCK (gain or input): one tone
+# near compression, and two small tones
+proc start_tones {block circuit} {
+    global root
+    set jobs {}
+    foreach tones {1 2} {
+        lappend jobs [start ${block}_tones_$tones "ZINWA model block, $block, $tones tone(s)" \
+            [concat $circuit [list [file join $root benches model_${block}_tone.spice]]] \
+            "set block_tones = $tones"]
+    }
+    return $jobs
+}
+
+# The figures of a block's two transients, under the names that the fit reads
+proc finish_tones {jobs} {
+    lassign [finish $jobs] one two
+    set big [model::figures $one {drive_amplitude tone_low}]
+    set small [model::figures $two {drive_amplitude product_low tone_low tone_high product_high}]
+    dict merge $small [dict create \
+        big_drive_amplitude [dict get $big drive_amplitude] \
+        big_tone [dict get $big tone_low]]
 }
 
 # Name the figures that the block benches print
@@ -47,33 +95,36 @@ foreach prefix {zin yd yin} {
         lappend complex_names($prefix) ${prefix}_re$suffix ${prefix}_im$suffix
     }
 }
-set tone_names {transfer drive_amplitude product_low tone_low tone_high product_high
-    big_drive_amplitude big_tone}
 
-# Start the single tones on the whole amplifier, which run beside the block
-# benches. Amplify runs at tt, where its rows are judged, from the small
-# signal through its 1 dB compression point; bypass runs at every corner, at
-# +8 dBm and around its compression point.
+# Start the single tones on the whole amplifier in amplify at tt, where its
+# rows are judged, from the small signal through its 1 dB compression point,
+# and the block benches' transients, which all run beside the small-signal
+# decks. The tones in bypass are the bypass_tones bench.
 set amplify_levels {-40 -16 -14 -13 -12 -11}
-set bypass_levels {-10 8 10 12 14}
-set bypass_drive 8
 if {$corner eq "tt"} {
     set amplify_jobs [tones::start $run $circuit $root amplify $amplify_levels]
 }
-set bypass_jobs [tones::start $run $circuit $root bypass $bypass_levels]
+set gain_tones [start_tones gain $circuit]
+set input_tones [start_tones input $circuit]
+
+# The small-signal decks of both blocks
+set gain_log [simulate gain "ZINWA model block, stage 2" \
+    [concat $circuit [list [file join $root benches model_gain.spice]]]]
+set input_log [simulate input "ZINWA model block, stage 1" \
+    [concat $circuit [list [file join $root benches model_input.spice]]]]
 
 # Fit stage 2 from its block bench
-set log [simulate gain "ZINWA model block, stage 2" \
-    [concat $circuit [list [file join $root benches model_gain.spice]]]]
-set gain_values [model::figures $log [concat $complex_names(yin) $complex_names(yd) \
-    $tone_names zout_re zout_im noise_d2]]
+set gain_values [dict merge \
+    [model::figures $gain_log [concat $complex_names(yin) $complex_names(yd) \
+        transfer zout_re zout_im noise_d2]] \
+    [finish_tones $gain_tones]]
 set gain [model::fit_gain $gain_values]
 
 # Fit stage 1 from its block bench, which is the whole amplifier seen at d1
-set log [simulate input "ZINWA model block, stage 1" \
-    [concat $circuit [list [file join $root benches model_input.spice]]]]
-set input_values [model::figures $log [concat $complex_names(zin) $complex_names(yd) \
-    $tone_names noise_d1 nf_db s21_low_db s21_db s21_high_db]]
+set input_values [dict merge \
+    [model::figures $input_log [concat $complex_names(zin) $complex_names(yd) \
+        transfer noise_d1 nf_db s21_low_db s21_db s21_high_db]] \
+    [finish_tones $input_tones]]
 set input [model::fit_input $input_values $gain]
 
 # Run the cascade of the fitted stages
@@ -136,9 +187,8 @@ set figures [list \
     stage2_gm3 [dict get $gain gm3] \
     stage1_gm5 [dict get $input gm5] \
     stage2_gm5 [dict get $gain gm5]]
-# The transistors' compression in both modes, and the largest device
-# voltage: in amplify at the P1dB drive, between the levels around it, and in
-# bypass at +8 dBm, with the supply current's rise there
+# The transistors' compression in amplify, and the largest device voltage at
+# the P1dB drive, between the levels around it
 if {$corner eq "tt"} {
     set amplify [tones::finish $amplify_jobs]
     lassign [tones::column $amplify single_gain_db] levels gains
@@ -149,13 +199,6 @@ if {$corner eq "tt"} {
         amplify_peak_v [model::at_level $levels $peaks $p1db] \
         model_p1db_error_db [expr {abs([dict get $model_values p1db_dbm] - $p1db)}]
 }
-set bypass [tones::finish $bypass_jobs]
-lassign [tones::column $bypass single_gain_db] levels gains
-set drive [dict get $bypass $bypass_drive]
-lappend figures \
-    bypass_p1db_dbm [model::p1db $levels $gains] \
-    bypass_peak_v [dict get $drive single_peak_v] \
-    bypass_overdrive_ma [expr {[dict get $drive single_supply_ma] - [dict get $drive single_idle_ma]}]
 
 foreach {name value} $figures {
     puts [format "%s = %.6g" $name $value]

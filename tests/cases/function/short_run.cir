@@ -1,13 +1,13 @@
 Run that ends inside the window
 
-V1 e1 0 dc 0 sin(0 20m 2.44e9 6u)
+V1 e1 0 dc 0 sin(0 20m 2.44e9 3u)
 R1 e1 rf_out 450
 R2 rf_out 0 50
 
 .control
 set num_threads=1
 save v(e1) v(rf_out)
-tran 10p 6.45u 5.9u
+tran 10p 3.45u 2.9u
 .endc
 
 .include ../../../benches/measure_tone.spice

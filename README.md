@@ -93,4 +93,4 @@ make picture    # redraw doc/figures/zinwa_core_layout.png (core and mode cell) 
 make welldiodes # copy the drawn well junctions into spice/ after a layout change
 ```
 
-Each bench is a plain ngspice deck in benches/ that includes its measurement from a benches/measure_*.spice file, and tests/ runs the same measurement files on small circuits whose answers are known. The model bench is a command, scripts/model.tcl, which runs the block decks benches/model_input.spice and benches/model_gain.spice on the netlists that signoff gives it, fits the stages with scripts/model_fit.tcl and runs the cascade in benches/model_cascade.spice.
+Each bench is a plain ngspice deck in benches/ that includes its measurement from a benches/measure_*.spice file, and tests/ runs the same measurement files on small circuits whose answers are known. The model bench is a command, scripts/model.tcl, which runs the block decks benches/model_input.spice and benches/model_gain.spice on the netlists that signoff gives it, with their transients (benches/model_input_tone.spice and benches/model_gain_tone.spice) and the single tones in amplify at tt as jobs beside them, fits the stages with scripts/model_fit.tcl and runs the cascade in benches/model_cascade.spice. The bypass_tones bench, scripts/bypass_tones.tcl, runs the single tones in bypass at every corner.

@@ -451,7 +451,7 @@ The section "Against the limits" is written by hand and kept when the record is 
 
 ## Against the limits
 
-The specification sets no limit on compression; the project's own rows are p1db_transistors (at least -14.6 dBm at tt), device_voltage (every device within the kit's 1.95 V at the amplify P1dB drive at tt), model_p1db (within 1 dB at tt), bypass_p1db (at least +8 dBm), bypass_overdrive_current and device_voltage_bypass (at +8 dBm, every corner), all judged in the sign-off from the model command's single tones, each level its own 200 ns run read over 175 to 200 ns. The tables above come from the same tones (scripts/compression.tcl) at more levels. Each corner's table lists, for each mode and level, the gain, the mean supply current and peak_v, the largest drain to source, gate to source or gate to drain voltage of M1 to M4 and the three bypass switches; then each mode's P1dB, the largest voltage at the P1dB drive, and the rating, the largest input at which no device exceeds 1.95 V (first crossing, interpolated). Where a table has no rating, either the first level already exceeds 1.95 V (bypass at ff_cold, 2.03 V at -10 dBm) or no level does (amplify at ss_hot, ss_cold and ff_hot, up to -6 dBm). At tt, settle_LEVEL_db is how far the gain moves from the window at 175 to 200 ns to the window at 975 to 1000 ns, and settle_p1db_dbm is P1dB read from the later window.
+The specification sets no limit on compression; the project's own rows are p1db_transistors (at least -14.6 dBm at tt), device_voltage (every device within the kit's 1.95 V at the amplify P1dB drive at tt), model_p1db (within 1 dB at tt), bypass_p1db (at least +8 dBm), bypass_overdrive_current and device_voltage_bypass (at +8 dBm, every corner), all judged in the sign-off from single tones (in amplify from the model command at tt, in bypass from the bypass_tones command), each level its own 200 ns run read over 175 to 200 ns. The tables above come from the same tones (scripts/compression.tcl) at more levels. Each corner's table lists, for each mode and level, the gain, the mean supply current and peak_v, the largest drain to source, gate to source or gate to drain voltage of M1 to M4 and the three bypass switches; then each mode's P1dB, the largest voltage at the P1dB drive, and the rating, the largest input at which no device exceeds 1.95 V (first crossing, interpolated). Where a table has no rating, either the first level already exceeds 1.95 V (bypass at ff_cold, 2.03 V at -10 dBm) or no level does (amplify at ss_hot, ss_cold and ff_hot, up to -6 dBm). At tt, settle_LEVEL_db is how far the gain moves from the window at 175 to 200 ns to the window at 975 to 1000 ns, and settle_p1db_dbm is P1dB read from the later window.
 
 In amplify, M4 stands off about 1.35 V at rest, and near the compression point the d2 shunt PMOS of the mode cell, whose gate and n-well are on the rail, clamps the output's crest while M4's drain to source voltage nears 1.95 V. The earlier record's -12.55 dBm came from a bench of 100 ns runs, one long sweep, before the mode cell.
 
