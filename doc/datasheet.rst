@@ -15,10 +15,9 @@ parallel fingers merged, the drawn zinwa_mode as signoff extracts it, and
 zinwa_welldiodes sized from the drawn tubs), unless its source says model
 or names a record. The tables and plots name the run that made them, and
 ``make datasheet`` renews them. In this edition the tables and plots come
-from the run of commit def2503 (CI on a clean clone), made before the wake-up
-delay's change and before the power-up and large-signal rows, and the figures
-in the text from the run of commit 10ac501 (in the project's tree, not in
-CI), whose circuit this edition keeps. The compression figures name their own
+from the run of commit af7d023 (CI on a clean clone), and the figures in the
+text from that run or from the run of commit 10ac501 (in the project's tree,
+not in CI), whose circuit is the same. The compression figures name their own
 record.
 
 Pins

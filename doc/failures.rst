@@ -632,4 +632,8 @@ the KLU solver, which took 21 to 57% less processor time than the default
 solver in the runs compared at tt, with the same figures to four digits. KLU
 is not set for every bench: from 0 V at ff_cold the power-up transient had not
 ended after eight minutes with it, against about 30 s with the default solver,
-and the mode and bypass benches took only 6 and 12% less.
+and the mode and bypass benches took only 6 and 12% less. The rows of the
+longer benches now come first in signoff/zinwa.toml, as signoff starts the
+benches in the order in which the rows first name them; in the run of commit
+af7d023 the mode and bypass benches started last and ran alone for the last
+12 minutes of the spec stage.

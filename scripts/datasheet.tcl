@@ -253,6 +253,20 @@ proc run_of {bench} {
     return [dict create spec $spec values $values values_path $values_path command $command date $date]
 }
 
+# The run folder of BENCH at CORNER: the corner's own, or for a bench that
+# rows run at parameter values, the first of its CORNER_* folders
+proc corner_folder {spec bench corner} {
+    set folder [file join $spec $bench $corner]
+    if {[file isdirectory $folder]} {
+        return $folder
+    }
+    set folders [lsort [glob -nocomplain -types d -directory [file join $spec $bench] ${corner}_*]]
+    if {![llength $folders]} {
+        error "[file join $spec $bench] has no run at $corner"
+    }
+    return [lindex $folders 0]
+}
+
 # Read which core a run folder's netlist holds
 proc netlist_of {folder} {
     if {[regexp -line {^\* zinwa_core, extracted by} [read_text [file join $folder cells.spice]]]} {
@@ -427,6 +441,23 @@ proc worst_figure {row entries} {
         error "[dict get $row name] has no figure"
     }
     return $worst
+}
+
+# The figures of row NAME at tt in VALUES, as where and figure pairs: its own,
+# or for a row run at parameter values, one at each value; none for a row
+# that runs mismatch samples alone
+proc typical_entries {name values} {
+    if {[dict exists $values "$name,tt"]} {
+        return [list tt [dict get $values "$name,tt"]]
+    }
+    set entries {}
+    foreach key [dict keys $values "$name,tt *"] {
+        set where [lindex [split $key ,] 1]
+        if {![string match "tt sample *" $where]} {
+            lappend entries $where [dict get $values $key]
+        }
+    }
+    return $entries
 }
 
 # Stop here when the tests read the procedures
@@ -631,8 +662,12 @@ foreach {name row} [concat $rows $own_rows] {
     lassign $worst margin figure where
 
     set typical "(mismatch only)"
-    if {[dict exists $values "$name,tt"]} {
-        set typical [figure_text [dict get $values "$name,tt"] $bounds]$unit
+    set at_tt [typical_entries $name $values]
+    if {[llength $at_tt]} {
+        if {[catch {worst_figure $row $at_tt} worst_tt]} {
+            fail "[dict get $run values_path]: $worst_tt"
+        }
+        set typical [figure_text [lindex $worst_tt 1] $bounds]$unit
     }
     set figure_name [lindex [split [dict get $row figure] .] 1]
     if {$bench eq "model" && $figure_name in {p1db_transistors_dbm amplify_peak_v}} {
@@ -642,7 +677,10 @@ foreach {name row} [concat $rows $own_rows] {
     } elseif {$bench eq "model"} {
         set source "model fitted to the extracted core"
     } else {
-        set source [netlist_of [file join $spec $bench [lindex $corner_names 0]]]
+        if {[catch {corner_folder $spec $bench [lindex $corner_names 0]} folder]} {
+            fail $folder
+        }
+        set source [netlist_of $folder]
     }
     set status [expr {$margin >= 0 ? "met" : "missed"}]
     if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {

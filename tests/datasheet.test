@@ -49,4 +49,47 @@ test datasheet-2.3 {row with no limit} -body {
     worst_figure {name vpw1} {tt 0.46}
 } -returnCodes error -match glob -result {*no limit*}
 
+# run folders of a corner
+
+set runs [file join [temporaryDirectory] datasheet-runs]
+file delete -force $runs
+file mkdir [file join $runs sparam tt] [file join $runs sparam tt_sample_1] \
+    [file join $runs powerup tt_en_delay_50u] [file join $runs powerup tt_en_delay_0] \
+    [file join $runs powerup ttx]
+
+test datasheet-3.1 {the corner's own folder} -body {
+    file tail [corner_folder $runs sparam tt]
+} -result tt
+
+test datasheet-3.2 {the first folder of a bench run at parameter values} -body {
+    file tail [corner_folder $runs powerup tt]
+} -result tt_en_delay_0
+
+test datasheet-3.3 {no run at the corner} -body {
+    corner_folder $runs powerup ff_hot
+} -returnCodes error -match glob -result {*has no run at ff_hot*}
+
+file delete -force $runs
+
+# figures at tt
+
+set typical_values {
+    s21,tt 14.8 s21,ff_hot 15.3
+    powerup_shift,tt\ en_delay=0 0.043 powerup_shift,tt\ en_delay=50u 0.045
+    powerup_shift,ff_hot\ en_delay=0 0.18
+    stage1,tt\ sample\ 1 3.1 stage1,tt\ sample\ 2 3.2
+}
+
+test datasheet-4.1 {a row's own figure at tt} -body {
+    typical_entries s21 $typical_values
+} -result {tt 14.8}
+
+test datasheet-4.2 {a row run at parameter values, each value at tt} -body {
+    typical_entries powerup_shift $typical_values
+} -result {{tt en_delay=0} 0.043 {tt en_delay=50u} 0.045}
+
+test datasheet-4.3 {mismatch samples alone give no typical figure} -body {
+    typical_entries stage1 $typical_values
+} -result {}
+
 cleanupTests
