@@ -15,10 +15,7 @@ set run [tones::setting bypass_tones SIGNOFF_DIR]
 set circuit [list [tones::setting bypass_tones SIGNOFF_HEADER] \
     [tones::setting bypass_tones SIGNOFF_NETLIST] [file join $root spice zinwa_passives.spice]]
 
-set channel [open [file join $run .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-close $channel
-set ::env(SPICE_USERINIT_DIR) $run
+tones::init $run
 
 # -10 dBm is the small signal; every corner has compressed by +14 dBm
 set levels {-10 8 10 12 14}

@@ -17,10 +17,7 @@ set corner [tones::setting compression SIGNOFF_CORNER]
 set circuit [list [tones::setting compression SIGNOFF_HEADER] [tones::setting compression SIGNOFF_NETLIST] \
     [file join $root spice zinwa_passives.spice]]
 
-set channel [open [file join $run .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-close $channel
-set ::env(SPICE_USERINIT_DIR) $run
+tones::init $run
 
 set limit 1.95
 set sweeps {

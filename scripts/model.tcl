@@ -14,11 +14,7 @@ puts "model: compiling model/zinwa_lna.va at $corner"
 exec openvaf [file join $root model zinwa_lna.va] -o [file join $run zinwa_lna.osdi] >& [file join $run openvaf.log]
 
 # Write the start-up file that every deck of this run reads
-set channel [open [file join $run .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-puts $channel "osdi [file join $run zinwa_lna.osdi]"
-close $channel
-set ::env(SPICE_USERINIT_DIR) $run
+tones::init $run [file join $run zinwa_lna.osdi]
 
 # Write one deck made of includes, after the control lines CONTROL if there
 # are any, and start ngspice on it in the background; return the job
@@ -37,27 +33,15 @@ proc start {name title includes {control ""}} {
     close $channel
 
     puts "model: simulating $name"
-    set log [file join $run $name.log]
-    set pipe [open |[list sh -c "cd '$run' && exec ngspice -b '$deck' > '$log' 2>&1"] r]
-    list $name $log $pipe
+    tones::spawn $run $name $deck [file join $run $name.log]
 }
 
-# Wait for every job, and return their logs. A job that fails fails them all,
-# after each has ended.
+# Wait for every job, and return their logs
 proc finish {jobs} {
-    set logs {}
-    set failures {}
-    foreach job $jobs {
-        lassign $job name log pipe
-        if {[catch {close $pipe} message]} {
-            lappend failures "$name ($message, see $log)"
-        }
-        lappend logs $log
+    if {[catch {tones::wait $jobs} message]} {
+        error "model: $message"
     }
-    if {[llength $failures]} {
-        error "model: ngspice failed on [join $failures {, }]"
-    }
-    return $logs
+    return $message
 }
 
 # Run one deck made of includes, and return its log

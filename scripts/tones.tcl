@@ -14,6 +14,43 @@ proc tones::setting {caller name} {
     return $::env($name)
 }
 
+# Write the start-up file that every ngspice run in the folder RUN reads, as
+# signoff writes its own, with the compiled Verilog-A model OSDI if one is
+# given, and point ngspice at it
+proc tones::init {run {osdi ""}} {
+    set channel [open [file join $run .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    if {$osdi ne ""} {
+        puts $channel "osdi $osdi"
+    }
+    close $channel
+    set ::env(SPICE_USERINIT_DIR) $run
+}
+
+# Start ngspice on DECK in the folder RUN in the background, its output in
+# LOG, and return the job as LABEL, LOG and the pipe, for tones::wait
+proc tones::spawn {run label deck log} {
+    list $label $log [open |[list sh -c "cd '$run' && exec ngspice -b '$deck' > '$log' 2>&1"] r]
+}
+
+# Wait for every job and return their logs. A job that fails fails them all,
+# after each has ended.
+proc tones::wait {jobs} {
+    set logs {}
+    set failures {}
+    foreach job $jobs {
+        lassign $job label log pipe
+        if {[catch {close $pipe} message]} {
+            lappend failures "$label ($message, see $log)"
+        }
+        lappend logs $log
+    }
+    if {[llength $failures]} {
+        error "ngspice failed on [join $failures {, }]"
+    }
+    return $logs
+}
+
 # Start one job for each level of MODE (amplify or bypass) in the folder RUN,
 # on the cells of CIRCUIT, a list of files to include, with the window from
 # START to STOP seconds, which ends each run. Return the jobs, for
@@ -43,8 +80,7 @@ proc tones::start {run circuit root mode levels {start 175e-9} {stop 200e-9}} {
         close $channel
         set log [file join $run $name.log]
         puts "tones: simulating $name"
-        set pipe [open |[list sh -c "cd '$run' && exec ngspice -b '$deck' > '$log' 2>&1"] r]
-        lappend jobs [list $level $log $pipe]
+        lappend jobs [tones::spawn $run $level $deck $log]
     }
     return $jobs
 }
@@ -53,15 +89,8 @@ proc tones::start {run circuit root mode levels {start 175e-9} {stop 200e-9}} {
 # that fails, or whose log lacks a figure, fails the whole sweep.
 proc tones::finish {jobs} {
     set results [dict create]
-    set failures {}
-    foreach job $jobs {
-        lassign $job level log pipe
-        if {[catch {close $pipe} message]} {
-            lappend failures "$level dBm ($message, see $log)"
-        }
-    }
-    if {[llength $failures]} {
-        error "tones: ngspice failed at [join $failures {, }]"
+    if {[catch {tones::wait $jobs} message]} {
+        error "tones: $message (the labels are levels in dBm)"
     }
     foreach job $jobs {
         lassign $job level log
