@@ -1,24 +1,38 @@
-ZINWA power-up from 0 V, enable raised en_delay after the supply starts
+ZINWA power-up from 0 V, the supply rising over ramp and enable raised with it or en_delay after it
 
 .include ../spice/zinwa_lna.spice
 .include welldiodes_rs.spice
 
-* board supply from 0 V in 0.2 us
+* board supply from 0 V to vdd over ramp
 * The hold sources give the settled amplifier for the .op, and are set to
 * zero for the transient.
-Vsupply board lift pwl(0 0 0.2u {vdd})
+.param ramp=0.2u
+Vsupply board lift pwl(0 0 {ramp} {vdd})
 Vlift lift 0 {vdd}
 Lfeed board feed 1n
 Rfeed feed vdd 0.5
 
-* reference sink rising with the supply, and enable ramping over 0.2 us from
-* en_delay: 0 raises it with the supply, 50u holds it low for 50 us
+* reference sink
+* Its 50 uA rise with the supply, and fall away below about 0.2 V at the
+* pin, as a transistor sink's do, so it never pulls the pin under vss while
+* the mirror is still without supply.
+Vscale scale scalehold pwl(0 0 {ramp} 1)
+Vscalehold scalehold 0 1
+Biref iref 0 i = 50u * min(max(v(scale), 0), 1) * tanh(max(v(iref), 0) / 0.1)
+
+* enable, through 1 kohm
+* en_delay 0 raises it with the supply, over the same ramp. Otherwise it
+* rises over 0.2 us from en_delay after the supply reaches vdd.
 .param en_delay=0
-Iref iref 0 pwl(0 0 0.2u 50u)
-Ihold iref 0 50u
-Ven enpin enstep pwl(0 0 {en_delay+1p} 0 {en_delay+0.2u} {vdd})
+.param en_from = {en_delay > 0 ? ramp + en_delay : 1p}
+.param en_to = {en_delay > 0 ? ramp + en_delay + 0.2u : ramp}
+Ven enpin enstep pwl(0 0 {en_from} 0 {en_to} {vdd})
 Vhold enstep 0 {vdd}
 Ren enpin en 1k
+
+* the time at which the supply reaches vdd, read by the control section
+Vup up 0 {ramp + en_delay}
+Vramp rampend 0 {ramp}
 
 * ports
 V1 e1 0 dc 0 ac 1
@@ -31,17 +45,22 @@ Xdut rf_in rf_out en 0 iref vdd 0 0 0 zinwa_lna
 
 * Run from 0 V with no operating point
 * Every node starts at 0 V, the wells too, as on a board that has just been
-* powered. The run must reach 20 us past the stages' start.
+* powered. The run reaches 300 us past the later of the supply and the
+* enable, which leaves the stages 20 us to settle after the longest wake-up
+* delay.
 .control
 set num_threads=1
 optran 1 1 1 0 10u 0
 save i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) i(vsupply) v(xdut.pw1) v(xdut.pw2) v(xdut.pwq) v(xdut.xcore.preset) v(xdut.enint) v(xdut.xmode.bg)
 let supply_dc = @vlift[dc]
 let enable_dc = @vhold[dc]
+let supply_up_dc = @vramp[dc]
+let run_stop = @vup[dc] + 300u
+set supply_up = "$&supply_up_dc"
 alter vlift = 0
-alter ihold = 0
+alter vscalehold = 0
 alter vhold = 0
-tran 10n 260u 0 50n uic
+tran 10n $&run_stop 0 50n uic
 .endc
 
 .include measure_powerup.spice
@@ -49,7 +68,7 @@ tran 10n 260u 0 50n uic
 * Restore the hold sources for the settled .op
 .control
 alter vlift = $&supply_dc
-alter ihold = 50u
+alter vscalehold = 1
 alter vhold = $&enable_dc
 .endc
 

@@ -34,6 +34,12 @@ test powerup-1.3 {bias-good long before a late enable} -body {
     lappend results [near [deckFigure [case early_good] settle_us] [settling 1.0] 1e-3]
 } -result {ok ok ok}
 
+test powerup-1.4 {stages that start just after the supply reaches vdd} -body {
+    set results {}
+    lappend results [near [deckFigure [case supply_before_start] stages_us] 41.05 1e-3]
+    lappend results [near [deckFigure [case supply_before_start] settle_us] [settling 1.0] 1e-3]
+} -result {ok ok}
+
 # refused inputs
 
 foreach {number name figure} {
@@ -42,6 +48,10 @@ foreach {number name figure} {
     3.3 short_run stages_us
     3.4 short_run settle_us
     3.5 no_bias_good good_us
+    3.6 supply_after_start stages_us
+    3.7 supply_after_start settle_us
+    3.8 no_supply_time stages_us
+    3.9 no_supply_time settle_us
 } {
     test powerup-$number "no $figure from $name" -body {
         deckRefuses [case $name] $figure

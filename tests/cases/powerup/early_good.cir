@@ -5,6 +5,7 @@ Stages starting 60.05 us after power-up, bias-good at 10.05 us
 
 .control
 set num_threads=1
+set supply_up = 0.2u
 tran 10n 90u 0 20n
 .endc
 

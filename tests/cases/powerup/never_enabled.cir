@@ -5,6 +5,7 @@ Internal enable that never rises
 
 .control
 set num_threads=1
+set supply_up = 0.2u
 tran 10n 70u 0 20n
 .endc
 

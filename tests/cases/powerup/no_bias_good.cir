@@ -8,6 +8,7 @@ Xdut 0 lna
 
 .control
 set num_threads=1
+set supply_up = 0.2u
 tran 10n 70u 0 20n
 .endc
 

@@ -5,6 +5,7 @@ Run that ends 9 us after the stages start
 
 .control
 set num_threads=1
+set supply_up = 0.2u
 tran 10n 50u 0 20n
 .endc
 
