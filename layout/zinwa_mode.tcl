@@ -19,11 +19,19 @@ lassign [mos_row 0 0 [expr {$y0 + 500}] {
 paint_rect nwell -100 $y0 [expr {$right0 + 700}] [expr {$top0 + 250}]
 tap 0 n 200 [expr {$right0 + 600}] [expr {$y0 + 150}] dn
 tap 0 n 200 [expr {$right0 + 600}] [expr {$top0 + 100}] dn
+# the supply-rise hold's capacitor beside it, the same way in an n-well on x
+set xh [expr {$right0 + 1000}]
+lassign [mos_row 0 [expr {$xh + 100}] [expr {$y0 + 500}] {
+    {Ch pfet 25 12 2 cg x x}
+}] right0 toph
+paint_rect nwell $xh $y0 [expr {$right0 + 700}] [expr {$toph + 250}]
+tap 0 n [expr {$xh + 300}] [expr {$right0 + 600}] [expr {$y0 + 150}] x
+tap 0 n [expr {$xh + 300}] [expr {$right0 + 600}] [expr {$toph + 100}] x
 lassign [resistor 0 Rcg [expr {$right0 + 1300}] [expr {$y0 + 500}] 10.7 vdd cg] \
     xc ylow yhigh right0 top
-set top0 [expr {max($top0, $top)}]
+set top0 [expr {max($top0, $toph, $top)}]
 set base [expr {$top0 + 500}]
-set ceiling [channel 0 $base {dn cg vdd}]
+set ceiling [channel 0 $base {dn cg x vdd}]
 
 # bias-good detector, long pull-downs and trickle sink
 puts "zinwa_mode: placing the bias-good detector"
@@ -32,12 +40,13 @@ lassign [mos_row 1 0 [expr {$y1 + 500}] {
     {Mgn1 nfet 0.42 18 1 vdd ok gs}
     {Mgn2 nfet 0.42 18 1 vdd gs vss}
     {Mnbn nfet 3 1 1 nb nb vss}
-    {Mdt nfet 0.42 15 1 nb dn vss}
+    {Mdt nfet 0.42 15 1 nb dt vss}
+    {Mhs nfet 0.42 0.5 1 w dn dt}
     {Mdl nfet 0.42 1 1 bg dn vss}
 }] right1 top1
 tap 1 p 200 [expr {$right1 + 600}] [expr {$y1 + 150}] vss
 set base [expr {$top1 + 400}]
-set ceiling [channel 1 $base {ok gs nb dn bg vdd vss}]
+set ceiling [channel 1 $base {ok gs nb dt dn bg w vdd vss}]
 
 # n-channel half of the mode gates
 puts "zinwa_mode: placing the mode gates"
@@ -59,11 +68,13 @@ lassign [mos_row 2 0 [expr {$y2 + 500}] {
     {Ms2n nfet 1 0.15 1 casn swn vss}
     {Ms3n nfet 0.5 0.15 1 swn swb vss}
     {Csw nfet 4 2 1 swb vss vss}
+    {Mhd nfet 0.42 2 1 x x vss}
+    {Mho nfet 4.2 2 2 x w vss}
 }] right2 top2
 tap 2 p 200 [expr {$right2 + 600}] [expr {$y2 + 150}] vss
 set base [expr {$top2 + 400}]
 set ceiling [channel 2 $base {dn bg ok bypass bypassb en enintb e1 e2 enint bypb m1 m2 cas1 cas2 casl
-    casn swn swb vss}]
+    casn swn swb x w vss}]
 
 # p-channel half of the mode gates and the mirror units
 puts "zinwa_mode: placing the p-channel row"
@@ -81,16 +92,16 @@ lassign [mos_row 3 0 [expr {$y3 + 500}] {
     {Mm1p pfet 1 0.15 1 en bypb vdd}
     {Mm2p pfet 1 0.15 1 bypass bypb vdd}
     {Mm3p pfet 1 0.15 1 ok bypb vdd}
-    {Ml1p pfet 0.42 8 1 vss casl vdd}
     {Mcp pfet 1 0.15 1 casl casn vdd}
     {Ms1p pfet 0.42 8 1 bypb swn vdd}
     {Ms3p pfet 1 0.15 1 swn swb vdd}
+    {Mhp pfet 0.42 18 1 iref w vdd}
 }] right3 top3
 paint_rect nwell -100 $y3 [expr {$right3 + 700}] [expr {$top3 - 60}]
 tap 3 n 200 [expr {$right3 + 600}] [expr {$y3 + 150}] vdd
 set base [expr {$top3 + 400}]
 set ceiling [channel 3 $base {iref ok nb dn bg bypass bypassb en enintb enint bypb casl casn
-    swn swb vss vdd}]
+    swn swb w vdd}]
 
 # RF switches and their gate drivers along the top edge
 # The switches lead the row with a wider gap at each RF terminal, the output
@@ -121,6 +132,7 @@ lassign [mos_row 4 $well [expr {$y4 + 500}] {
     {Mvp pfet 0.42 4 1 sw swp vdd}
     {Mvh pfet 4 0.15 1 casl swp vdd}
     {Msd pfet 5 0.15 10 swp d2 vdd}
+    {Ml1p pfet 0.42 8 1 vss casl vdd}
 }] right4 top
 set top4 [expr {max($top4, $top)}]
 paint_rect nwell $well $y4 [expr {$right4 + 700}] [expr {$top4 - 60}]

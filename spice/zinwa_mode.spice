@@ -14,11 +14,11 @@ XMgn2 gs vdd vss vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd
 
 * wake-up delay
 * A trickle sink charges a MOS capacitor from the rail, so bias-good rises
-* about 100 to 150 us after iref starts, later than the replica well settles
-* at every corner. The capacitor sits between dn and the rail, so a
-* discharged capacitor holds dn at the rail, which reads as not ready: at
-* power-up dn rises with the supply and the delay runs from the first iref
-* current. The delay node falls to vss when it expires, the way that gmin
+* about 100 to 150 us after iref starts, or after the supply stops rising if
+* that is later, and so later than the replica well settles at every corner.
+* The capacitor sits between dn and the rail, so a discharged capacitor holds
+* dn at the rail, which reads as not ready: at power-up dn rises with the
+* supply. The delay node falls to vss when it expires, the way that gmin
 * pulls it, so the operating point of the free wells sees a node held at vss
 * and not one that a trickle must hold up. When iref stops, ok falls and the
 * reset device discharges the capacitor, so that bias-good falls within
@@ -27,7 +27,9 @@ XMgn2 gs vdd vss vss sky130_fd_pr__nfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd
 * iref.
 XMnbp nb iref vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnbn nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMdt dn nb vss vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMdt dt nb vss vss sky130_fd_pr__nfet_01v8 L=15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* the trickle's switch, open while the supply rises
+XMhs dn w dt vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * about 8 pF in accumulation, gate towards the rail over an n-well of its own
 * on dn, which averages about 0.8 of its oxide capacitance from 0 V across it
 * to the inverter's threshold
@@ -36,6 +38,27 @@ XCd dn cg dn dn sky130_fd_pr__pfet_01v8 L=10 W=100 nf=4 ad=7.25 as=14.5 pd=54 ps
 * would otherwise join the rail to vss at RF and pass supply ripple into the
 * vss return
 XRcg vdd cg vss sky130_fd_pr__res_high_po W=0.35 L=10.7
+* supply-rise hold
+* The delay must not run while the supply still rises, because the replica
+* well settles only once the supply has reached its value, about 150 us after
+* it at ss_cold. The rail's slope drives about 5 pF into a diode, and the
+* diode's current, twenty times over, pulls w down against a weak pull-up off
+* the mirror, which opens the trickle's switch. At ss_cold the trickle stops
+* for a rise faster than about 1 V/ms, and runs again about 20 us after the
+* supply stops. At the operating point x sits at vss, where gmin pulls it,
+* so every device here is off; a w pulled low would only hold the trickle,
+* which the operating point does not need.
+* about 5 pF in accumulation, gate towards the rail through Rcg, over an
+* n-well of its own on x
+XCh x cg x x sky130_fd_pr__pfet_01v8 L=12 W=50 nf=2 ad=3.63 as=7.25 pd=27 ps=54
+* the diode, long so that its current matches the output device's at nanoamperes
+XMhd x x vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* twenty diodes' width
+XMho w x vss vss sky130_fd_pr__nfet_01v8 L=2 W=8.4 nf=2 ad=1.26 as=2.44 pd=10.4 ps=12.6
+* about 95 nA at ss_cold, so that the switch opens for a diode current over
+* about 5 nA
+XMhp w iref vdd vdd sky130_fd_pr__pfet_01v8 L=18 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* reset, fills the capacitor while the mirror sense is low
 XMdr dn ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak latch, holds dn at vss once bias-good is high, and gives way to the reset
 XMdl dn bg vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
