@@ -98,20 +98,25 @@ bond (0.5 nH and 0.5 ohm) as the outer part of Ls.
 Bias and enable
 ---------------
 
-Sink 50 uA from iref to vss. You can raise en before, with or after the
-supply and the reference. The well replica inside the core runs from iref
-whether or not en is high, and until the stages start a start-up switch holds
-each p-well at the replica's potential. With en low the amplifier draws
+Sink 50 uA from iref to vss. On a supply that reaches its value within 1 ms
+you can raise en before, with or after the supply and the reference. The
+well replica inside the core runs from iref whether or not en is high, and
+until the stages start a start-up switch holds each p-well at the replica's
+potential. With en low the amplifier draws
 0.36 mA at tt (extracted core, standby_ma of the startup bench in the same
 run).
 
 The stages start when en is high and the bias-good detector in the mode cell
-is high. Bias-good rises when a wake-up delay expires, and that delay starts
-with the first iref current after power-up or after sleep. It outlasts the
-settling of the replica's own well at every corner, so the wells are never
-released on an unsettled replica, and once it has expired en acts at once.
-After a power-up from 0 V the stages therefore wait as the table gives,
-whenever en rises.
+is high. Bias-good rises when a wake-up delay expires. That delay starts with
+the first iref current after power-up or after sleep, and it does not run
+while the supply rises as fast as it does on a ramp of 1 ms or less, so after
+such a power-up it counts from the end of the ramp. It outlasts the settling of
+the replica's own well at every corner, so the wells are not released on an
+unsettled replica, and once it has expired en acts at once. After a power-up
+from 0 V over 0.2 us to 1 ms the stages therefore wait as the table gives,
+whenever en rises. On a slower ramp the delay runs on the ramp and may expire
+before the supply reaches its value; raise en after the supply has settled
+there (below).
 
 When the stages start the mirror outputs turn on, and about 1 us later the
 enable timer opens the start-up switches. Each well then starts within 60 mV
@@ -124,60 +129,74 @@ and from at most 1.49 us after the stages start after power-up.
    :header-rows: 1
 
    * - Corner
-     - Bias-good after power-up
-     - S21 shift at the first release, en with the supply
-     - S21 shift at the first release, en 50 us later
-     - Preset error, worse case
-     - Settling after the stages start, worse case
+     - Bias-good after a 0.2 us ramp
+     - S21 shift at the first release, 0.2 us ramp, en with the supply and 50 us later
+     - Bias-good after the end of a 0.5 or 0.6 ms ramp
+     - S21 shift at the first release, 0.5 and 0.6 ms ramps, worst of four
+     - Preset error, worst of six
+     - Settling after the stages start, worst of six
    * - tt
-     - 135.9 us
-     - 0.043 dB
-     - 0.043 dB
-     - 15.5 mV
-     - 1.30 us
+     - 193.1 us
+     - 0.042 and 0.042 dB
+     - 179.5 to 182.1 us
+     - 0.046 dB
+     - 15.9 mV
+     - 1.34 us
    * - ss_hot
-     - 135.5 us
-     - 0.010 dB
-     - 0.010 dB
-     - 9.3 mV
+     - 240.5 us
+     - 0.016 and 0.016 dB
+     - 222.2 to 225.7 us
+     - 0.006 dB
+     - 12.0 mV
      - 1.49 us
    * - ss_cold
-     - 144.5 us
-     - 0.059 dB
-     - 0.059 dB
-     - 25.1 mV
-     - 1.21 us
+     - 185.5 us
+     - 0.060 and 0.060 dB
+     - 173.9 to 176.4 us
+     - 0.060 dB
+     - 25.3 mV
+     - 1.22 us
    * - ff_cold
-     - 129.7 us
+     - 160.7 us
+     - 0.097 and 0.097 dB
+     - 151.1 to 153.0 us
      - 0.097 dB
-     - 0.097 dB
-     - 53.1 mV
+     - 53.3 mV
      - 1.02 us
    * - ff_hot
-     - 95.2 us
-     - 0.184 dB
-     - 0.190 dB
-     - 96.0 mV
-     - 1.04 us
+     - 158.5 us
+     - 0.164 and 0.164 dB
+     - 140.1 to 143.4 us
+     - 0.127 dB
+     - 86.1 mV
+     - 1.03 us
 
-The powerup bench ramps the supply from 0 V to vdd in 0.2 us through 1 nH and
-0.5 ohm with iref ramping beside it, starts every node at 0 V with no
-operating point, and raises en with the supply or 50 us after it. The S21
-shift is S21 at 2.44 GHz with the wells held at their potentials 100 ns after
-the first release, against S21 at their .op potentials (at most 0.5 dB, row
-powerup_shift), and the settling is judged from the internal enable, where
-the stages start (at most 5 us, row powerup_settling); both rows hold for
-either enable. The table comes from signoff sim of that bench at each corner
-on commit 48ca9d3, on the extracted core and mode cell. Bias-good rises at
-the same time for either enable. Outside the sign-off's corners, at 1.62 V
-and -40 C on the typical process bias-good rises 122.6 us after power-up and
-the shift is 0.060 dB, and at 1.98 V and -40 C on the slow process 177.6 us
-and 0.005 dB (signoff sim on commit 8586f8c, with en rising with the supply
-and 50 us later from two decks that the single deck replaced). With the
-supply and iref ramping over 100 us instead of 0.2 us, bias-good rises 50.6
-us later at tt and 54.3 us later at ss_cold, and the shift is 0.040 and
-0.187 dB (a copy of the powerup bench with the slower ramp, signoff sim on
-commit 8586f8c).
+The powerup bench ramps the supply from 0 V to vdd through 1 nH and 0.5 ohm
+over 0.2 us, 0.5 ms or 0.6 ms, and draws iref through a sink whose 50 uA rise
+with the supply and fall away below about 0.2 V at the pin, as a transistor
+sink's do. Every node starts at 0 V with no operating point, and en rises
+with the supply or 50 us after the supply reaches vdd. The S21 shift is S21
+at 2.44 GHz with the wells held at their potentials 100 ns after the first
+release, against S21 at their .op potentials (at most 0.5 dB, rows
+powerup_shift and powerup_ramp_shift), and the settling is judged from the
+internal enable, where the stages start (at most 5 us, rows
+powerup_settling and powerup_ramp_settling); a run is judged only where the
+stages start after the supply reaches vdd, and every run of the table does.
+The table comes from signoff sim of that bench at each corner on commit
+73ae929, on the extracted core and mode cell. Bias-good rises at the same
+time for either enable.
+
+Other ramps, from the same bench on commit 73ae929 (runs/wake.md gives each
+run): from 0.1 to 1 ms at ss_cold and at 1.62 V and -40 C on the typical
+process, the shift is at most 0.061 dB with either enable, and at 1.98 V and
+-40 C on the slow process at most 0.005 dB from 0.2 us to 1 ms. On ramps of
+1.5 ms (typical, 1.62 V, -40 C) and 2 ms (ss_cold, and slow at 1.98 V), the
+delay ran on the ramp and bias-good rose before the supply reached vdd, so
+with en rising with the supply the stages started at a supply still rising;
+the bench does not judge those releases, and they were not otherwise
+measured. With en raised 50 us after the supply reached vdd the shift was at
+most 0.061 dB on every such ramp run, up to 5 ms. On a supply that rises
+over more than 1 ms, raise en once the supply has settled.
 
 .. figure:: figures/zinwa_startup_currents.png
 
@@ -441,10 +460,11 @@ signoff/zinwa_core.toml`` passes DRC and LVS on it, with each well a net of
 its own.
 
 The mode cell is drawn by layout/zinwa_mode.tcl with the same procedures,
-about 85 by 116 um. The three RF switches, their gate drivers and the output
+about 102 by 122 um. The three RF switches, their gate drivers and the output
 bleed run along its top edge, so that rf_in, rf_out, g1, s1 and d2 leave on
 short tracks right above their devices. Below them are the mode gates and the
-bias-good detector with its 8 pF delay capacitor. ``signoff run
+bias-good detector with its 8 pF delay capacitor and the 5 pF capacitor of
+its supply-rise hold. ``signoff run
 signoff/zinwa_mode.toml`` passes DRC and LVS on it and holds the bypass S21
 of the extracted cell at -6 dB or more at tt, ss_hot and ff_hot. Place it
 beside the core with the RF nets short, because its g1, s1 and rf_in wiring
@@ -610,7 +630,7 @@ time from iref and en rising together to gain:
      - 1.90
      - +10.75
      - 2.15
-     - 145.7
+     - 146.8
    * - ss_hot
      - -13.65
      - 1.58
@@ -622,25 +642,25 @@ time from iref and en rising together to gain:
      - 1.67
      - +8.91
      - 1.95
-     - 153.5
+     - 154.1
    * - ff_cold
      - -13.71
      - 2.29
      - +12.23
      - 2.33
-     - 137.5
+     - 138.4
    * - ff_hot
      - -13.00
      - 1.59
      - +9.43
      - 1.98
-     - 102.8
+     - 103.5
 
 The compression figures come from runs/compression.md (transistors, extracted
 core and drawn mode cell, commit 04ee712), whose P1dB and device voltages the
 model command of the sign-off run of commit 10ac501 gives again at the
-precision of this table, and the time to gain from the sleep bench of that
-run. In bypass
+precision of this table, and the time to gain from the sleep bench of signoff
+sim on commit 73ae929. In bypass
 at +8 dBm the supply current moves by at most 7 uA (ff_hot) from its figure
 at -10 dBm.
 
@@ -651,8 +671,8 @@ at -10 dBm.
    return the stages start within about 0.5 us and settle within 2% by the
    dotted line.
 
-Bias-good falls within 0.29 us of the mirror current stopping and rises
-102 to 153 us after it returns, by which time the replica well has settled.
+Bias-good falls within 0.31 us of the mirror current stopping and rises
+102 to 154 us after it returns, by which time the replica well has settled.
 en may rise together with iref: the stages wait for bias-good, and the enable
 timer then releases the wells about 1 us after they start. The same holds
 after power-up (Bias and enable, above) and after an iref dropout with en
@@ -669,8 +689,8 @@ high.
    * - tt
      - 1.1 nA
      - 21.7 us
-     - 15.5 mV
-     - 144.5 us
+     - 15.4 mV
+     - 145.6 us
    * - ss_hot
      - 3.4 nA
      - 0 (stays in band)
@@ -680,29 +700,29 @@ high.
      - 4.4 pA
      - 69.0 us
      - 25.2 mV
-     - 152.3 us
+     - 152.9 us
    * - ff_cold
      - 0.28 nA
      - 0.07 us
      - 33.0 mV
-     - 136.5 us
+     - 137.4 us
    * - ff_hot
      - 0.10 uA
      - 4.3 us
-     - 91.1 mV
-     - 101.8 us
+     - 91.0 mV
+     - 102.5 us
 
 The wake-up is the time from iref on to the replica well within 0.1 V of its
 final potential; at ss_hot the wake edge leaves it inside that band. It is
 not the time to gain: the stages start only when bias-good rises, and the
-supply current comes within 2% of its amplify value 103 to 154 us after iref
-and en rise together (the sleep bench's gain_us, in the large-signal table
+supply current comes within 2% of its amplify value 103.5 to 154.1 us after
+iref and en rise together (the sleep bench's gain_us, in the large-signal table
 above). The
 preset error is the farther p-well from its .op potential 100 ns after the
 release, the worse of the release after sleep and the one after a 1 ms
 dropout. The bias-good delay is read on the release after sleep. These come
-from the sleep bench of the sign-off run of commit 10ac501 on the extracted
-core and mode cell (runs/wake.md keeps the attempts that led here).
+from the sleep bench of signoff sim on commit 73ae929, on the extracted core
+and mode cell (runs/wake.md keeps the attempts that led here).
 
 You can drive the three pins in any order. runs/modes.md (``make records``)
 toggles them one edge at a time in the orders below at tt, ss_cold and

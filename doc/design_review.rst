@@ -334,14 +334,14 @@ runs/modes.md.
      - An iref dropout with en high skips the preset, and en rising with
        iref after sleep starts on an unsettled replica.
      - Serious
-     - Bias-good falls 0.15 to 0.29 us after the mirror current stops and
-       rises 102 to 153 us after it returns, once a trickle has charged a
+     - Bias-good falls 0.15 to 0.31 us after the mirror current stops and
+       rises 102 to 154 us after it returns, once a trickle has charged a
        delay capacitor from the rail; it gates the internal enable. A 0.6 pF
        capacitor on the replica well keeps the wake edge from throwing the
        well out of its band at the fast corners (runs/wake.md).
-     - sleep bench on the extracted core (``signoff run
-       signoff/zinwa.toml`` of commit 10ac501): wake-up 69.0 us worst
-       (ss_cold), preset error 91.1 mV worst (ff_hot) after both releases,
+     - sleep bench on the extracted core (signoff sim of commit 73ae929):
+       wake-up 69.0 us worst (ss_cold), preset error 91.0 mV worst (ff_hot)
+       after both releases,
        sleep current 0.10 uA worst (rows sleep_current, wake_up and
        wake_preset_error).
    * - N6
@@ -349,8 +349,14 @@ runs/modes.md.
        an unsettled replica.
      - Serious
      - Delay capacitor on the rail, so a discharged one reads as not ready.
-     - powerup bench: S21 shift 0.190 dB worst, en with the supply or
-       50 us later (powerup_shift).
+     - powerup bench (signoff sim of commit 73ae929): S21 shift 0.164 dB
+       worst, en with the supply or 50 us later (powerup_shift).
+   * - N7
+     - On a 0.5 ms supply ramp the delay runs out before the replica settles.
+     - Serious
+     - The trickle stops while the rail rises.
+     - powerup bench, 0.5 and 0.6 ms ramps: 0.127 dB worst
+       (powerup_ramp_shift, commit 73ae929).
    * - n2
      - The bypass and internal enable nets could couple into the wells, as
        en did (D4).

@@ -637,3 +637,28 @@ longer benches now come first in signoff/zinwa.toml, as signoff starts the
 benches in the order in which the rows first name them; in the run of commit
 af7d023 the mode and bypass benches started last and ran alone for the last
 12 minutes of the spec stage.
+
+The wake-up delay ran out on a slow supply ramp
+-----------------------------------------------
+
+The power-up benches ramped the supply in 0.2 us and took iref from an ideal
+source. On a ramp of 0.5 ms, with iref from a sink whose current falls away
+below about 0.2 V at the pin, the mirror sense rose near 1.1 V of supply at
+ss_cold (about 345 us into the ramp), and from then the trickle emptied the
+delay capacitor while the supply still rose, so the stages started 44 us
+after the supply reached 1.62 V. The replica well charges from its own
+devices' leakage and impact ionisation, which are small while the supply is
+low, so it had not settled: the wells were preset 217 mV under their .op
+potentials, and S21 at the released wells was 0.633 dB from its .op figure
+(0.765 dB on a 0.6 ms ramp, 0.578 and 0.514 dB with en 50 us after the
+supply; powerup bench on the extracted core and mode cell, commit ed2878b). The replica settles about 150 us after the supply
+stops rising, however long the ramp, so a delay counted from the first iref
+current is too short whenever most of it runs on the ramp. The mode cell now
+holds the trickle while the supply rises: the rail's slope drives a 5 pF
+capacitor into a diode whose copy opens a switch in series with the trickle.
+A first hold, a p-channel diode on a capacitor to vss whose copy pulled the
+delay node up, gave no operating point at ff_cold and ss_cold in the powerup
+bench's .op, because gmin pulls the diode's node down and so turns the
+pull-up on; the kept hold acts through an n-channel diode whose node sits at
+vss, where gmin pulls it, and it only stops the trickle, which the
+operating point does not need.

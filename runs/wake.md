@@ -103,3 +103,49 @@ Attempt 4 returned its capacitor to vss, so at a power-up from 0 V its delay nod
 | ff_hot | 0.101 | 4.3 | 91.1 | 101.8 | 218 | 95.2 | 0.195 |
 
 These come from `signoff run signoff/zinwa.toml` of commit 10ac501, whose circuit is that of commit 8586f8c (extracted core and drawn mode cell; the sleep, powerup and powerup_late logs). The power-up shift is the larger of the two power-up benches. Every sleep and power-up row is met at every corner. The two power-up benches have since become one deck that raises en from en_delay (0 or 50 us); `signoff sim signoff/zinwa.toml powerup` on commit 48ca9d3 gives the same figures within 0.002 dB at tt, ss_hot, ss_cold and ff_cold, and 0.184 and 0.190 dB at ff_hot, where a release 1 us after the stages start lands a few millivolts apart with small changes of the waveform.
+
+## Attempt 6: the delay held while the supply rises (kept)
+
+The powerup bench gained supply ramps of 0.5 and 0.6 ms (rows powerup_ramp_shift and powerup_ramp_settling), with iref from a sink whose 50 uA rise with the supply and fall away below about 0.2 V at the pin, and en rising with the supply or 50 us after the supply reaches vdd. A run is judged only where the stages start after the supply reaches vdd. On commit ed2878b, which has attempt 5's circuit, the delay ran out on the ramp. In the mode cell of commit 73ae929 the rail's slope drives a 5 pF capacitor into a diode whose twenty-fold copy opens a switch in series with the trickle, so the delay does not run while the supply rises faster than about 1 V/ms at ss_cold. Each cell gives the S21 shift at the first release and, in brackets, the stages' start in microseconds from the start of the ramp; "before vdd" is a run whose bias-good rose at the time given, before the supply reached vdd, which the bench does not judge.
+
+| Corner | Ramp | en | ed2878b | 73ae929 |
+|---|---|---|---|---|
+| tt | 0.5 ms | with the supply | before vdd (462) | 0.037 dB (682) |
+| tt | 0.5 ms | 50 us after vdd | 0.043 dB (550) | 0.039 dB (682) |
+| tt | 0.6 ms | with the supply | before vdd (515) | 0.043 dB (779) |
+| tt | 0.6 ms | 50 us after vdd | 0.043 dB (650) | 0.046 dB (779) |
+| ss_hot | 0.5 ms | with the supply | before vdd (473) | 0.001 dB (726) |
+| ss_hot | 0.5 ms | 50 us after vdd | 0.036 dB (550) | 0.001 dB (726) |
+| ss_hot | 0.6 ms | with the supply | before vdd (526) | 0.006 dB (822) |
+| ss_hot | 0.6 ms | 50 us after vdd | 0.040 dB (650) | 0.004 dB (822) |
+| ss_cold | 0.5 ms | with the supply | 0.633 dB (544) | 0.060 dB (676) |
+| ss_cold | 0.5 ms | 50 us after vdd | 0.578 dB (550) | 0.060 dB (676) |
+| ss_cold | 0.6 ms | with the supply | 0.765 dB (623) | 0.060 dB (774) |
+| ss_cold | 0.6 ms | 50 us after vdd | 0.514 dB (650) | 0.060 dB (774) |
+| ff_cold | 0.5 ms | with the supply | before vdd (448) | 0.097 dB (653) |
+| ff_cold | 0.5 ms | 50 us after vdd | 0.097 dB (550) | 0.097 dB (653) |
+| ff_cold | 0.6 ms | with the supply | before vdd (502) | 0.097 dB (751) |
+| ff_cold | 0.6 ms | 50 us after vdd | 0.097 dB (650) | 0.097 dB (751) |
+| ff_hot | 0.5 ms | with the supply | before vdd (400) | 0.127 dB (643) |
+| ff_hot | 0.5 ms | 50 us after vdd | 0.143 dB (550) | 0.127 dB (643) |
+| ff_hot | 0.6 ms | with the supply | before vdd (457) | 0.122 dB (740) |
+| ff_hot | 0.6 ms | 50 us after vdd | 0.136 dB (650) | 0.122 dB (740) |
+
+Both columns come from `signoff sim signoff/zinwa.toml powerup` on a clean checkout of the commit (extracted core and mode cell). On the 0.2 us ramp of the older rows the worst shift went from 0.190 to 0.164 dB (ff_hot) and the settling stays at most 1.49 us; bias-good now rises 158 to 241 us after the supply starts, against 95 to 145 us, because the hold lets go some 30 to 105 us after the supply stops (longest at ss_hot). In the sleep bench of the same run the wake-up and preset error moved by at most 0.03 us and 0.1 mV, the bias-good delay after sleep by at most 1.3 us (102.0 to 153.6 us), and bias-good falls within 0.31 us of the mirror current stopping (0.29 us before).
+
+Other ramps on commit 73ae929, from `signoff sim signoff/zinwa.toml powerup --corner C --at ramp=R --at en_delay=0,50u` (with `--at vdd=1.62 --at temp=-40` for the typical process at 1.62 V and -40 C, and `--at vdd=1.98` for the slow process at 1.98 V and -40 C). Each cell gives the shift with en rising with the supply and with en 50 us after vdd.
+
+| Ramp | ss_cold | tt, 1.62 V, -40 C | ss, 1.98 V, -40 C |
+|---|---|---|---|
+| 0.1 ms | 0.059 and 0.060 dB | 0.061 and 0.060 dB | |
+| 0.2 us | | | 0.005 and 0.005 dB |
+| 0.3 ms | 0.059 and 0.060 dB | 0.060 and 0.060 dB | |
+| 0.4 ms | 0.060 and 0.060 dB | 0.061 and 0.060 dB | |
+| 0.5 ms | | | 0.005 and 0.005 dB |
+| 0.7 ms | 0.060 and 0.060 dB | 0.061 and 0.061 dB | |
+| 1 ms | 0.060 and 0.060 dB | 0.059 and 0.061 dB | 0.005 and 0.005 dB |
+| 1.5 ms | 0.060 and 0.060 dB | before vdd (1417) and 0.060 dB | |
+| 2 ms | before vdd (1790) and 0.060 dB | before vdd (1724) and 0.060 dB | before vdd (1779) and 0.005 dB |
+| 5 ms | before vdd (3856) and 0.060 dB | before vdd (3786) and 0.061 dB | |
+
+Where the supply rises slower than about 1 V/ms the hold no longer stops the trickle, the delay runs on the ramp, and with en rising with the supply the stages start before the supply reaches vdd. Those first releases, at a supply still rising, are not judged by the bench and were not otherwise measured. With en raised 50 us after the supply is up, the stages start on a replica that has followed the ramp, and the shift stays at 0.06 dB.
