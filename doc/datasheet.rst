@@ -15,10 +15,15 @@ parallel fingers merged, the drawn zinwa_mode as signoff extracts it, and
 zinwa_welldiodes sized from the drawn tubs), unless its source says model
 or names a record. The tables and plots name the run that made them, and
 ``make datasheet`` renews them. In this edition the tables and plots come
-from the run of commit af7d023 (CI on a clean clone), and the figures in the
-text from that run or from the run of commit 10ac501 (in the project's tree,
-not in CI), whose circuit is the same. The compression figures name their own
-record.
+from the spec stage of the run of commit 9b652c3 (in the project's tree, not
+in CI). The figures in the text come from that run, from signoff sim on commit
+73ae929 (the same circuit) where they say so, or from the runs of commits
+af7d023 and 10ac501 on the circuit before the mode cell's supply-rise hold;
+between those runs and this one the rows moved by at most 0.1 dB, 0.11 mV,
+0.01 us and 0.01 uA, and the gmin ratio from 0.00168 to 0.00178 (limit 0.1),
+except the conventional-tie isolation (14.6 to 13.9 dB at ff_cold) and the
+mode burst at tt (-68.5 to -70.1 dBm). The compression figures name
+their own record.
 
 Pins
 ----
@@ -242,9 +247,11 @@ the intercept is lowest, and stage 2 gives most of the third-order term
 (Intercept and compression, below, and runs/iip3.md). The stretch row
 tie_isolation is met: a copy with conventional well ties, its deep n-wells
 on the vdd pad, each p-well tapped through 200 ohm to its stage's ground pad,
-and both copies' vss and vss_dec bonded with 0.5 nH and 0.5 ohm, passes 14.6
-to 30.7 dB more supply ripple to rf_out than ZINWA, least at ff_cold, against
-the specification's 6 dB (sign-off run, extracted core). The difference is
+and both copies' vss and vss_dec bonded with 0.5 nH and 0.5 ohm, passes 13.9
+to 31.6 dB more supply ripple to rf_out than ZINWA, least at ff_cold, against
+the specification's 6 dB (sign-off run, extracted core and mode cell). The
+mode cell's supply-rise hold took 0.6 dB of it at ff_cold, mostly through the
+longer rail n-well of its p-channel row. The difference is
 smaller with the p-wells tied straight to an ideal ground. Before Ltie joined
 vss_dec to vss it was missed at ff_cold (3.1 dB less), and it was met (7.2 dB
 at ff_cold) before the RF pads, the output match and the stage 1 cascode
@@ -729,7 +736,7 @@ toggles them one edge at a time in the orders below at tt, ss_cold and
 ff_hot, and reads the mode after every edge, 30 us after it or 200 us after
 iref rises. Every state reached is the one that the pins select, at every
 corner, and the largest burst above 1 GHz at either port within 100 ns of an
-edge is -67.9 dBm (tt). Where the stages start, the bias currents settle
+edge is -69.4 dBm (tt). Where the stages start, the bias currents settle
 within 2% in 1.30 us or less after the internal enable rises. Mode codes
 are A amplify, B bypass, S standby and Z sleep.
 

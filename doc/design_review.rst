@@ -329,7 +329,7 @@ runs/modes.md.
      - mode bench: burst above 1 GHz -59.7 dBm worst (ff_cold) over 1.5 us
        windows after each edge (row mode_burst, limit -40). runs/modes.md:
        every order of the three pins' edges at tt, ss_cold and ff_hot, no
-       burst above -67.9 dBm and every state the selected one.
+       burst above -69.4 dBm and every state the selected one.
    * - N5
      - An iref dropout with en high skips the preset, and en rising with
        iref after sleep starts on an unsettled replica.

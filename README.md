@@ -43,7 +43,7 @@ vss_in joins the other grounds only on the board, and vss_dec joins vss on the c
 
 ## Results
 
-`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In its run on commit 10ac501 (in the project's tree, not in CI), whose circuit this tree keeps, the spec stage met every row of the specification and every own row at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) but device_voltage_bypass, which is missed and open in signoff/pending, and so ended OPEN. That run's fault stage was stopped before its end: the planted circuit faults decoupling_on_vss_in and gate_coil_decimal were caught there, bypass_ungated was caught in the run of commit bd4ab99 (the same circuit), and stage2_tank_copied finished in neither. The model agrees with the transistors within 0.078 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.3 dB (ff_hot), S11 -18.6 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.50 dB across the vss_in and RF bonds' tolerances, S22 under -12.57 dB, S21 is at least 11.29 dB and the supply rejection at least 53.7 dB. With the 3 nH Ltie, S22 stays under -10.45 dB for vss_dec bonds of 0.5 to 5 nH (runs/package.md, made on commit caaaa91); a 1 nH vss bond, which the datasheet once allowed, takes S11 to -7.86 dB and stays open in signoff/pending. The stretch row tie_isolation is met against a copy with conventional ties, its p-wells tapped through 200 ohm and its grounds bonded with 0.5 nH (14.6 dB at ff_cold, against 6 dB; runs/tie_isolation.md). The stretch row iip3 (-14.15 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) is not met and is listed in signoff/pending. On the transistors, input P1dB at tt is -13.74 dBm in amplify, with every device within the kit's 1.95 V at that drive (1.90 V, though the mode cell's d2 shunt clamps the output's crest there; at ff_cold 2.29 V), and in bypass at least +8.91 dBm at every corner; in bypass at +8 dBm the series switch, its gate at vdd and its channel at 0 V, reaches 2.15 V at tt and 2.33 V at ff_cold (runs/compression.md, made on commit 04ee712; signoff/pending). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.88 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After a power-up from 0 V over 0.2 us, bias-good holds the stages off for 158 to 241 us, after a ramp of 0.5 or 0.6 ms for 140 to 226 us after its end, and after iref returns from sleep for 102 to 154 us, by which time the replica well has settled (within 0.1 V of its potential 69.0 us after iref returns, worst). The wells are then released within 91.0 mV of their .op, and S21 at the released wells is within 0.164 dB of its .op figure after power-up, with en rising with the supply or 50 us after it (powerup and sleep benches, signoff sim on commit 73ae929; runs/wake.md keeps the attempts that led there and the other ramps). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -67.9 dBm (runs/modes.md, made on commit 8586f8c). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
+`signoff run signoff/zinwa.toml` runs on the extracted core and the extracted mode cell, with the well diodes from their schematic. In the spec stage of its run on commit 9b652c3 (in the project's tree, not in CI), whose circuit this tree keeps, every row of the specification and every own row was met at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) but device_voltage_bypass, which is missed and open in signoff/pending, so the stage ended OPEN; that run did not run the fault stage. The four planted circuit faults were caught in the CI run of commit 5502ba7, before the mode cell's supply-rise hold. The model agrees with the transistors within 0.078 dB of S21. At tt the gain is 14.8 dB and the noise figure 3.41 dB at 2.44 GHz, from 4.9 mA; the worst corners give 12.3 dB (ff_hot), S11 -18.6 dB (ff_cold) and 4.08 dB (ff_hot). On the board of the package bench (every pin bonded, both RF pads with their ESD, RF bonds of 0.4 to 1.0 nH) the amplifier is unconditionally stable from 10 MHz to 20 GHz in amplify and in bypass (mu at least 1.013), S11 stays under -10.49 dB across the vss_in and RF bonds' tolerances, S22 under -12.56 dB, S21 is at least 11.29 dB and the supply rejection at least 53.7 dB. With the 3 nH Ltie, S22 stays under -10.45 dB for vss_dec bonds of 0.5 to 5 nH (runs/package.md, made on commit caaaa91); a 1 nH vss bond, which the datasheet once allowed, takes S11 to -7.86 dB and stays open in signoff/pending. The stretch row tie_isolation is met against a copy with conventional ties, its p-wells tapped through 200 ohm and its grounds bonded with 0.5 nH (13.9 dB at ff_cold in the run of 9b652c3, against 6 dB; runs/tie_isolation.md was made before the supply-rise hold, at 14.6 dB). The stretch row iip3 (-14.15 dBm from the model at ss_cold, against -12 dBm; runs/iip3.md) is not met and is listed in signoff/pending. On the transistors, input P1dB at tt is -13.74 dBm in amplify, with every device within the kit's 1.95 V at that drive (1.90 V, though the mode cell's d2 shunt clamps the output's crest there; at ff_cold 2.29 V), and in bypass at least +8.91 dBm at every corner; in bypass at +8 dBm the series switch, its gate at vdd and its channel at 0 V, reaches 2.15 V at tt and 2.33 V at ff_cold (runs/compression.md, made on commit 04ee712; signoff/pending). A bypass pin switches the amplifier out of the path for strong signals (S21 -4.88 dB worst, IIP3 +14.9 dBm worst, 0.36 mA), and with iref off the amplifier sleeps at about 1 nA at tt (0.10 uA worst). After a power-up from 0 V over 0.2 us, bias-good holds the stages off for 158 to 241 us, after a ramp of 0.5 or 0.6 ms for 140 to 226 us after its end, and after iref returns from sleep for 102 to 154 us, by which time the replica well has settled (within 0.1 V of its potential 69.0 us after iref returns, worst). The wells are then released within 91.0 mV of their .op, and S21 at the released wells is within 0.164 dB of its .op figure after power-up, with en rising with the supply or 50 us after it (powerup and sleep benches, signoff sim on commit 73ae929; runs/wake.md keeps the attempts that led there and the other ramps). Every order of the en, bypass and iref edges passes through the mode that the pins select at tt, ss_cold and ff_hot, with no burst above -69.4 dBm (runs/modes.md, made on commit 9b652c3). `signoff run signoff/zinwa_core.toml` passes DRC and LVS on the drawn core, with pw1, dnw1, pw2, dnw2, pwq and dnwq as nets of their own, and its planted layout fault fails LVS. `signoff run signoff/zinwa_mode.toml` passes DRC and LVS on the drawn mode cell and holds its extracted bypass S21 at tt, ss_hot and ff_hot. The passives are not drawn yet (signoff/pending).
 
 | Document | Contents |
 |---|---|

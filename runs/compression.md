@@ -475,3 +475,5 @@ At ff_cold, where vdd is 1.98 V, M4 stands off more, and in amplify the largest 
 The window. At tt the gain read over 975 to 1000 ns is 0.12 to 0.16 dB under that of the sign-off window at -16 to -12 dBm, because the wells go on moving, and P1dB from the later window is -13.98 dBm against -13.74 dBm: 0.24 dB, more than the 0.1 dB that would show the window settled. The rows hold in the later window too (P1dB -13.98 dBm against -14.6 dBm, the largest device voltage there 1.89 V), and the item stays open in signoff/pending (p1db_window).
 
 On the present netlists: commit 8586f8c changed the mode cell's wake-up delay alone (the delay capacitor on the rail through 10 kohm, the trickle's diode at 3 um), a branch that carries no signal and rests at vss in amplify. Against commit 8f30f0b, `signoff sim signoff/zinwa.toml` of the sparam, stability, package, package_bypass, supply, kick, twotone, conventional and bypass benches at tt and ff_cold moved S11, S21 and S22 by at most 0.01 dB, mu by under 0.0001, the two-tone IIP3 by 0.001 dB, the supply rejection by at most 0.05 dB and the conventional bench's isolation by at most 0.13 dB (ff_cold). The sign-off run of commit 10ac501 gives the amplify P1dB at tt (-13.74 dBm) with its largest device voltage (1.90 V), and the bypass P1dB (+10.75, +8.96, +8.91, +12.23 and +9.43 dBm from tt to ff_hot) and device voltages at +8 dBm (2.15, 1.97, 1.95, 2.33 and 1.98 V), as this record does; its other levels and the late window were not run again.
+
+Commit 73ae929 added the mode cell's supply-rise hold (five devices on its wake-up delay, off at the operating point and carrying no signal) and redrew the mode cell. Against the CI run of commit af7d023, the spec stage of the sign-off run of commit 9b652c3 moved S11, S21 and S22 by at most 0.07 dB (the package bench's S22 at tt), mu by under 0.00001, the model's IIP3 by 0.01 dB, the package bench's supply rejection by at most 0.27 dB and the conventional bench's isolation by at most 0.63 dB (ff_cold). The runs of this record were not run again.

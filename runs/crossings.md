@@ -585,3 +585,5 @@ The smallest margins are these:
 The record was run while benches/wells.spice gained the 500 Newton steps of its first sweep point (commit def2503, whose header it names), so some of its wells runs read the earlier 100. Every run converged, and a run that converges within 100 steps gives the same figures with 500.
 
 Commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout from 6b70fff to 8f30f0b are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty). On the present netlists: commit 8586f8c changed the mode cell's wake-up delay alone (the delay capacitor on the rail through 10 kohm, the trickle's diode at 3 um), a branch that carries no signal and rests at vss in amplify. Against commit 8f30f0b, `signoff sim signoff/zinwa.toml` of the sparam, stability, package, package_bypass, supply, kick, twotone, conventional and bypass benches at tt and ff_cold moved S11, S21 and S22 by at most 0.01 dB, mu by under 0.0001, the two-tone IIP3 by 0.001 dB, the supply rejection by at most 0.05 dB and the conventional bench's isolation by at most 0.13 dB (ff_cold). The crossing corners and the other benches of this record were not run again.
+
+Commit 73ae929 added the mode cell's supply-rise hold (five devices on its wake-up delay, off at the operating point and carrying no signal) and redrew the mode cell. Against the CI run of commit af7d023, the spec stage of the sign-off run of commit 9b652c3 moved S11, S21 and S22 by at most 0.07 dB (the package bench's S22 at tt), mu by under 0.00001, the model's IIP3 by 0.01 dB, the package bench's supply rejection by at most 0.27 dB and the conventional bench's isolation by at most 0.63 dB (ff_cold). The crossing corners of this record were not run again.

@@ -143,3 +143,5 @@ The row stays unmet with its best figure of the kept design, -13.74 dBm at ss_co
 The attempts above were made on the designs that they name, before the RF pads and before the changes listed here. Since then the circuit has gained the board-ready changes: the RF pads' ESD returns (rf_in to vss, rf_out to vss_dec), the broad output match (6 nH Ld2, 5 um Ct2, 17 um Cout, 580 ohm Rsh, Rd1 at 2.25 um), Ls at 1.1 nH and Lg at 5.5 nH, stage 1's cascode gate decoupling and diode on the vss_in pad through a new core port, Cc1h to vss behind the 440 ohm Rh, and last the 3 nH Ltie from vss_dec to vss with Ld2 at 5.75 nH. Rd1 is longer again (2.25 um, about 200 ohm), which moves gain from stage 2 to stage 1. The sign-off run of commit def2503 (model, extracted core and mode cell, CI on a clean clone) gives -13.17 dBm at tt, -12.95 at ss_hot, -14.15 at ss_cold, -10.86 at ff_cold and -6.35 at ff_hot, so the row stays missed at ss_cold by 2.2 dB. On the transistors runs/two_tone.md (commit caaaa91) gives -12.30 dBm at tt and -14.23 dBm at ss_cold. With Ltie the stretch row tie_isolation is met by 8.7 dB at ff_cold (runs/tie_isolation.md), so the RF hold of stage 2's well, which cost it 6.4 dB, may now fit beside it; that was not run. The attempts were not run again on this design.
 
 Commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout from 6b70fff to 8f30f0b are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty). On the present netlists: commit 8586f8c changed the mode cell's wake-up delay alone (the delay capacitor on the rail through 10 kohm, the trickle's diode at 3 um), a branch that carries no signal and rests at vss in amplify. Against commit 8f30f0b, `signoff sim signoff/zinwa.toml` of the sparam, stability, package, package_bypass, supply, kick, twotone, conventional and bypass benches at tt and ff_cold moved S11, S21 and S22 by at most 0.01 dB, mu by under 0.0001, the two-tone IIP3 by 0.001 dB, the supply rejection by at most 0.05 dB and the conventional bench's isolation by at most 0.13 dB (ff_cold). The model's intercept in the sign-off run of commit 10ac501 is -14.15 dBm at ss_cold and -13.17 dBm at tt, as before. The attempts were not run again.
+
+Commit 73ae929 added the mode cell's supply-rise hold (five devices on its wake-up delay, off at the operating point and carrying no signal) and redrew the mode cell. Against the CI run of commit af7d023, the spec stage of the sign-off run of commit 9b652c3 moved S11, S21 and S22 by at most 0.07 dB (the package bench's S22 at tt), mu by under 0.00001, the model's IIP3 by 0.01 dB, the package bench's supply rejection by at most 0.27 dB and the conventional bench's isolation by at most 0.63 dB (ff_cold). The runs of this record were not run again.

@@ -1500,3 +1500,5 @@ This section is written by hand from the tables above. The bench bonds every pin
 The vss bond sets the match and the gain, because stage 2 and the bias return through it. The vss_dec bond now reaches the tank only in parallel with the 3 nH Ltie from vss_dec to vss on the chip, so S22 moves little with it: at ss_hot from -12.68 dB at 0.5 nH to -11.67 dB at 2 nH and -10.45 dB at 5 nH. The supply rejection falls with it, at ss_hot from 53.7 dB at 0.5 nH to 44.8 dB at 2 nH and 41.3 dB at 5 nH. The datasheet therefore allows 0.75 nH on vss and 0.5 to 5 nH on vss_dec. It allowed 1 nH on vss before the RF bonds, pads and the S22 row, and that shortfall stands in signoff/pending. Before Ltie (commit a2fce99), vss_dec held only to 1 nH (S22 -8.32 dB at 2 nH and -5.19 dB at 5 nH, ff_cold) and vss to 0.5 nH.
 
 On the present netlists: commit 8586f8c changed the mode cell's wake-up delay alone (the delay capacitor on the rail through 10 kohm, the trickle's diode at 3 um), a branch that carries no signal and rests at vss in amplify. Against commit 8f30f0b, `signoff sim signoff/zinwa.toml` of the sparam, stability, package, package_bypass, supply, kick, twotone, conventional and bypass benches at tt and ff_cold moved S11, S21 and S22 by at most 0.01 dB, mu by under 0.0001, the two-tone IIP3 by 0.001 dB, the supply rejection by at most 0.05 dB and the conventional bench's isolation by at most 0.13 dB (ff_cold). The bond sweeps of this record were not run again.
+
+Commit 73ae929 added the mode cell's supply-rise hold (five devices on its wake-up delay, off at the operating point and carrying no signal) and redrew the mode cell. Against the CI run of commit af7d023, the spec stage of the sign-off run of commit 9b652c3 moved S11, S21 and S22 by at most 0.07 dB (the package bench's S22 at tt), mu by under 0.00001, the model's IIP3 by 0.01 dB, the package bench's supply rejection by at most 0.27 dB and the conventional bench's isolation by at most 0.63 dB (ff_cold). The bond sweeps of this record were not run again.

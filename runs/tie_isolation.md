@@ -224,3 +224,5 @@ Before Ltie, on the sign-off run of commit a2fce99 (extracted core and mode cell
 With Ltie, on the sign-off run of commit def2503 (CI on a clean clone, extracted core and mode cell, the circuit of commit caaaa91), the row is met at every corner: isolation_gain_db is 22.99 dB at tt, 23.28 at ss_hot, 23.84 at ss_cold, 14.68 at ff_cold and 30.71 at ff_hot, against the specification's 6 dB. At ff_cold the ZINWA copy passes -46.1 dB to rf_out and the conventional copy -31.4 dB. Ltie was added for the output match over the vss_dec bond (runs/real_board.md), not for this row, and why it moves the row this far has not been analysed.
 
 Commit 9a3c493 lengthened Mb2 and commit 6b70fff took it back, so the netlists and layout from 6b70fff to 8f30f0b are those of commit 4fb54ed (`git diff 4fb54ed 6b70fff -- spice layout` is empty). On the present netlists: commit 8586f8c changed the mode cell's wake-up delay alone (the delay capacitor on the rail through 10 kohm, the trickle's diode at 3 um), a branch that carries no signal and rests at vss in amplify. Against commit 8f30f0b, `signoff sim signoff/zinwa.toml` of the sparam, stability, package, package_bypass, supply, kick, twotone, conventional and bypass benches at tt and ff_cold moved S11, S21 and S22 by at most 0.01 dB, mu by under 0.0001, the two-tone IIP3 by 0.001 dB, the supply rejection by at most 0.05 dB and the conventional bench's isolation by at most 0.13 dB (ff_cold). In the sign-off run of commit 10ac501, on the present circuit, isolation_gain_db is 22.90 dB at tt, 23.24 at ss_hot, 23.78 at ss_cold, 14.56 at ff_cold and 30.71 at ff_hot.
+
+Commit 73ae929 added the mode cell's supply-rise hold (five devices on its wake-up delay, off at the operating point and carrying no signal) and redrew the mode cell. Against the CI run of commit af7d023, the spec stage of the sign-off run of commit 9b652c3 moved S11, S21 and S22 by at most 0.07 dB (the package bench's S22 at tt), mu by under 0.00001, the model's IIP3 by 0.01 dB, the package bench's supply rejection by at most 0.27 dB and the conventional bench's isolation by at most 0.63 dB (ff_cold). In that run isolation_gain_db is 22.63 dB at tt, 23.14 at ss_hot, 23.58 at ss_cold, 13.93 at ff_cold and 31.61 at ff_hot; the runs of this record were not run again.
