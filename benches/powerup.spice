@@ -30,7 +30,8 @@ Ven enpin enstep pwl(0 0 {en_from} 0 {en_to} {vdd})
 Vhold enstep 0 {vdd}
 Ren enpin en 1k
 
-* the time at which the supply reaches vdd, read by the control section
+* the end of the supply's ramp plus en_delay, from which the run lasts 300 us,
+* and the end of the supply's ramp, read by the control section
 Vup up 0 {ramp + en_delay}
 Vramp rampend 0 {ramp}
 

@@ -107,9 +107,8 @@ Sink 50 uA from iref to vss. On a supply that reaches its value within 1 ms
 you can raise en before, with or after the supply and the reference. The
 well replica inside the core runs from iref whether or not en is high, and
 until the stages start a start-up switch holds each p-well at the replica's
-potential. With en low the amplifier draws
-0.36 mA at tt (extracted core, standby_ma of the startup bench in the same
-run).
+potential. With en low the amplifier draws 0.36 mA at tt (extracted core,
+standby_ma of the startup bench in the same run).
 
 The stages start when en is high and the bias-good detector in the mode cell
 is high. Bias-good rises when a wake-up delay expires. That delay starts with
@@ -118,8 +117,8 @@ while the supply rises as fast as it does on a ramp of 1 ms or less, so after
 such a power-up it counts from the end of the ramp. It outlasts the settling of
 the replica's own well at every corner, so the wells are not released on an
 unsettled replica, and once it has expired en acts at once. After a power-up
-from 0 V over 0.2 us to 1 ms the stages therefore wait as the table gives,
-whenever en rises. On a slower ramp the delay runs on the ramp and may expire
+from 0 V over 0.2 us, 0.5 ms or 0.6 ms the stages therefore wait as the table
+gives, whenever en rises. On a slower ramp the delay runs on the ramp and may expire
 before the supply reaches its value; raise en after the supply has settled
 there (below).
 
