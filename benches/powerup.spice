@@ -13,12 +13,11 @@ Lfeed board feed 1n
 Rfeed feed vdd 0.5
 
 * reference sink
-* Its 50 uA rise with the supply, and fall away below about 0.2 V at the
-* pin, as a transistor sink's do, so it never pulls the pin under vss while
-* the mirror is still without supply.
-Vscale scale scalehold pwl(0 0 {ramp} 1)
-Vscalehold scalehold 0 1
-Biref iref 0 i = 50u * min(max(v(scale), 0), 1) * tanh(max(v(iref), 0) / 0.1)
+* Its 50 uA rise with the board supply, and fall away below about 0.2 V at
+* the pin, as a transistor sink's do, so it never pulls the pin under vss
+* while the mirror is still without supply. With the hold source restored,
+* the board supply is vdd and the sink gives its 50 uA to the .op.
+Biref iref 0 i = 50u * min(max(v(board) / {vdd}, 0), 1) * tanh(max(v(iref), 0) / 0.1)
 
 * enable, through 1 kohm
 * en_delay 0 raises it with the supply, over the same ramp. Otherwise it
@@ -30,10 +29,10 @@ Ven enpin enstep pwl(0 0 {en_from} 0 {en_to} {vdd})
 Vhold enstep 0 {vdd}
 Ren enpin en 1k
 
-* the end of the supply's ramp plus en_delay, from which the run lasts 300 us,
-* and the end of the supply's ramp, read by the control section
-Vup up 0 {ramp + en_delay}
-Vramp rampend 0 {ramp}
+* the end of the supply's ramp, and the run's end 300 us past that plus
+* en_delay, for the control section
+.csparam ramp_end = {ramp}
+.csparam run_stop = {ramp + en_delay + 300u}
 
 * ports
 V1 e1 0 dc 0 ac 1
@@ -55,11 +54,8 @@ optran 1 1 1 0 10u 0
 save i(l.xdut.xpassives.xld1.l1) i(l.xdut.xpassives.xld2.l1) i(vsupply) v(xdut.pw1) v(xdut.pw2) v(xdut.pwq) v(xdut.xcore.preset) v(xdut.enint) v(xdut.xmode.bg)
 let supply_dc = @vlift[dc]
 let enable_dc = @vhold[dc]
-let supply_up_dc = @vramp[dc]
-let run_stop = @vup[dc] + 300u
-set supply_up = "$&supply_up_dc"
+set supply_up = "$&ramp_end"
 alter vlift = 0
-alter vscalehold = 0
 alter vhold = 0
 tran 10n $&run_stop 0 50n uic
 .endc
@@ -69,7 +65,6 @@ tran 10n $&run_stop 0 50n uic
 * Restore the hold sources for the settled .op
 .control
 alter vlift = $&supply_dc
-alter vscalehold = 1
 alter vhold = $&enable_dc
 .endc
 

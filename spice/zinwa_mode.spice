@@ -46,8 +46,9 @@ XRcg vdd cg vss sky130_fd_pr__res_high_po W=0.35 L=10.7
 * the mirror, which opens the trickle's switch. At ss_cold the trickle stops
 * for a rise faster than about 1 V/ms, and runs again about 20 us after the
 * supply stops. At the operating point x sits at vss, where gmin pulls it,
-* so every device here is off; a w pulled low would only hold the trickle,
-* which the operating point does not need.
+* so the diode and its copy carry no current, w sits at the rail and the
+* switch is closed; a w pulled low would only hold the trickle, which the
+* operating point does not need.
 * about 5 pF in accumulation, gate towards the rail through Rcg, over an
 * n-well of its own on x
 XCh x cg x x sky130_fd_pr__pfet_01v8 L=12 W=50 nf=2 ad=3.63 as=7.25 pd=27 ps=54
