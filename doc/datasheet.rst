@@ -16,9 +16,10 @@ zinwa_welldiodes sized from the drawn tubs), unless its source says model
 or names a record. The tables and plots name the run that made them, and
 ``make datasheet`` renews them. In this edition the tables and plots come
 from the spec stage of the run of commit 9b652c3 (in the project's tree, not
-in CI). The figures in the text come from that run, from signoff sim on commit
-73ae929 (the same circuit) where they say so, or from the runs of commits
-af7d023 and 10ac501 on the circuit before the mode cell's supply-rise hold;
+in CI). The figures in the text come from that run, from signoff sim on
+commits 73ae929 and 9d8edc3 (the same circuit) where they say so, or from the
+runs of commits af7d023 and 10ac501 on the circuit before the mode cell's
+supply-rise hold;
 between those runs and this one the rows moved by at most 0.1 dB, 0.11 mV,
 0.01 us and 0.01 uA, and the gmin ratio from 0.00168 to 0.00178 (limit 0.1),
 except the conventional-tie isolation (14.6 to 13.9 dB at ff_cold) and the
@@ -141,11 +142,11 @@ and from at most 1.49 us after the stages start after power-up.
      - Settling after the stages start, worst of six
    * - tt
      - 193.1 us
-     - 0.042 and 0.042 dB
+     - 0.048 and 0.049 dB
      - 179.5 to 182.1 us
      - 0.046 dB
-     - 15.9 mV
-     - 1.34 us
+     - 16.1 mV
+     - 1.33 us
    * - ss_hot
      - 240.5 us
      - 0.016 and 0.016 dB
@@ -158,19 +159,19 @@ and from at most 1.49 us after the stages start after power-up.
      - 0.060 and 0.060 dB
      - 173.9 to 176.4 us
      - 0.060 dB
-     - 25.3 mV
+     - 25.4 mV
      - 1.22 us
    * - ff_cold
      - 160.7 us
      - 0.097 and 0.097 dB
      - 151.1 to 153.0 us
      - 0.097 dB
-     - 53.3 mV
+     - 53.4 mV
      - 1.02 us
    * - ff_hot
      - 158.5 us
      - 0.164 and 0.164 dB
-     - 140.1 to 143.4 us
+     - 140.1 to 143.3 us
      - 0.127 dB
      - 86.1 mV
      - 1.03 us
@@ -187,11 +188,11 @@ internal enable, where the stages start (at most 5 us, rows
 powerup_settling and powerup_ramp_settling); a run is judged only where the
 stages start after the supply reaches vdd, and every run of the table does.
 The table comes from signoff sim of that bench at each corner on commit
-73ae929, on the extracted core and mode cell. Bias-good rises at the same
+9d8edc3, on the extracted core and mode cell. Bias-good rises at the same
 time for either enable.
 
-Other ramps, from the same bench on commit 73ae929 (runs/wake.md gives each
-run): from 0.1 to 1 ms at ss_cold and at 1.62 V and -40 C on the typical
+Other ramps, from the bench of commit 73ae929, whose sink took its scale from
+a source of its own (runs/wake.md gives each run): from 0.1 to 1 ms at ss_cold and at 1.62 V and -40 C on the typical
 process, the shift is at most 0.061 dB with either enable, and at 1.98 V and
 -40 C on the slow process at most 0.005 dB from 0.2 us to 1 ms. On ramps of
 1.5 ms (typical, 1.62 V, -40 C) and 2 ms (ss_cold, and slow at 1.98 V), the
